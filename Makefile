@@ -1,0 +1,43 @@
+# Yerlin build and checks
+
+PYTHON ?= python3
+IVERILOG ?= iverilog
+CONFIG := signoff/yerlin.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORNER ?= tt
+BENCH ?= system
+
+LEAVES := $(filter-out circuits/yerlin.sp,$(wildcard circuits/*.sp))
+RTL := rtl/trim_search.sv rtl/trim_search_cosim.sv
+
+.PHONY: all build test pytest signoff sim pending clean
+
+all: build
+	signoff sim $(CONFIG) system --corner tt
+
+build: build/rtl/trim_search_cosim build/stress/yerlin.save
+
+build/rtl/trim_search_cosim: $(RTL)
+	@mkdir -p $(@D)
+	$(IVERILOG) -g2012 -Wall -o $@ $(RTL)
+
+build/stress/yerlin.save: circuits/yerlin.sp $(LEAVES) measure/benches.py measure/netlist.py measure/saves.py
+	$(PYTHON) -m measure.benches saves --output $@ $(LEAVES) circuits/yerlin.sp
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+sim: build
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+signoff: build
+	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
+
+pending:
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
+test: build pytest signoff pending
+
+clean:
+	rm -rf build

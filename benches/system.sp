@@ -1,0 +1,58 @@
+Yerlin system testbench: trim from reset, then power and efficiency
+.include benches/harness.inc
+.include circuits/yerlin.sp
+.include $ROOT/build/stress/yerlin.save
+.model trim_search_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/trim_search_cosim"] delay=1e-12
+
+* Supplies through 0.2 nH and 0.1 ohm
+vvddh vddh_src 0 {vdd}
+lvddh vddh_src vddh_r 0.2n
+rvddh vddh_r vddh_ip 0.1
+vvmid vmid_src 0 {vmid}
+lvmid vmid_src vmid_r 0.2n
+rvmid vmid_r vmid_ip 0.1
+vdrive drive 0 {vmid}
+
+* Carrier, 2.4 GHz
+vcarrier carrier 0 pulse(0 {vmid} 0.1n 30p 30p 178.33p 416.67p)
+xdrive_rf carrier rfin drive 0 bench_drive
+
+* Trim clock, 600 MHz, unrelated in phase to the carrier
+vclock clock 0 pulse(0 {vmid} 0.37n 30p 30p 803.33p 1.66667n)
+xdrive_clk clock clk drive 0 bench_drive
+
+* Enable at 1 ns, reset released at 12 ns, search started at 12.5 ns
+* EN rises after the operating point rather than being high in it, because the operating point leaves
+* the enable latches and level shifters in an arbitrary state that is not an operating condition.
+ven en_level 0 pwl(0 0 1n 0 1.03n {vmid})
+xdrive_en en_level en drive 0 bench_drive
+vmode mode_level 0 0
+xdrive_mode mode_level mode drive 0 bench_drive
+vreset reset_level 0 pwl(0 0 12n 0 12.03n {vmid})
+xdrive_reset reset_level rst_n drive 0 bench_drive
+vstart start_level 0 pwl(0 0 12.5n 0 12.53n {vmid})
+xdrive_start start_level trim_start drive 0 bench_drive
+
+* IP
+xdut vddh_ip vmid_ip 0 rfin en mode clk rst_n trim_start 0 0 0 0 0 0
++ code4 code3 code2 code1 code0 trim_done trim_range out yerlin
+ccode4 code4 0 5f
+ccode3 code3 0 5f
+ccode2 code2 0 5f
+ccode1 code1 0 5f
+ccode0 code0 0 5f
+cdone trim_done 0 5f
+crange trim_range 0 5f
+xload out load 0 bench_load
+
+.save v(load) v(out) v(vddh_ip) v(vmid_ip) i(vvddh) i(vvmid) v(rfin) v(en) v(trim_start)
+.save v(trim_done) v(trim_range) v(code0) v(code1) v(code2) v(code3) v(code4)
+.option method=gear klu
+.tran 5p 74n
+
+.control
+set filetype=binary
+run
+write system.raw
+.endc
+.end

@@ -1,0 +1,53 @@
+* Yerlin top level
+.subckt yerlin vddh vmid vss rfin en mode clk rst_n trim_start code_load
++ code_in4 code_in3 code_in2 code_in1 code_in0
++ code4 code3 code2 code1 code0 trim_done trim_range out
+
+* Low carrier path
+xrx_low rfin rx_low_out vmid vss rx_low
+xdelay_line rx_low_out delay_out code0 code1 code2 code3 code4 vmid vss delay_line
+xchain_low delay_out car_low vmid vss chain_low
+
+* High carrier path
+xdelay_fixed rfin fixed_out vmid vss delay_fixed
+xrx_high fixed_out rx_high_out vddh vmid vss rx_high
+xchain_high rx_high_out car_high vddh vmid vss chain_high
+
+* Enable retiming and level shifting
+xrelease en en_late vmid vss release_delay
+xretime en car_low en_late en_r vmid vss en_retime
+xshift_high en_r en_h vddh vmid vss level_shift_high
+xshift_low en_r en_l vmid vss level_shift_low
+xshift_clear en_late late_h vddh vmid vss level_shift_high
+xlatch_low en_l car_low en_late en_lq vmid vss vss enable_latch
+xlatch_high en_h car_high late_h en_hq vddh vmid vss enable_latch
+
+* Gates and final drivers
+xgate_nor car_low en_lq en_late mode y vmid vss gate_nor
+xgate_nand car_high en_hq z vddh vmid vss gate_nand
+xfinal_low y gn vmid vss final_low
+xfinal_high z gp vddh vmid vss final_high
+
+* Output stage and supply decoupling
+xoutput gn gp out vddh vmid vss output_stage
+xdecap vddh vmid vss decap
+
+* Edge taps and phase detectors
+xtap_n gn tn vmid vss tap
+xtap_p gp tp vmid vss tap
+xpd_a tn tp pd_a vmid vss detector_ff
+xpd_b tp tn pd_b vmid vss detector_ff
+
+* Trim logic
+* The search logic is synthesised on sg13g2 cells; in simulation its RTL runs in Icarus through d_cosim,
+* and the bridges stand in for the cells' input thresholds and output drivers. The deck defines the model
+* trim_search_rtl, because only the deck knows where the compiled RTL lies.
+aadc_trim [clk rst_n trim_start pd_a pd_b code_load code_in4 code_in3 code_in2 code_in1 code_in0]
++ [d_clk d_rst_n d_start d_pd_a d_pd_b d_load d_in4 d_in3 d_in2 d_in1 d_in0] trim_input
+atrim [d_clk d_rst_n d_start d_pd_a d_pd_b d_load d_in4 d_in3 d_in2 d_in1 d_in0]
++ [d_code4 d_code3 d_code2 d_code1 d_code0 d_done d_range] trim_search_rtl
+adac_trim [d_code4 d_code3 d_code2 d_code1 d_code0 d_done d_range]
++ [code4 code3 code2 code1 code0 trim_done trim_range] trim_output
+.model trim_input adc_bridge(in_low={vmid/2} in_high={vmid/2} rise_delay=1p fall_delay=1p)
+.model trim_output dac_bridge(out_low=0 out_high={vmid} out_undef={vmid/2} t_rise=30p t_fall=30p)
+.ends yerlin

@@ -1,0 +1,105 @@
+Design review
+=============
+
+The plan was reviewed before design work by readers who had no part in it. Each finding below was
+worked as a concrete failing case. The first nine came from the first review of the plan and the last
+three from a second one. The last column names the testbench run or row of ``signoff/yerlin.toml`` that
+covers the case. Where a case still fails, ``signoff/pending`` lists it with its best figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 14 30 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or why there is none
+     - Covered by
+   * - 1
+     - With aligned gate edges the cascodes conduct while their drain sits near the far rail. MN2 passes
+       1 mA with Vds near 1.76 V at fast_cold, and MP3 does the same on rising edges.
+     - Blocks the drain-stress rows
+     - None keeps both rows, because removing it needs about 40 ps of dead time, which the skew row
+       forbids. Three attempts are recorded in the failure log (aligned hard switching, Cs detuned
+       inductive, a designed dead time).
+     - drain_stress_system, drain_stress_mode, drain_stress_startup, which print the worst device and
+       instant
+   * - 2
+     - EN falls in MODE 0 with the tank charged. OUT floats to about 2.9 V after a high half or rings to
+       -0.5 V after a low half, so the cascodes see about 1.7 V gate-drain.
+     - Blocks gate_stress_mode
+     - release_delay holds MN1 on for about 2 ns after EN falls, so the tank is empty when OUT floats.
+     - mode testbench, EN falling at the end of a high and of a low half cycle; gate_stress_mode
+   * - 3
+     - EN reaches the two domains up to 1 ns apart, so one side switches alone. OUT floats every other
+       half cycle, or both stacks conduct for two half cycles.
+     - Blocks gate_stress_mode
+     - A matched level shifter feeds each domain, and each gate takes EN through a latch open while its
+       own carrier is low.
+     - mode testbench prints en_to_gn_ns and en_to_gp_ns; gate_stress_mode, enable_mode0,
+       enable_mode1
+   * - 4
+     - A bang-bang flip-flop decides at its setup time (56 to 188 ps), not at zero skew, so the search
+       ends at 00000 with 24 ps of skew left.
+     - Blocks skew_after_trim
+     - Two identical flip-flops are cross-connected, the search runs once on each with opposite signs
+       and loads the rounded mean code.
+     - skew_after_trim; the detector testbench prints each flip-flop's decision offset
+   * - 5
+     - The skew budget does not close. A bang-bang search ends up to one LSB away, the LSB grows at slow
+       corners and the range shrinks to about +-14 ps at fast_cold.
+     - Blocks skew_after_trim
+     - The budget is one LSB, the duty difference 1 ps and the taps 0.5 ps. The paths match within 8 ps
+       at code 10000, and TRIM_RANGE flags a search that ends at either end.
+     - skew_after_trim, skew_before_trim, the project's row trim_in_range
+   * - 6
+     - An AC-coupled input that starts from rest takes nearly the whole swing of its first edge, so its
+       devices see up to 2.1 V.
+     - Blocks every gate-stress row
+     - Every coupling is a divider of at most one half, taps settle in about 1 ns and the search starts
+       after six of their time constants. The rails ramp together in 100 ns or more.
+     - gate_stress_system, gate_stress_mode, gate_stress_startup, startup
+   * - 7
+     - An odd number of final stages leaves GN and GP both at VMID with EN low in MODE 0, so both
+       stacks conduct 100 mA while no carrier reaches OUT and the off-state rows still pass.
+     - Breaks MODE with no row failing
+     - Even final stages, gate_nand as NAND(RFIN, EN), and a mode testbench that checks each static
+       off state before it prints the off-state figure.
+     - off_mode0, off_mode1, wrong_off_states; the planted fault of an odd final chain
+   * - 8
+     - The power budget left out the cascodes' channel charge and the high-domain drive, which is paid
+       at VDDH. About 28 mW were missing.
+     - Removes the efficiency margin
+     - Both are counted, and width goes to the NMOS side, whose drive is cheaper.
+     - efficiency, power, efficiency_stretch
+   * - 9
+     - Two passes of the search at a 400 MHz clock lengthen the system run by 40 ns, which breaks the
+       CI time.
+     - Degrades CI time
+     - CLK is 600 MHz, and the start-up ramp runs without a carrier until the rails reach 90%.
+     - CI wall time, recorded in the README
+   * - 10
+     - A detector offset of 20 ps exceeds the +-14 ps trim range at fast_cold. Both passes saturate,
+       the mean lands mid-code and about 7 ps of skew remain, while TRIM_RANGE goes unchecked.
+     - Blocks skew_after_trim
+     - Each detector flip-flop delays its own clock by about its setup time, so its decision offset is
+       a few ps. The system testbench prints trim_range and the project's row trim_in_range requires 0.
+     - detector testbench (pd_a_offset_ps, pd_b_offset_ps); trim_in_range
+   * - 11
+     - EN is asynchronous to the carrier, so the two shifted copies can reach their latches on either
+       side of a closing edge. One side turns on a cycle before the other, which shorts VDDH to VSS
+       for a half cycle or floats OUT.
+     - Blocks gate_stress_mode
+     - EN is retimed once on the rising edge of car_low ahead of both level shifters, so both copies
+       arrive at a known phase. The mode testbench sweeps the EN fall over six phases of a carrier
+       cycle.
+     - mode testbench; the project's row both_on_mode (longest time with MN1 and MP4 both over
+       10 mA); gate_stress_mode
+   * - 12
+     - With the carrier stopped, the latches stay closed, so EN low can't turn the output off and a
+       receiver resting high keeps MP4 on against MN1.
+     - Breaks the off state
+     - The release-delayed EN clears the retiming flip-flop and the low latch directly and the high
+       latch through a third level shifter, so the output turns off about 2 ns after EN falls with or
+       without a carrier.
+     - mode testbench, EN falling with the carrier stopped in each MODE; wrong_off_states

@@ -1,0 +1,387 @@
+"""Figures of the system, mode and startup testbenches, printed as name = value."""
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import MeasurementError
+from .netlist import device_list
+from .rawfile import read_raw, vector
+from .saves import save_lines
+from .signal import (crossings, cycle_amplitudes, dbm, fundamental, fundamental_power, mean_power,
+                     settle_cycles, skew)
+from .stress import device_stress
+
+FREQUENCY = 2.4e9
+PERIOD = 1.0 / FREQUENCY
+LOAD_OHMS = 50.0
+SETTLED_CYCLES = 12
+# Nodes on the ports of xdut in every deck; CODE_LOAD and CODE_IN are tied low.
+TOP_PORTS = ("vddh_ip vmid_ip 0 rfin en mode clk rst_n trim_start 0 0 0 0 0 0 "
+             "code4 code3 code2 code1 code0 trim_done trim_range out").split()
+STACK_AMPS = 100e-6
+MODE1_OUT_VOLTS = 0.05
+# Self-biased nodes, held to 10 mV of their final cycle means after start-up
+SELF_BIASED = ("xdut.xrx_low.x", "xdut.xrx_high.x", "xdut.xtap_n.sense", "xdut.xtap_p.sense")
+BIAS_VOLTS = 0.010
+# Judge an off state from 4.5 ns after EN falls, past the longest release delay
+OFF_DELAY = 4.5e-9
+
+
+class Report:
+    """Figures in the order they are printed."""
+
+    def __init__(self):
+        self.lines = []
+
+    def figure(self, name, value, digits=5):
+        if not np.isfinite(value):
+            raise MeasurementError(f"figure {name} is not a number")
+        self.lines.append(f"{name} = {value:.{digits}g}")
+
+    def note(self, text):
+        self.lines.append(f"# {text}")
+
+    def emit(self):
+        print("\n".join(self.lines), flush=True)
+
+
+def corner_rails():
+    try:
+        return float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VMID"])
+    except (KeyError, ValueError) as error:
+        raise MeasurementError("SIGNOFF_VDD and SIGNOFF_VMID must give the corner's rails") from error
+
+
+def supply_current(waves, source):
+    """Current that a bench source delivers into the circuit."""
+    for name in (f"i({source})", f"{source}#branch"):
+        if name in waves:
+            return -waves[name]
+    raise MeasurementError(f"the current of {source} was not saved")
+
+
+def rail_power(waves, start, stop):
+    """Power from VDDH and VMID at the IP's pins; a rail that returns power on average counts as zero."""
+    time = waves["time"]
+    vddh = mean_power(time, vector(waves, "vddh_ip"), supply_current(waves, "vvddh"), start, stop)
+    vmid = mean_power(time, vector(waves, "vmid_ip"), supply_current(waves, "vvmid"), start, stop)
+    return max(vddh, 0.0), max(vmid, 0.0), vmid
+
+
+def first_edge(waves, node, level, direction, after=0.0):
+    edges = crossings(waves["time"], vector(waves, node), level, direction)
+    edges = edges[edges > after]
+    if edges.size == 0:
+        raise MeasurementError(f"{node} never crosses {level:.3g} V {'up' if direction > 0 else 'down'}")
+    return float(edges[0])
+
+
+def stress_figures(report, waves, run_dir, root, prefix=""):
+    netlists = [Path(run_dir) / "cells.spice", Path(root) / "circuits" / "yerlin.sp"]
+    devices = device_list(netlists, "yerlin", "xdut", TOP_PORTS)
+    gate, drain, off = device_stress(waves, devices)
+    report.figure(f"{prefix}gate_stress_v", gate.value, 4)
+    report.figure(f"{prefix}drain_stress_v", drain.value, 4)
+    report.figure(f"{prefix}vds_off_v", off.value, 4)
+    report.figure(f"{prefix}gate_stress_time_ns", gate.time * 1e9, 5)
+    report.figure(f"{prefix}drain_stress_time_ns", drain.time * 1e9, 5)
+    report.note(f"gate stress worst: {gate.device} v{gate.terminal} {gate.value:.4f} V at {gate.time * 1e9:.4f} ns")
+    report.note(f"drain stress worst: {drain.device} vds {drain.value:.4f} V at {drain.time * 1e9:.4f} ns")
+    report.note(f"off-state vds worst: {off.device} vds {off.value:.4f} V at {off.time * 1e9:.4f} ns")
+
+
+def gate_skew(waves, vdd, vmid, start, stop):
+    value, rising, falling = skew(waves["time"], vector(waves, "xdut.gn"), vector(waves, "xdut.gp"),
+                                  vmid / 2, (vdd + vmid) / 2, start, stop, PERIOD)
+    return value, rising, falling
+
+
+def system(run_dir, root):
+    vdd, vmid = corner_rails()
+    waves = read_raw(Path(run_dir) / "system.raw")
+    report = Report()
+    time = waves["time"]
+
+    # Find the search
+    start = first_edge(waves, "trim_start", vmid / 2, 1)
+    done = first_edge(waves, "trim_done", vmid / 2, 1, after=start)
+    window = done + 2 * PERIOD
+    stop = window + SETTLED_CYCLES * PERIOD
+    if stop > time[-1]:
+        raise MeasurementError(f"the run ends at {time[-1] * 1e9:.2f} ns, before 12 settled cycles "
+                               f"after TRIM_DONE at {done * 1e9:.2f} ns")
+    report.figure("trim_done_ns", done * 1e9)
+
+    # Read the code
+    code = 0
+    for bit in range(5):
+        level = vector(waves, f"code{bit}")[-1]
+        if abs(level - vmid / 2) < 0.3 * vmid:
+            raise MeasurementError(f"CODE[{bit}] sits at {level:.3f} V, neither 0 nor 1")
+        code |= int(level > vmid / 2) << bit
+    trim_range = int(vector(waves, "trim_range")[-1] > vmid / 2)
+    report.figure("code", code)
+    report.figure("trim_range", trim_range)
+
+    # Measure power and efficiency
+    pout = fundamental_power(time, vector(waves, "load"), FREQUENCY, window, SETTLED_CYCLES, LOAD_OHMS)
+    p_vddh, p_vmid, p_vmid_signed = rail_power(waves, window, stop)
+    total = p_vddh + p_vmid
+    if total <= 0:
+        raise MeasurementError("the supplies deliver no power")
+    report.figure("pout_dbm", dbm(pout), 5)
+    report.figure("pout_mw", pout * 1e3, 5)
+    report.figure("power_vddh_mw", p_vddh * 1e3, 5)
+    report.figure("power_vmid_mw", p_vmid_signed * 1e3, 5)
+    report.figure("power_mw", total * 1e3, 5)
+    report.figure("efficiency_pct", 100 * pout / total, 4)
+
+    # Measure skew before and after trim
+    before, before_rise, before_fall = gate_skew(waves, vdd, vmid, start - SETTLED_CYCLES * PERIOD, start)
+    after, after_rise, after_fall = gate_skew(waves, vdd, vmid, window, stop)
+    report.figure("skew_before_ps", before * 1e12, 4)
+    report.figure("skew_before_rise_ps", before_rise * 1e12, 4)
+    report.figure("skew_before_fall_ps", before_fall * 1e12, 4)
+    report.figure("skew_after_ps", after * 1e12, 4)
+    report.figure("skew_after_rise_ps", after_rise * 1e12, 4)
+    report.figure("skew_after_fall_ps", after_fall * 1e12, 4)
+
+    stress_figures(report, waves, run_dir, root)
+    return report
+
+
+def off_state(waves, start, cycles):
+    """Fundamental power in the load over whole cycles of an off state."""
+    return fundamental_power(waves["time"], vector(waves, "load"), FREQUENCY, start, cycles, LOAD_OHMS)
+
+
+def stack_current(waves, start, stop):
+    """Mean magnitude of the current through MP4, the top of the output stack."""
+    time = waves["time"]
+    window = (time >= start) & (time <= stop)
+    return float(np.mean(np.abs(device_current(waves, "xoutput.xmp4", "sg13_lv_pmos")[window])))
+
+
+def device_current(waves, path, model):
+    key = f"@n.xdut.{path}.n{model}[ids]"
+    for name in (key, f"i({key})"):
+        if name in waves:
+            return waves[name]
+    raise MeasurementError(f"{key} was not saved")
+
+
+def mode(run_dir, root):
+    vdd, vmid = corner_rails()
+    waves = read_raw(Path(run_dir) / "mode.raw")
+    report = Report()
+    time = waves["time"]
+    en = vector(waves, "en")
+    mode_level = vector(waves, "mode")
+    rises = crossings(time, en, vmid / 2, 1)
+    falls = crossings(time, en, vmid / 2, -1)
+    if rises.size < 2 or falls.size < 2:
+        raise MeasurementError("the mode run needs two EN rises and falls")
+
+    # MODE is set at least 0.3 ns before each EN rise, so its level at the rise is the mode risen from
+    def mode_at(moment):
+        return int(np.interp(moment, time, mode_level) > vmid / 2)
+
+    carrier_edges = crossings(time, vector(waves, "rfin"), vmid / 2, 1)
+
+    def carrier_runs(start, stop, cycles=2):
+        return np.count_nonzero((carrier_edges > start) & (carrier_edges < stop)) >= cycles
+
+    # Settle after each EN rise that has at least 10 cycles of carrier
+    mode_changes = np.sort(np.concatenate([crossings(time, mode_level, vmid / 2, 1),
+                                           crossings(time, mode_level, vmid / 2, -1)]))
+
+    def next_event(moment):
+        later = np.concatenate([rises[rises > moment], falls[falls > moment],
+                                mode_changes[mode_changes > moment], [time[-1]]])
+        return float(np.min(later))
+
+    settle = {0: [], 1: []}
+    on_amplitude = {0: [], 1: []}
+    for rise in rises:
+        end = next_event(rise)
+        cycles = int((end - rise) / PERIOD) - 1
+        if cycles < 10 or not carrier_runs(rise, end, cycles):
+            continue
+        previous_mode = mode_at(rise)
+        amplitudes = cycle_amplitudes(time, vector(waves, "load"), FREQUENCY, rise, cycles)
+        final = float(np.mean(amplitudes[-4:]))
+        settle[previous_mode].append(settle_cycles(amplitudes, final))
+        on_amplitude[previous_mode].append(final)
+        report.note(f"EN rise at {rise * 1e9:.3f} ns from MODE {previous_mode}: settled after "
+                    f"{settle[previous_mode][-1]} cycles")
+    for value in (0, 1):
+        if not settle[value]:
+            raise MeasurementError(f"no EN rise from MODE {value} with 10 cycles of carrier")
+        report.figure(f"settle_mode{value}_cycles", max(settle[value]))
+    on_power = min(min(amplitudes) for amplitudes in on_amplitude.values()) ** 2 / (2 * LOAD_OHMS)
+
+    # Delay from the first EN rise to the first change of each gate
+    first_rise = rises[0]
+    gn_change = first_edge(waves, "xdut.gn", vmid / 2, 1, after=first_rise)
+    gp_change = first_edge(waves, "xdut.gp", (vdd + vmid) / 2, -1, after=first_rise)
+    report.figure("en_to_gn_ns", (gn_change - first_rise) * 1e9)
+    report.figure("en_to_gp_ns", (gp_change - first_rise) * 1e9)
+
+    # Check each static off state before its figure
+    out = vector(waves, "out")
+    off_results = {0: [], 1: []}
+    checked = {0: 0, 1: 0}
+    failures = 0
+    for fall in falls:
+        start = fall + OFF_DELAY
+        stop = next_event(fall) - 0.1e-9
+        if stop - start < 4 * PERIOD:
+            continue
+        value = mode_at(start)
+        running = carrier_runs(start, stop)
+        window = (time >= start) & (time <= stop)
+        gn_high = float(np.min(vector(waves, "xdut.gn")[window])) > 0.9 * vmid
+        gn_low = float(np.max(vector(waves, "xdut.gn")[window])) < 0.1 * vmid
+        gp_high = float(np.min(vector(waves, "xdut.gp")[window])) > vdd - 0.1 * vmid
+        carrier = "on" if running else "off"
+        if value == 0:
+            current = stack_current(waves, start, stop)
+            good = current < STACK_AMPS and gn_low and gp_high
+            report.note(f"EN fall at {fall * 1e9:.3f} ns, MODE 0, carrier {carrier}: stack current "
+                        f"{current * 1e6:.3f} uA, GN {'low' if gn_low else 'NOT LOW'}, GP "
+                        f"{'high' if gp_high else 'NOT HIGH'}: {'off' if good else 'WRONG STATE'}")
+        else:
+            worst = float(np.max(np.abs(out[window])))
+            good = worst < MODE1_OUT_VOLTS and gp_high and gn_high
+            report.note(f"EN fall at {fall * 1e9:.3f} ns, MODE 1, carrier {carrier}: OUT within "
+                        f"{worst * 1e3:.2f} mV of VSS, GN {'high' if gn_high else 'NOT HIGH'}, "
+                        f"GP {'high' if gp_high else 'NOT HIGH'}: {'low side on' if good else 'WRONG STATE'}")
+        failures += not good
+        checked[value] += 1
+        if good and running:
+            cycles = int((stop - start) / PERIOD)
+            off_results[value].append(off_state(waves, start, cycles))
+    if min(checked.values()) == 0:
+        raise MeasurementError("the run checks no off state in one of the modes")
+    report.figure("wrong_off_states", failures)
+    if failures == 0:
+        for value in (0, 1):
+            if not off_results[value]:
+                raise MeasurementError(f"no off state in MODE {value} with the carrier running")
+            worst = max(off_results[value])
+            if worst <= 0:
+                raise MeasurementError(f"the MODE {value} off state gives exactly zero power, so no ratio")
+            report.figure(f"off_mode{value}_db", 10 * np.log10(on_power / worst), 4)
+
+    # Longest time with both output devices on
+    report.figure("both_on_ps", both_on(waves) * 1e12, 4)
+    stress_figures(report, waves, run_dir, root)
+    return report
+
+
+def both_on(waves, threshold=10e-3):
+    """Longest interval during which MN1 and MP4 both carry more than threshold."""
+    time = waves["time"]
+    both = ((np.abs(device_current(waves, "xoutput.xmn1", "sg13_lv_nmos")) > threshold)
+            & (np.abs(device_current(waves, "xoutput.xmp4", "sg13_lv_pmos")) > threshold))
+    longest = 0.0
+    start = None
+    for index, flag in enumerate(both):
+        if flag and start is None:
+            start = time[index]
+        elif not flag and start is not None:
+            longest = max(longest, time[index] - start)
+            start = None
+    if start is not None:
+        longest = max(longest, time[-1] - start)
+    return longest
+
+
+def write_saves(output, netlists):
+    """Write the .save lines of every device terminal of xdut, for the stress figures."""
+    devices = device_list(netlists, "yerlin", "xdut", TOP_PORTS)
+    lines = [f"* Generated by measure.benches saves from circuits/*.sp; do not edit"] + save_lines(devices)
+    Path(output).parent.mkdir(parents=True, exist_ok=True)
+    Path(output).write_text("\n".join(lines) + "\n")
+    print(f"saves: {len(devices)} devices, {len(lines) - 1} save lines in {output}")
+
+
+def rails_settled_at(waves, vdd, vmid):
+    """Time at which both rails first reach 90% of their final values."""
+    return max(first_edge(waves, "vddh_ip", 0.9 * vdd, 1), first_edge(waves, "vmid_ip", 0.9 * vmid, 1))
+
+
+def startup(run_dir, root):
+    vdd, vmid = corner_rails()
+    waves = read_raw(Path(run_dir) / "startup.raw")
+    report = Report()
+    time = waves["time"]
+    ready = rails_settled_at(waves, vdd, vmid)
+    cycles = int((time[-1] - ready) / PERIOD)
+    if cycles < 8:
+        raise MeasurementError("the run ends too soon after the rails reach 90%")
+    starts = ready + PERIOD * np.arange(cycles)
+
+    # Track the cycle mean of every self-biased node
+    good = np.ones(cycles, dtype=bool)
+    for node in SELF_BIASED:
+        values = vector(waves, node)
+        means = np.array([np.mean(np.interp(np.linspace(start, start + PERIOD, 64, endpoint=False),
+                                            time, values)) for start in starts])
+        final = float(np.mean(means[-4:]))
+        good &= np.abs(means - final) <= BIAS_VOLTS
+
+    # Track GN and GP swinging rail to rail
+    for node, low, high in (("xdut.gn", 0.0, vmid), ("xdut.gp", vmid, vdd)):
+        values = vector(waves, node)
+        margin = 0.1 * (high - low)
+        for index, start in enumerate(starts):
+            window = (time >= start) & (time < start + PERIOD)
+            if not np.any(window):
+                raise MeasurementError(f"no points in cycle {index} after start-up")
+            good[index] &= values[window].min() < low + margin and values[window].max() > high - margin
+
+    if not good[-4:].all():
+        raise MeasurementError("the self-biased nodes and gates have not settled by the end of the run")
+    bad = np.nonzero(~good)[0]
+    settled = starts[bad[-1] + 1] + PERIOD if bad.size else starts[0] + PERIOD
+    report.figure("rails_ready_ns", ready * 1e9)
+    report.figure("settle_ns", (settled - ready) * 1e9)
+    stress_figures(report, waves, run_dir, root)
+    return report
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=["system", "mode", "startup", "saves"])
+    parser.add_argument("--output", help="saves: the file to write")
+    parser.add_argument("netlists", nargs="*", help="saves: the circuit files")
+    parser.add_argument("--run-dir", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--root", default=".")
+    args = parser.parse_intermixed_args(argv)
+    if args.bench == "saves":
+        try:
+            write_saves(args.output, args.netlists)
+        except MeasurementError as error:
+            print(f"saves: {error}", file=sys.stderr)
+            return 1
+        return 0
+    if not args.run_dir:
+        print("benches: no run folder (SIGNOFF_DIR)", file=sys.stderr)
+        return 2
+    try:
+        report = {"system": system, "mode": mode, "startup": startup}[args.bench](args.run_dir, args.root)
+    except MeasurementError as error:
+        print(f"benches: {args.bench}: {error}", file=sys.stderr)
+        return 1
+    report.emit()
+    if os.environ.get("YERLIN_KEEP_RAW") != "1":
+        (Path(args.run_dir) / f"{args.bench}.raw").unlink(missing_ok=True)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

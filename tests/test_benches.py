@@ -1,0 +1,57 @@
+"""Tests of the testbench figures built on the waveform measurements."""
+import numpy as np
+import pytest
+
+from measure import MeasurementError
+from measure.benches import both_on, rails_settled_at, supply_current
+
+MN1 = "i(@n.xdut.xoutput.xmn1.nsg13_lv_nmos[ids])"
+MP4 = "i(@n.xdut.xoutput.xmp4.nsg13_lv_pmos[ids])"
+
+
+def overlap_case(first, second):
+    time = np.arange(0, 1000) * 1e-12
+    mn1 = np.zeros(time.shape)
+    mp4 = np.zeros(time.shape)
+    start, length = first
+    mn1[start:start + length] = 0.05
+    mp4[start:start + length] = -0.05
+    start, length = second
+    mn1[start:start + length] = 0.05
+    mp4[start:start + length] = -0.05
+    return {"time": time, MN1: mn1, MP4: mp4}
+
+
+@pytest.mark.parametrize("first, second", [((100, 30), (500, 200)), ((100, 200), (500, 30))])
+def test_both_on_takes_the_longest_overlap_in_either_order(first, second):
+    assert both_on(overlap_case(first, second)) == pytest.approx(200e-12)
+
+
+def test_both_on_needs_both_devices():
+    waves = overlap_case((100, 30), (500, 200))
+    waves[MP4][500:700] = 0.0
+    assert both_on(waves) == pytest.approx(30e-12)
+
+
+def test_both_on_without_currents_fails():
+    waves = overlap_case((100, 30), (500, 200))
+    del waves[MN1]
+    with pytest.raises(MeasurementError):
+        both_on(waves)
+
+
+def test_rails_ready_waits_for_the_slower_rail():
+    time = np.linspace(0, 100e-9, 1001)
+    waves = {"time": time, "v(vddh_ip)": 2.4 * time / 100e-9,
+             "v(vmid_ip)": 1.2 * np.clip(time / 80e-9, 0, 1)}
+    assert rails_settled_at(waves, 2.4, 1.2) == pytest.approx(90e-9, rel=1e-3)
+    waves["v(vmid_ip)"] = 1.2 * time / 100e-9
+    waves["v(vddh_ip)"] = 2.4 * np.clip(time / 80e-9, 0, 1)
+    assert rails_settled_at(waves, 2.4, 1.2) == pytest.approx(90e-9, rel=1e-3)
+
+
+def test_supply_current_is_what_the_source_delivers():
+    waves = {"i(vvddh)": np.array([-0.02, -0.03])}
+    assert supply_current(waves, "vvddh") == pytest.approx([0.02, 0.03])
+    with pytest.raises(MeasurementError):
+        supply_current(waves, "vvmid")
