@@ -6,6 +6,7 @@ CONFIG := signoff/yerlin.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 BENCH ?= system
+SAMPLES ?= 0
 
 LEAVES := $(filter-out circuits/yerlin.sp,$(wildcard circuits/*.sp))
 RTL := rtl/trim_search.sv rtl/trim_search_cosim.sv
@@ -13,9 +14,14 @@ RTL := rtl/trim_search.sv rtl/trim_search_cosim.sv
 .PHONY: all build test pytest signoff sim pending clean
 
 all: build
-	signoff sim $(CONFIG) system --corner tt
+	signoff sim $(CONFIG) system --corner tt --samples 0
 
-build: build/rtl/trim_search_cosim build/stress/yerlin.save
+build: build/python.stamp build/rtl/trim_search_cosim build/stress/yerlin.save
+
+build/python.stamp: requirements.txt
+	@mkdir -p $(@D)
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	@touch $@
 
 build/rtl/trim_search_cosim: $(RTL)
 	@mkdir -p $(@D)
@@ -28,7 +34,7 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 sim: build
-	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples $(SAMPLES)
 
 signoff: build
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done

@@ -1,6 +1,7 @@
 * Trimmed delay line
 .subckt delay_line in out c0 c1 c2 c3 c4 vdd vss
-* code buffers, two per bit, minimum size since the code is static
+* code buffers, two per bit, minimum size since the code is static; bits 2 to 4 drive
+* four to sixteen switch pairs and are wider to hold them
 xnb0a cb0 c0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xpb0a cb0 c0 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xnb0b s0 cb0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -9,18 +10,31 @@ xnb1a cb1 c1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.2
 xpb1a cb1 c1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xnb1b s1 cb1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xpb1b s1 cb1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xnb2a cb2 c2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xpb2a cb2 c2 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xnb2b s2 cb2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xpb2b s2 cb2 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xnb3a cb3 c3 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xpb3a cb3 c3 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xnb3b s3 cb3 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xpb3b s3 cb3 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xnb4a cb4 c4 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xpb4a cb4 c4 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xnb4b s4 cb4 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xpb4b s4 cb4 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xnb2a cb2 c2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpb2a cb2 c2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xnb2b s2 cb2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpb2b s2 cb2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xnb3a cb3 c3 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpb3a cb3 c3 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xnb3b s3 cb3 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpb3b s3 cb3 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xnb4a cb4 c4 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpb4a cb4 c4 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xnb4b s4 cb4 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpb4b s4 cb4 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* static switch gates, decoupled so the switched units cannot kick them past a rail
+* about 5 fF per unit gate they drive
+xdn0 cb0 vss cap_cmim w=1.83u l=1.83u
+xdp0 s0 vss cap_cmim w=1.83u l=1.83u
+xdn1 cb1 vss cap_cmim w=2.58u l=2.58u
+xdp1 s1 vss cap_cmim w=2.58u l=2.58u
+xdn2 cb2 vss cap_cmim w=3.65u l=3.65u
+xdp2 s2 vss cap_cmim w=3.65u l=3.65u
+xdn3 cb3 vss cap_cmim w=5.16u l=5.16u
+xdp3 s3 vss cap_cmim w=5.16u l=5.16u
+xdn4 cb4 vss cap_cmim w=7.30u l=7.30u
+xdp4 s4 vss cap_cmim w=7.30u l=7.30u
 
 * first stage, its strength sets the LSB (about 1.5 ps per unit at tt)
 xn1 a in vss vss sg13_lv_nmos w=4.4u l=0.13u ng=2 as=1.496p ad=0.836p ps=10.16u pd=5.16u

@@ -73,6 +73,29 @@ Detector offsets of -23 and -55 ps
    A clocked-inverter master moved the decision offsets to -23 ps and -55 ps. The pass-gate master was
    restored.
 
+Drain-source stress of the cascodes
+-----------------------------------
+
+The drain-stress rows ask for at most 1.32 V drain-source on every device while it conducts over 1 mA.
+With the gate edges aligned, as the skew row requires, MN2 starts to conduct while OUT still sits near
+VDDH, and MP3 does the same on rising edges. Three attempts are planned before the rows are declared out of
+reach. Only the first has been run.
+
+Attempt 1, aligned hard switching
+   The system testbench at tt (schematic, code set by the search, skew after trim 2.3 ps) gives 1.99 V on
+   MP3 at 4.87 ns, in the first cycles after EN rises, and 1.90 V on MP3 at 27.8 ns in steady switching.
+   The output block testbench gives 1.79 V on MN2 and 1.84 V on MP3 at tt and 1.98 V on both at fast_cold.
+   The cause is as predicted: each cascode takes the whole step of its middle node while its channel
+   already carries the load current. The row stays unmet.
+
+Attempt 2, Cs detuned inductive
+   Not run yet. The plan is to lower Cs until OUT moves on the load current before the opposite side turns
+   on, with the fastest gate edges that the skew row allows.
+
+Attempt 3, a designed dead time
+   Not run yet. About 40 ps of dead time should remove the stress and break the 5 ps skew row, which the
+   run must show.
+
 Testbench traps
 ---------------
 

@@ -1,0 +1,99 @@
+# Yerlin
+
+Yerlin is a 2.4 GHz class-D power amplifier unit for the radio of a wireless microcontroller on IHP
+SG13G2. It delivers over 10 dBm into 50 ohm from a 2.4 V supply (VDDH) with 1.2 V devices only: two
+sg13_lv transistors are stacked on each side of the output, and their cascode gates sit at a mid rail
+VMID of VDDH/2. The low-side gate is driven in the 0 to VMID domain and the high-side gate in the VMID
+to VDDH domain, which receives the carrier through AC coupling. A 5-bit delay line in the low-side path
+aligns the two gate edges, and a bang-bang phase detector with a binary search in SystemVerilog sets its
+code in production. EN and MODE switch the output on at a carrier edge, and off with either every output
+device off (MODE 0) or the low side on (MODE 1).
+
+## Block diagram
+
+```
+                      low domain (0..VMID)                                   high domain (VMID..VDDH)
+RFIN -> rx_low -> delay_line[CODE] -> chain_low -> car_low -> gate_nor -> final_low -> GN -- MN1 (GN), MN2 (VMID)
+   |                                                   ^                                          |  OUT
+   +--> delay_fixed -> rx_high (AC coupled) -> chain_high -> car_high -> gate_nand -> final_high -> GP -- MP4 (GP), MP3 (VMID)
+EN -> release_delay -> en_late (fall delayed 2 ns) -> mode term of gate_nor, clears
+EN -> en_retime (clocked by car_low) -> level_shift_low / level_shift_high -> enable_latch (one per domain) -> gates
+GN, GP -> tap (AC coupled, two identical) -> detector_ff pd_a (D = GN tap), pd_b (D = GP tap) -> trim_search -> CODE
+```
+
+Every block is a hand-written SPICE subcircuit in `circuits/`, one block a file, with the reason for
+each size beside the device. `circuits/yerlin.sp` is the top level. The trim logic is
+`rtl/trim_search.sv`, and in simulation it runs in Icarus Verilog inside ngspice through d_cosim.
+
+## Results
+
+All figures below come from schematic simulations (kit devices with junction areas and estimated wire
+loads, no layout) of the whole circuit with the trim logic in the loop. None comes from an extracted
+layout or from the model, neither of which exists yet. The corner is tt (2.40 V, 27 C) unless stated.
+
+RESULTS_TABLE
+
+The drain-stress rows are known to be out of reach with aligned gate edges. See
+[doc/design_review.rst](doc/design_review.rst) and [doc/failures.rst](doc/failures.rst).
+Every row that is not met and every part that is not built yet is listed, with its reason, in
+`signoff/pending`.
+
+## Getting started
+
+You need a machine with the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with its d_cosim and Icarus
+co-simulation library (`ivlng`), Icarus Verilog, Python 3 and the `signoff` command. `signoff` is the
+project's sign-off tool. It judges every figure against the locked limits in
+`signoff/yerlin.limits.toml`, and only a run whose last line reads SIGNOFF PASS is signed off. A run
+that ends SIGNOFF OPEN has failures that are all listed in `signoff/pending`.
+
+```
+pip install -r requirements.txt
+make          # builds the logic and runs the system testbench at tt, printing its figures
+make test     # what CI runs: build, measurement tests, signoff run on every configuration, open items
+```
+
+`make sim BENCH=mode CORNER=slow_cold` runs one testbench at one corner while you work. Add
+`SAMPLES=8` to it for the mismatch samples. A whole `make test` takes about CI_MINUTES minutes on 8 cores.
+
+## Testbenches
+
+| Testbench | Deck | What it runs | Figures |
+|---|---|---|---|
+| system | `benches/system.sp` | EN at 1 ns, trim from reset at 12.5 ns, 12 settled cycles after TRIM_DONE | pout_dbm, efficiency_pct, power_mw, skew_before_ps, skew_after_ps, code, trim_range, stress figures |
+| mode | `benches/mode.sp` | EN rises from each MODE, falls at the end of a high half, at the end of a low half, in MODE 1, at six phases of a carrier cycle, and twice with the carrier stopped | off_mode0_db, off_mode1_db, settle_mode0_cycles, settle_mode1_cycles, wrong_off_states, both_on_ps, en_to_gn_ns, en_to_gp_ns, stress figures |
+| startup | `benches/startup.sp` | rails ramp together in 100 ns, carrier from 90%, EN 10 ns later | settle_ns, stress figures |
+| detector | `benches/detector.sp` | two taps and both detector flip-flops with a swept edge offset | pd_a_offset_ps, pd_b_offset_ps, tap delays |
+
+Every testbench drives RFIN, EN, MODE and CLK through inverters of kit devices with 20 to 30 ps edges and
+feeds VDDH and VMID through 0.2 nH and 0.1 ohm each. OUT drives the kit's bond pad model (an empty
+placeholder in this kit release, so 100 fF stands in for the pad), a 1 nH bond wire (Q 30), a 5.63 nH
+series inductor (Q 15), 0.663 pF and 50 ohm. The stress figures give the largest gate-source or
+gate-drain voltage of any device, the largest drain-source voltage while it conducts over 1 mA, and the
+largest drain-source voltage otherwise, each with the device and the instant in the testbench log.
+
+The measurements (`measure/`) are Python: the fundamental power over whole carrier cycles on a uniform
+grid, power from each rail, gate-edge skew, per-cycle settling and device stress. `tests/` holds their
+tests. In the mode testbench each static off state is checked against the logic table before its
+off-state figure is printed: in MODE 0 the output stack must carry under 100 uA with GN low and GP high,
+and in MODE 1 OUT must stay within 50 mV of VSS with GN high and GP high.
+
+## Deviations from the plan
+
+- The system testbench raises EN at 1 ns instead of starting with EN high in the operating point,
+  because the operating point leaves the enable latches and level shifters in an arbitrary state.
+- MODE acts only in the low domain, because with EN low the high side is off for both values. Only EN
+  and its release-delayed copy cross into the high domain.
+- EN is retimed on the carrier before the level shifters, and the release-delayed EN clears the
+  enable latches, as the second review of the plan asks.
+
+## Repository
+
+| Path | Contents |
+|---|---|
+| `circuits/` | one SPICE subcircuit per block, and the top level `yerlin.sp` |
+| `rtl/` | the trim search and its d_cosim wrapper |
+| `benches/` | system, mode, startup and detector decks, the testbench harness, block decks in `blocks/` |
+| `measure/` | measurements that the decks' post scripts run |
+| `signoff/` | the locked limits, the sign-off configuration and the pending list |
+| `tests/` | measurement tests, their cases, and the planted faults |
+| `doc/` | the design review, the failure log and the datasheet |
