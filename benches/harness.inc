@@ -13,16 +13,6 @@ xn out mid vss vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd
 xp out mid vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u
 .ends bench_drive
 
-* Gated carrier driver, out follows car while run is high and rests low otherwise
-.subckt bench_gated_drive car run out vdd vss
-xn1 nand car mid vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xn2 mid run vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xp1 nand car vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xp2 nand run vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xn out nand vss vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
-xp out nand vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u
-.ends bench_gated_drive
-
 * Output load
 * The kit's bond pad model is an empty placeholder, so 100 fF stands in for the pad itself.
 .subckt bench_load out load vss

@@ -14,9 +14,14 @@ rvmid vmid_r vmid_ip 0.1
 vdrive drive 0 {vmid}
 
 * Carrier, 2.4 GHz, stopped twice to test EN low without it
-vcarrier carrier 0 pulse(0 {vmid} 0.1n 30p 30p 178.33p 416.67p)
+* The carrier sits at VMID/2 in the operating point, its mean once running, so the AC-coupled
+* receivers start at their running bias instead of settling for several of their 2 to 5 ns time constants.
+vcarrier carrier 0 pwl(0 {vmid/2} 0.1n {vmid/2} 0.13n {vmid} 0.30833n {vmid} 0.33833n 0
++ 0.51667n 0 0.54667n {vmid} 0.725n {vmid} 0.755n 0 0.93333n 0) r=0.51667n
 vrun run 0 pwl(0 {vmid} 69n {vmid} 69.03n 0 76.6n 0 76.63n {vmid} 79.5n {vmid} 79.53n 0)
-xdrive_rf carrier run rfin drive 0 bench_gated_drive
+* Gate the carrier ahead of the driver; a gated driver stage stopped the operating point at slow_cold.
+bgate carrier_run 0 v = v(carrier) * v(run) / {vmid}
+xdrive_rf carrier_run rfin drive 0 bench_drive
 
 * Trim logic held in reset, so CODE stays 10000
 vclock clock 0 pulse(0 {vmid} 0.37n 30p 30p 803.33p 1.66667n)
@@ -55,7 +60,9 @@ crange trim_range 0 5f
 xload out load 0 bench_load
 
 .save v(load) v(out) v(vddh_ip) v(vmid_ip) i(vvddh) i(vvmid) v(rfin) v(en) v(mode)
-.option method=gear klu
+.option method=gear
+* Seed the operating point at the rails; without it the mode testbench diverged at slow_cold.
+.nodeset v(vddh_ip)={vdd} v(vmid_ip)={vmid} v(vddh_r)={vdd} v(vmid_r)={vmid}
 .tran 5p 87.2n
 
 .control

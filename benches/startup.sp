@@ -41,7 +41,7 @@ crange trim_range 0 5f
 xload out load 0 bench_load
 
 .save v(load) v(out) v(vddh_ip) v(vmid_ip) i(vvddh) i(vvmid) v(rfin) v(en)
-.option method=gear klu
+.option method=gear
 .tran 5p 150n
 
 .control

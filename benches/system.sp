@@ -14,17 +14,20 @@ rvmid vmid_r vmid_ip 0.1
 vdrive drive 0 {vmid}
 
 * Carrier, 2.4 GHz
-vcarrier carrier 0 pulse(0 {vmid} 0.1n 30p 30p 178.33p 416.67p)
+* The carrier sits at VMID/2 in the operating point, its mean once running, so the AC-coupled
+* receivers start at their running bias instead of settling for several of their 2 to 5 ns time constants.
+vcarrier carrier 0 pwl(0 {vmid/2} 0.1n {vmid/2} 0.13n {vmid} 0.30833n {vmid} 0.33833n 0
++ 0.51667n 0 0.54667n {vmid} 0.725n {vmid} 0.755n 0 0.93333n 0) r=0.51667n
 xdrive_rf carrier rfin drive 0 bench_drive
 
 * Trim clock, 600 MHz, unrelated in phase to the carrier
 vclock clock 0 pulse(0 {vmid} 0.37n 30p 30p 803.33p 1.66667n)
 xdrive_clk clock clk drive 0 bench_drive
 
-* Enable at 1 ns, reset released at 12 ns, search started at 12.5 ns
+* Enable at 0.5 ns, reset released at 12 ns, search started at 12.5 ns
 * EN rises after the operating point rather than being high in it, because the operating point leaves
 * the enable latches and level shifters in an arbitrary state that is not an operating condition.
-ven en_level 0 pwl(0 0 1n 0 1.03n {vmid})
+ven en_level 0 pwl(0 0 0.5n 0 0.53n {vmid})
 xdrive_en en_level en drive 0 bench_drive
 vmode mode_level 0 0
 xdrive_mode mode_level mode drive 0 bench_drive
@@ -47,7 +50,9 @@ xload out load 0 bench_load
 
 .save v(load) v(out) v(vddh_ip) v(vmid_ip) i(vvddh) i(vvmid) v(rfin) v(en) v(trim_start)
 .save v(trim_done) v(trim_range) v(code0) v(code1) v(code2) v(code3) v(code4)
-.option method=gear klu
+.option method=gear
+* Seed the operating point at the rails; without it the mode testbench diverged at slow_cold.
+.nodeset v(vddh_ip)={vdd} v(vmid_ip)={vmid} v(vddh_r)={vdd} v(vmid_r)={vmid}
 .tran 5p 74n
 
 .control

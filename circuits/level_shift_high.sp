@@ -1,38 +1,45 @@
 * High-side level shifter
 .subckt level_shift_high in out vtop vbot vsub
-* input inverter in the low rails, sized for the two kick MIMs on inb
-xni inb in vsub vsub sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xpi inb in vbot vbot sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* input inverter
+* 1.5u/3u: drives the b-side pull-down and two kick capacitors
+xni inb in vsub vsub sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xpi inb in vbot vbot sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 
-* pull-down pair, small: it holds the state, the kicks below make the edges
-xnina da in vsub vsub sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xninb db inb vsub vsub sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* input pull-downs
+* 1u: the pull-down stack must clearly beat the latch PMOS for a unique DC state
+xnia da in vsub vsub sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xnib db inb vsub vsub sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* NMOS cascodes keep the input pair below the low rail; two fingers halve the drain junction
-xnca ca vbot da vsub sg13_lv_nmos w=0.6u l=0.13u ng=2 as=0.204p ad=0.114p ps=2.56u pd=1.36u
-xncb cb vbot db vsub sg13_lv_nmos w=0.6u l=0.13u ng=2 as=0.204p ad=0.114p ps=2.56u pd=1.36u
+* NMOS cascodes, gate at vbot
+* 1u in two fingers: shared drain keeps the cascode node light
+xnca ca vbot da vsub sg13_lv_nmos w=1u l=0.13u ng=2 as=0.34p ad=0.19p ps=3.36u pd=1.76u
+xncb cb vbot db vsub sg13_lv_nmos w=1u l=0.13u ng=2 as=0.34p ad=0.19p ps=3.36u pd=1.76u
 
-* PMOS cascodes stop the latch nodes above the bottom rail; two fingers as above
-xpca ca vbot la vtop sg13_lv_pmos w=1.2u l=0.13u ng=2 as=0.408p ad=0.228p ps=3.76u pd=1.96u
-xpcb cb vbot lb vtop sg13_lv_pmos w=1.2u l=0.13u ng=2 as=0.408p ad=0.228p ps=3.76u pd=1.96u
+* PMOS cascodes, gate at vbot
+* 1.5u in two fingers: about five times the latch PMOS, shared diffusion on the latch node
+xpca la vbot ca vtop sg13_lv_pmos w=1.5u l=0.13u ng=2 as=0.51p ad=0.285p ps=4.36u pd=2.26u
+xpcb lb vbot cb vtop sg13_lv_pmos w=1.5u l=0.13u ng=2 as=0.51p ad=0.285p ps=4.36u pd=2.26u
 
-* latch: PMOS pull-ups weak enough that a cascode near threshold still holds a node low; no
-* NMOS keepers, because a pulled node stops one PMOS threshold above the bottom rail and a
-* keeper there would hold the other side down
-xpla la lb vtop vtop sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xplb lb la vtop vtop sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* cross-coupled latch
+* 0.3u/0.3u: weak enough that the stack pulls a fully-on latch PMOS well below vtop
+xpla la lb vtop vtop sg13_lv_pmos w=0.3u l=0.3u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xplb lb la vtop vtop sg13_lv_pmos w=0.3u l=0.3u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* edge kicks: each input edge moves both latch nodes and both cascode nodes the way they
-* must go, because the rising side otherwise charges its cascode node through the weak pull-up
-xka inb la cap_cmim w=3u l=3u
-xkb in lb cap_cmim w=3u l=3u
-xkca inb ca cap_cmim w=2u l=2u
-xkcb in cb cap_cmim w=2u l=2u
+* edge kicks
+* The weak latch PMOS cannot lift a rising node and its cascode node in time, so each
+* input edge moves both nodes of each side capacitively. The DC state does not depend on them.
+* 24 fF on the latch node, 9 fF on the cascode node: a rising node must pass the output
+* trip point from the kick alone at slow_cold.
+xka inb la cap_cmim w=4u l=4u
+xkb in lb cap_cmim w=4u l=4u
+xkca inb ca cap_cmim w=2.5u l=2.5u
+xkcb in cb cap_cmim w=2.5u l=2.5u
 
-* output inverter, PMOS-heavy so a node one threshold above the bottom rail reads as low,
-* and a matching load on the other node
-xno out la vbot vsub sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xpo out la vtop vtop sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-xnd dummy lb vbot vsub sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xpd dummy lb vtop vtop sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+* output inverter and matching load on lb
+* 1.5u/2u: drives an enable latch input gate; a pulled-down latch node stops one PMOS
+* threshold above vbot, which the body-biased NMOS reads as low
+xno out la vbot vsub sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xpo out la vtop vtop sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xnd dummy lb vbot vsub sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xpd dummy lb vtop vtop sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 .ends level_shift_high

@@ -53,6 +53,56 @@ Level shifter deadlock
    NMOS keepers on the latch nodes held the rising side down. Without them, the rising side stalled for 1 to
    2 ns while charging its cascode node from 0 to VDDH. MIM edge kicks and a small DC pull-down were added.
 
+Level shifter with two DC states
+   The first level shifter held its state in a cross-coupled PMOS latch switched by MIM kicks, with
+   pull-downs as weak as the latch PMOS. In the whole circuit the operating point left both latch nodes
+   near 1.7 V, the outputs took about 2 ns to resolve, and the high domain enabled a cycle after the low
+   one. The pull-down stack was made about five times stronger than the latch PMOS, so each input level
+   has one DC solution. Cross-coupled NMOS clamps to VMID were tried and dropped, because they made a third
+   DC state.
+
+Level shifter latch node stranded below VMID
+   The kick on a latch node pushes the pulled-down side below VMID plus one PMOS threshold, where its
+   cascode is off, and a supply ramp strands it the same way. The latch PMOS then sees 1.61 V gate-source
+   in the mode testbench and 1.98 V during start-up at tt. Three fixes were tried in the block testbench at
+   tt, each building on the one before. Cross-coupled NMOS restore devices (0.3/0.3 um) from the latch
+   nodes to VMID gave a wrong operating point with 30 to 39 uA idle, because the stack pulls a node only to
+   VMID plus one threshold, the switching point of the restored inverter. At 0.15/1 um the high shifter's
+   stress fell to 1.28 V at power-up, but its fall delay grew to 1267 ps, and the low copy, without body
+   effect, lost its operating point. With the latch PMOS at 0.3 um and no restore in the low copy, every
+   stress stayed at or below 1.284 V, but the high fall took 782 ps against the 250 ps budget. The first
+   cut is kept, and the rows that this breaks stay open.
+
+Delay line code nodes kicked below VSS
+   The static gate nodes of the switched units were held by minimum code buffers, and the units' channel
+   charge kicked them to -0.21 V at every carrier edge, which put 1.42 V across a buffer's gate. Each code
+   node now has a MIM decoupling capacitor of about 5 fF per unit gate, and the buffers of bits 2 to 4 are
+   wider.
+
+Tap receiver output past its rail
+   With a coupling divider of one half, the tap receiver's own gate-drain capacitance kicked its output
+   250 mV past the rail on the fast GN and GP edges, so the next gate saw 1.45 V. The coupling capacitor
+   was reduced from 11.5 um to 8 um square, which divides by about one third.
+
+Low path dead at slow_cold
+   In the system testbench at slow_cold the receiver rx_low swung only 0 to 1.0 V into the loaded first
+   stage of the delay line, the line's output did not reach the rails within a half period, and chain_low
+   stopped toggling, so GN stayed high and the output delivered -10.5 dBm. A two-stage buffer after each
+   receiver (rx_low and rx_high alike) was tried. It moved the skew at code 10000 to 41 ps at tt, because the
+   high-domain copy is slower with the body effect, so every search ended at 11111. The buffer was taken
+   out again, and the low path at slow_cold is still open.
+
+Duty difference of 28 ps at slow_hot
+   At slow_hot car_low is high for 200.5 ps and car_high for 210.4 ps, and GN and GP differ by about 20 ps
+   more through the gates and final drivers, so rising and falling edges can't both be aligned: after the
+   search the skew is 12.8 ps on rising and -15.5 ps on falling edges, and one pass ends at a code limit.
+   This is still open.
+
+Enable too late at slow_hot
+   In the mode testbench at slow_hot the high side enabled 6.5 ns after EN while the low side took
+   0.6 ns, and MN1 and MP4 conducted together for 227 ps. The retiming flip-flop, the level shifter and the
+   latch together need more than one carrier period there. This is still open.
+
 Enable logic, taps and detectors
 --------------------------------
 
@@ -104,7 +154,18 @@ ngspice control language
    variable named like a saved node vector (vmid) hides the vector. Each ``tran`` opens a new plot and hides
    earlier vectors.
 
+Operating point failure at slow_cold
+   The mode testbench's operating point diverged to NaN at slow_cold, starting at the supply nodes, with and
+   without KLU, and with gmin raised. A node set of the four supply nodes at their rails lets it converge,
+   and the system and mode decks carry it. A gated NAND stage in the bench's carrier driver also stopped the
+   operating point there, so the carrier is now gated ahead of a plain driver.
+
+Operating point failure with KLU
+   With the KLU solver the system testbench's operating point failed at slow_cold (singular matrix, then
+   'timestep too small' in the transient operating point). The sparse solver finds it, so the decks do not
+   set KLU, at about 20% more CPU time.
+
 Slow system run
    The system testbench took 8.5 CPU-minutes at tt with a 1 ps print step (which ngspice also takes as the
-   largest time step) and reltol of 1e-4. A 5 ps print step, the default reltol and the KLU solver bring it
-   to 4.7 CPU-minutes with 27,900 time points.
+   largest time step) and reltol of 1e-4. A 5 ps print step and the default reltol bring it to about 4 to 5
+   CPU-minutes.

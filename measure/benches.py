@@ -2,6 +2,7 @@
 import argparse
 import os
 import sys
+from contextlib import contextmanager
 from pathlib import Path
 
 import numpy as np
@@ -32,10 +33,23 @@ OFF_DELAY = 4.5e-9
 
 
 class Report:
-    """Figures in the order they are printed."""
+    """Figures in the order they are printed.
+
+    A group of figures that can't be measured prints a note instead, so its rows get no value and fail
+    while the other groups still report.
+    """
 
     def __init__(self):
         self.lines = []
+        self.missing = []
+
+    @contextmanager
+    def group(self, name):
+        try:
+            yield
+        except MeasurementError as error:
+            self.missing.append(name)
+            self.note(f"{name}: not measured: {error}")
 
     def figure(self, name, value, digits=5):
         if not np.isfinite(value):
@@ -106,51 +120,55 @@ def system(run_dir, root):
     report = Report()
     time = waves["time"]
 
-    # Find the search
+    # Find the search and read the code
     start = first_edge(waves, "trim_start", vmid / 2, 1)
-    done = first_edge(waves, "trim_done", vmid / 2, 1, after=start)
-    window = done + 2 * PERIOD
-    stop = window + SETTLED_CYCLES * PERIOD
-    if stop > time[-1]:
-        raise MeasurementError(f"the run ends at {time[-1] * 1e9:.2f} ns, before 12 settled cycles "
-                               f"after TRIM_DONE at {done * 1e9:.2f} ns")
-    report.figure("trim_done_ns", done * 1e9)
+    with report.group("search"):
+        done = first_edge(waves, "trim_done", vmid / 2, 1, after=start)
+        window = done + 2 * PERIOD
+        stop = window + SETTLED_CYCLES * PERIOD
+        if stop > time[-1]:
+            raise MeasurementError(f"the run ends at {time[-1] * 1e9:.2f} ns, before 12 settled cycles "
+                                   f"after TRIM_DONE at {done * 1e9:.2f} ns")
+        report.figure("trim_done_ns", done * 1e9)
+        code = 0
+        for bit in range(5):
+            level = vector(waves, f"code{bit}")[-1]
+            if abs(level - vmid / 2) < 0.3 * vmid:
+                raise MeasurementError(f"CODE[{bit}] sits at {level:.3f} V, neither 0 nor 1")
+            code |= int(level > vmid / 2) << bit
+        report.figure("code", code)
+        report.figure("trim_range", int(vector(waves, "trim_range")[-1] > vmid / 2))
 
-    # Read the code
-    code = 0
-    for bit in range(5):
-        level = vector(waves, f"code{bit}")[-1]
-        if abs(level - vmid / 2) < 0.3 * vmid:
-            raise MeasurementError(f"CODE[{bit}] sits at {level:.3f} V, neither 0 nor 1")
-        code |= int(level > vmid / 2) << bit
-    trim_range = int(vector(waves, "trim_range")[-1] > vmid / 2)
-    report.figure("code", code)
-    report.figure("trim_range", trim_range)
-
-    # Measure power and efficiency
-    pout = fundamental_power(time, vector(waves, "load"), FREQUENCY, window, SETTLED_CYCLES, LOAD_OHMS)
-    p_vddh, p_vmid, p_vmid_signed = rail_power(waves, window, stop)
-    total = p_vddh + p_vmid
-    if total <= 0:
-        raise MeasurementError("the supplies deliver no power")
-    report.figure("pout_dbm", dbm(pout), 5)
-    report.figure("pout_mw", pout * 1e3, 5)
-    report.figure("power_vddh_mw", p_vddh * 1e3, 5)
-    report.figure("power_vmid_mw", p_vmid_signed * 1e3, 5)
-    report.figure("power_mw", total * 1e3, 5)
-    report.figure("efficiency_pct", 100 * pout / total, 4)
+    # Measure power and efficiency over the settled cycles
+    if "search" not in report.missing:
+        with report.group("power"):
+            pout = fundamental_power(time, vector(waves, "load"), FREQUENCY, window, SETTLED_CYCLES, LOAD_OHMS)
+            p_vddh, p_vmid, p_vmid_signed = rail_power(waves, window, stop)
+            total = p_vddh + p_vmid
+            if total <= 0:
+                raise MeasurementError("the supplies deliver no power")
+            report.figure("pout_dbm", dbm(pout), 5)
+            report.figure("pout_mw", pout * 1e3, 5)
+            report.figure("power_vddh_mw", p_vddh * 1e3, 5)
+            report.figure("power_vmid_mw", p_vmid_signed * 1e3, 5)
+            report.figure("power_mw", total * 1e3, 5)
+            report.figure("efficiency_pct", 100 * pout / total, 4)
 
     # Measure skew before and after trim
-    before, before_rise, before_fall = gate_skew(waves, vdd, vmid, start - SETTLED_CYCLES * PERIOD, start)
-    after, after_rise, after_fall = gate_skew(waves, vdd, vmid, window, stop)
-    report.figure("skew_before_ps", before * 1e12, 4)
-    report.figure("skew_before_rise_ps", before_rise * 1e12, 4)
-    report.figure("skew_before_fall_ps", before_fall * 1e12, 4)
-    report.figure("skew_after_ps", after * 1e12, 4)
-    report.figure("skew_after_rise_ps", after_rise * 1e12, 4)
-    report.figure("skew_after_fall_ps", after_fall * 1e12, 4)
+    with report.group("skew before trim"):
+        before, before_rise, before_fall = gate_skew(waves, vdd, vmid, start - SETTLED_CYCLES * PERIOD, start)
+        report.figure("skew_before_ps", before * 1e12, 4)
+        report.figure("skew_before_rise_ps", before_rise * 1e12, 4)
+        report.figure("skew_before_fall_ps", before_fall * 1e12, 4)
+    if "search" not in report.missing:
+        with report.group("skew after trim"):
+            after, after_rise, after_fall = gate_skew(waves, vdd, vmid, window, stop)
+            report.figure("skew_after_ps", after * 1e12, 4)
+            report.figure("skew_after_rise_ps", after_rise * 1e12, 4)
+            report.figure("skew_after_fall_ps", after_fall * 1e12, 4)
 
-    stress_figures(report, waves, run_dir, root)
+    with report.group("stress"):
+        stress_figures(report, waves, run_dir, root)
     return report
 
 
@@ -214,72 +232,78 @@ def mode(run_dir, root):
         previous_mode = mode_at(rise)
         amplitudes = cycle_amplitudes(time, vector(waves, "load"), FREQUENCY, rise, cycles)
         final = float(np.mean(amplitudes[-4:]))
-        settle[previous_mode].append(settle_cycles(amplitudes, final))
         on_amplitude[previous_mode].append(final)
-        report.note(f"EN rise at {rise * 1e9:.3f} ns from MODE {previous_mode}: settled after "
-                    f"{settle[previous_mode][-1]} cycles")
+        with report.group(f"settling after the EN rise at {rise * 1e9:.3f} ns"):
+            settle[previous_mode].append(settle_cycles(amplitudes, final))
+            report.note(f"EN rise at {rise * 1e9:.3f} ns from MODE {previous_mode}: settled after "
+                        f"{settle[previous_mode][-1]} cycles")
     for value in (0, 1):
-        if not settle[value]:
+        if not on_amplitude[value]:
             raise MeasurementError(f"no EN rise from MODE {value} with 10 cycles of carrier")
-        report.figure(f"settle_mode{value}_cycles", max(settle[value]))
+        if len(settle[value]) == len(on_amplitude[value]):
+            report.figure(f"settle_mode{value}_cycles", max(settle[value]))
     on_power = min(min(amplitudes) for amplitudes in on_amplitude.values()) ** 2 / (2 * LOAD_OHMS)
 
     # Delay from the first EN rise to the first change of each gate
-    first_rise = rises[0]
-    gn_change = first_edge(waves, "xdut.gn", vmid / 2, 1, after=first_rise)
-    gp_change = first_edge(waves, "xdut.gp", (vdd + vmid) / 2, -1, after=first_rise)
-    report.figure("en_to_gn_ns", (gn_change - first_rise) * 1e9)
-    report.figure("en_to_gp_ns", (gp_change - first_rise) * 1e9)
+    with report.group("enable delays"):
+        first_rise = rises[0]
+        gn_change = first_edge(waves, "xdut.gn", vmid / 2, 1, after=first_rise)
+        gp_change = first_edge(waves, "xdut.gp", (vdd + vmid) / 2, -1, after=first_rise)
+        report.figure("en_to_gn_ns", (gn_change - first_rise) * 1e9)
+        report.figure("en_to_gp_ns", (gp_change - first_rise) * 1e9)
 
     # Check each static off state before its figure
-    out = vector(waves, "out")
-    off_results = {0: [], 1: []}
-    checked = {0: 0, 1: 0}
-    failures = 0
-    for fall in falls:
-        start = fall + OFF_DELAY
-        stop = next_event(fall) - 0.1e-9
-        if stop - start < 4 * PERIOD:
-            continue
-        value = mode_at(start)
-        running = carrier_runs(start, stop)
-        window = (time >= start) & (time <= stop)
-        gn_high = float(np.min(vector(waves, "xdut.gn")[window])) > 0.9 * vmid
-        gn_low = float(np.max(vector(waves, "xdut.gn")[window])) < 0.1 * vmid
-        gp_high = float(np.min(vector(waves, "xdut.gp")[window])) > vdd - 0.1 * vmid
-        carrier = "on" if running else "off"
-        if value == 0:
-            current = stack_current(waves, start, stop)
-            good = current < STACK_AMPS and gn_low and gp_high
-            report.note(f"EN fall at {fall * 1e9:.3f} ns, MODE 0, carrier {carrier}: stack current "
-                        f"{current * 1e6:.3f} uA, GN {'low' if gn_low else 'NOT LOW'}, GP "
-                        f"{'high' if gp_high else 'NOT HIGH'}: {'off' if good else 'WRONG STATE'}")
-        else:
-            worst = float(np.max(np.abs(out[window])))
-            good = worst < MODE1_OUT_VOLTS and gp_high and gn_high
-            report.note(f"EN fall at {fall * 1e9:.3f} ns, MODE 1, carrier {carrier}: OUT within "
-                        f"{worst * 1e3:.2f} mV of VSS, GN {'high' if gn_high else 'NOT HIGH'}, "
-                        f"GP {'high' if gp_high else 'NOT HIGH'}: {'low side on' if good else 'WRONG STATE'}")
-        failures += not good
-        checked[value] += 1
-        if good and running:
-            cycles = int((stop - start) / PERIOD)
-            off_results[value].append(off_state(waves, start, cycles))
-    if min(checked.values()) == 0:
-        raise MeasurementError("the run checks no off state in one of the modes")
-    report.figure("wrong_off_states", failures)
-    if failures == 0:
-        for value in (0, 1):
-            if not off_results[value]:
-                raise MeasurementError(f"no off state in MODE {value} with the carrier running")
-            worst = max(off_results[value])
-            if worst <= 0:
-                raise MeasurementError(f"the MODE {value} off state gives exactly zero power, so no ratio")
-            report.figure(f"off_mode{value}_db", 10 * np.log10(on_power / worst), 4)
+    with report.group("off states"):
+        out = vector(waves, "out")
+        off_results = {0: [], 1: []}
+        checked = {0: 0, 1: 0}
+        failures = 0
+        for fall in falls:
+            start = fall + OFF_DELAY
+            stop = next_event(fall) - 0.1e-9
+            if stop - start < 4 * PERIOD:
+                continue
+            value = mode_at(start)
+            running = carrier_runs(start, stop)
+            window = (time >= start) & (time <= stop)
+            gn_high = float(np.min(vector(waves, "xdut.gn")[window])) > 0.9 * vmid
+            gn_low = float(np.max(vector(waves, "xdut.gn")[window])) < 0.1 * vmid
+            gp_high = float(np.min(vector(waves, "xdut.gp")[window])) > vdd - 0.1 * vmid
+            carrier = "on" if running else "off"
+            if value == 0:
+                current = stack_current(waves, start, stop)
+                good = current < STACK_AMPS and gn_low and gp_high
+                report.note(f"EN fall at {fall * 1e9:.3f} ns, MODE 0, carrier {carrier}: stack current "
+                            f"{current * 1e6:.3f} uA, GN {'low' if gn_low else 'NOT LOW'}, GP "
+                            f"{'high' if gp_high else 'NOT HIGH'}: {'off' if good else 'WRONG STATE'}")
+            else:
+                worst = float(np.max(np.abs(out[window])))
+                good = worst < MODE1_OUT_VOLTS and gp_high and gn_high
+                report.note(f"EN fall at {fall * 1e9:.3f} ns, MODE 1, carrier {carrier}: OUT within "
+                            f"{worst * 1e3:.2f} mV of VSS, GN {'high' if gn_high else 'NOT HIGH'}, "
+                            f"GP {'high' if gp_high else 'NOT HIGH'}: {'low side on' if good else 'WRONG STATE'}")
+            failures += not good
+            checked[value] += 1
+            if good and running:
+                cycles = int((stop - start) / PERIOD)
+                off_results[value].append(off_state(waves, start, cycles))
+        if min(checked.values()) == 0:
+            raise MeasurementError("the run checks no off state in one of the modes")
+        report.figure("wrong_off_states", failures)
+        if failures == 0:
+            for value in (0, 1):
+                if not off_results[value]:
+                    raise MeasurementError(f"no off state in MODE {value} with the carrier running")
+                worst = max(off_results[value])
+                if worst <= 0:
+                    raise MeasurementError(f"the MODE {value} off state gives exactly zero power, so no ratio")
+                report.figure(f"off_mode{value}_db", 10 * np.log10(on_power / worst), 4)
 
     # Longest time with both output devices on
-    report.figure("both_on_ps", both_on(waves) * 1e12, 4)
-    stress_figures(report, waves, run_dir, root)
+    with report.group("both on"):
+        report.figure("both_on_ps", both_on(waves) * 1e12, 4)
+    with report.group("stress"):
+        stress_figures(report, waves, run_dir, root)
     return report
 
 
@@ -345,13 +369,15 @@ def startup(run_dir, root):
                 raise MeasurementError(f"no points in cycle {index} after start-up")
             good[index] &= values[window].min() < low + margin and values[window].max() > high - margin
 
-    if not good[-4:].all():
-        raise MeasurementError("the self-biased nodes and gates have not settled by the end of the run")
-    bad = np.nonzero(~good)[0]
-    settled = starts[bad[-1] + 1] + PERIOD if bad.size else starts[0] + PERIOD
     report.figure("rails_ready_ns", ready * 1e9)
-    report.figure("settle_ns", (settled - ready) * 1e9)
-    stress_figures(report, waves, run_dir, root)
+    with report.group("settling"):
+        if not good[-4:].all():
+            raise MeasurementError("the self-biased nodes and gates have not settled by the end of the run")
+        bad = np.nonzero(~good)[0]
+        settled = starts[bad[-1] + 1] + PERIOD if bad.size else starts[0] + PERIOD
+        report.figure("settle_ns", (settled - ready) * 1e9)
+    with report.group("stress"):
+        stress_figures(report, waves, run_dir, root)
     return report
 
 

@@ -55,3 +55,14 @@ def test_supply_current_is_what_the_source_delivers():
     assert supply_current(waves, "vvddh") == pytest.approx([0.02, 0.03])
     with pytest.raises(MeasurementError):
         supply_current(waves, "vvmid")
+
+
+def test_a_failed_group_leaves_its_figures_out():
+    from measure.benches import Report
+    report = Report()
+    with report.group("first"):
+        report.figure("kept", 1.5)
+    with report.group("second"):
+        raise MeasurementError("no edges")
+    assert report.missing == ["second"]
+    assert report.lines == ["kept = 1.5", "# second: not measured: no edges"]
