@@ -11,7 +11,7 @@ SAMPLES ?= 0
 LEAVES := $(filter-out circuits/yerlin.sp,$(wildcard circuits/*.sp))
 RTL := rtl/trim_search.sv rtl/trim_search_cosim.sv
 
-.PHONY: all build test pytest signoff sim pending clean
+.PHONY: all build test pytest signoff sim pending plots clean
 
 all: build
 	signoff sim $(CONFIG) system --corner tt --samples 0
@@ -38,6 +38,10 @@ sim: build
 
 signoff: build
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
+
+plots: build
+	-YERLIN_KEEP_RAW=1 signoff sim $(CONFIG) system --corner tt --samples 0 --out build/signoff/plots
+	$(PYTHON) scripts/plot_system.py build/signoff/plots/spec/system/tt/system.raw --output doc/img
 
 pending:
 	@echo "Open items (signoff/pending):"

@@ -148,4 +148,56 @@ part at its operating supply, and store the code.
 Characteristics
 ---------------
 
-DATASHEET_TABLE
+The table gives the schematic figures of the full sign-off run of 2026-12-19 at tt (2.40 V, 27 C),
+nominal devices. The README lists every corner and the rows that are still open.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Value at tt
+     - Limit
+   * - Output power at 2.4 GHz into 50 ohm
+     - 11.66 dBm
+     - at least 10 dBm
+   * - Efficiency, fundamental output over power from VDDH and VMID
+     - 27.4%
+     - at least 22%
+   * - Power from VDDH
+     - 53.5 mW
+     - at most 90 mW in total
+   * - Power returned into VMID
+     - 1.35 mW
+     -
+   * - Gate-edge skew at code 10000
+     - 8.8 ps
+     - reported
+   * - Gate-edge skew after trim (code 20)
+     - 3.9 ps
+     - at most 5 ps
+   * - Off-state attenuation, MODE 0 / MODE 1
+     - 84.4 / 106.8 dB
+     - at least 40 dB
+   * - Cycles from EN to within 0.5 dB of final, from MODE 0 / MODE 1
+     - 6 / 5
+     - at most 6
+   * - Delay from EN to the first change of GN / GP, from MODE 0
+     - 0.43 / 1.23 ns
+     -
+   * - Start-up, rails at 90% to settled bias and full gate swing
+     - 15 ns
+     - at most 50 ns
+   * - Trim duration, TRIM_START to TRIM_DONE
+     - 54.6 ns
+     -
+   * - Largest gate-source or gate-drain voltage, system testbench
+     - 1.364 V
+     - at most 1.32 V, not met
+   * - Largest drain-source voltage above 1 mA (MP3)
+     - 1.98 V
+     - at most 1.32 V, not met
+
+Note that the rows the datasheet marks "not met", and the slow corners, are open items of this first
+cut and are listed in ``signoff/pending``. The carrier at the first EN edge of MODE 0 turns MN1 on at
+once, because the release-delayed EN lifts the mode term before the retimed EN arrives, so OUT is pulled
+to VSS for about two carrier cycles before the output starts.

@@ -31,7 +31,52 @@ All figures below come from schematic simulations (kit devices with junction are
 loads, no layout) of the whole circuit with the trim logic in the loop. None comes from an extracted
 layout or from the model, neither of which exists yet. The corner is tt (2.40 V, 27 C) unless stated.
 
-RESULTS_TABLE
+The figures come from the full `signoff run signoff/yerlin.toml` of 2026-12-19 (schematic, nominal
+runs, worst of eight mismatch samples where the row has samples). "no value" means the testbench ran but
+the figure could not be measured, which fails the row.
+
+| Row | Limit | tt | slow_cold | slow_hot | fast_cold | Status |
+|---|---|---|---|---|---|---|
+| function_typical, output power (dBm) | at least 10 | 11.66 | | | | met |
+| pout, output power (dBm) | at least 10 | 11.66 | -10.49 | 10.47 | 12.40 | open: low path stops at slow_cold |
+| efficiency (%) | at least 22 | 27.38 | 0.16 | 25.14 | 27.34 | open: low path stops at slow_cold |
+| efficiency_stretch (%) | at least 30 | 27.38 | | | | stretch, missed |
+| power (mW) | at most 90 | 53.5 | | | | met |
+| skew_before_trim (ps), nominal | reported | 8.8 | no value | 26.0 | 8.5 | reported |
+| skew_after_trim (ps), worst of 8 samples | at most 5 | 19.5 | 126 | 64.0 | 14.6 | open |
+| trim_in_range, TRIM_RANGE | at most 0 | 0 | 1 | 1 | 0 | open |
+| off_mode0 (dB) | at least 40 | 84.4 | -33.6 | -22.4 | 82.7 | open: late enable at slow corners |
+| off_mode1 (dB) | at least 40 | 106.8 | -4.4 | 1.7 | 106.6 | open |
+| enable_mode0 (cycles) | at most 6 | 6 | no value | no value | 5 | open |
+| enable_mode1 (cycles) | at most 6 | 5 | 7 | 7 | 5 | open |
+| off_states_right, wrong off states | at most 0 | 0 | 0 | 0 | 0 | met |
+| both_on_mode (ps) | at most 100 | 5.3 | 174.6 | 227.1 | 8.2 | open |
+| gate_stress_system (V) | at most 1.32 | 1.364 | 1.342 | 1.305 | 1.417 | open |
+| gate_stress_mode (V) | at most 1.32 | 1.614 | 1.394 | 1.478 | 1.664 | open |
+| gate_stress_startup (V) | at most 1.32 | 1.983 | 1.934 | 1.880 | 2.030 | open |
+| drain_stress_system (V) | at most 1.32 | 1.984 | 1.959 | 1.906 | 2.066 | open, expected out of reach |
+| drain_stress_mode (V) | at most 1.32 | 2.000 | 1.982 | 1.911 | 2.069 | open, expected out of reach |
+| drain_stress_startup (V) | at most 1.32 | 1.973 | 1.971 | 1.851 | 2.061 | open, expected out of reach |
+| startup (ns) | at most 50 | 15.0 | no value | 18.75 | 13.75 | open at slow_cold |
+| detector offsets pd_a / pd_b (ps) | reported | 4.3 / 9.7 | | | | reported |
+| model_agreement, logic, flow rows | | | | | | not built |
+
+At tt the whole circuit works as intended: the search runs from reset and loads code 20 with TRIM_RANGE
+clear, the output delivers 11.66 dBm at 27.4% efficiency, every off state matches the logic table, and
+the output settles within 6 cycles of EN. The slow corners are not working yet. At slow_cold the low
+carrier path stops toggling, and at both slow corners the enable reaches the high side several cycles
+after the low side. Every gate-stress row is broken by edge overshoot and by the high level shifter's
+latch node, which a kick or the supply ramp strands below VMID.
+
+One system run at tt takes about 4 to 5 CPU-minutes on one thread (220 s of CPU time was measured for a
+slow_hot run). The full sign-off run took 31 minutes of wall time on 8 cores, and the whole CI run
+CI_MINUTES.
+
+The two plots below come from `make plots`, a system testbench run at tt on the schematic, which
+loaded code 20 as the full run did.
+
+![Trim search at tt](doc/img/trim_tt.png)
+![Gate drives and output at tt](doc/img/output_tt.png)
 
 The drain-stress rows are known to be out of reach with aligned gate edges. See
 [doc/design_review.rst](doc/design_review.rst) and [doc/failures.rst](doc/failures.rst).
@@ -53,13 +98,13 @@ make test     # what CI runs: build, measurement tests, signoff run on every con
 ```
 
 `make sim BENCH=mode CORNER=slow_cold` runs one testbench at one corner while you work. Add
-`SAMPLES=8` to it for the mismatch samples. A whole `make test` takes about CI_MINUTES minutes on 8 cores.
+`SAMPLES=8` to it for the mismatch samples.
 
 ## Testbenches
 
 | Testbench | Deck | What it runs | Figures |
 |---|---|---|---|
-| system | `benches/system.sp` | EN at 1 ns, trim from reset at 12.5 ns, 12 settled cycles after TRIM_DONE | pout_dbm, efficiency_pct, power_mw, skew_before_ps, skew_after_ps, code, trim_range, stress figures |
+| system | `benches/system.sp` | EN at 0.5 ns, trim from reset at 12.5 ns, 12 settled cycles after TRIM_DONE | pout_dbm, efficiency_pct, power_mw, skew_before_ps, skew_after_ps, code, trim_range, stress figures |
 | mode | `benches/mode.sp` | EN rises from each MODE, falls at the end of a high half, at the end of a low half, in MODE 1, at six phases of a carrier cycle, and twice with the carrier stopped | off_mode0_db, off_mode1_db, settle_mode0_cycles, settle_mode1_cycles, wrong_off_states, both_on_ps, en_to_gn_ns, en_to_gp_ns, stress figures |
 | startup | `benches/startup.sp` | rails ramp together in 100 ns, carrier from 90%, EN 10 ns later | settle_ns, stress figures |
 | detector | `benches/detector.sp` | two taps and both detector flip-flops with a swept edge offset | pd_a_offset_ps, pd_b_offset_ps, tap delays |
@@ -79,7 +124,7 @@ and in MODE 1 OUT must stay within 50 mV of VSS with GN high and GP high.
 
 ## Deviations from the plan
 
-- The system testbench raises EN at 1 ns instead of starting with EN high in the operating point,
+- The system testbench raises EN at 0.5 ns instead of starting with EN high in the operating point,
   because the operating point leaves the enable latches and level shifters in an arbitrary state.
 - MODE acts only in the low domain, because with EN low the high side is off for both values. Only EN
   and its release-delayed copy cross into the high domain.
