@@ -11,7 +11,7 @@ from . import MeasurementError
 from .netlist import device_list
 from .rawfile import read_raw, vector
 from .saves import save_lines
-from .signal import (crossings, cycle_amplitudes, dbm, fundamental, fundamental_power, mean_power,
+from .signal import (crossings, cycle_amplitudes, dbm, fundamental_power, mean_power,
                      settle_cycles, skew)
 from .stress import device_stress
 

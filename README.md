@@ -70,7 +70,8 @@ latch node, which a kick or the supply ramp strands below VMID.
 
 One system run at tt takes about 4 to 5 CPU-minutes on one thread (220 s of CPU time was measured for a
 slow_hot run). The full sign-off run took 31 minutes of wall time on 8 cores, and the whole CI run
-CI_MINUTES.
+took 46 minutes (2,740 s) on a clean clone. That is over the 30-minute aim, because the system
+testbench runs 36 times (four corners and eight mismatch samples at each) at 4 to 8 CPU-minutes a run.
 
 The two plots below come from `make plots`, a system testbench run at tt on the schematic, which
 loaded code 20 as the full run did.
