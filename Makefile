@@ -13,8 +13,9 @@ RTL := rtl/trim_search.sv rtl/trim_search_cosim.sv
 
 .PHONY: all build test pytest signoff sim pending plots clean
 
+# Show the system testbench's rows at tt; rows still open make signoff sim exit 1, which is not a build error
 all: build
-	signoff sim $(CONFIG) system --corner tt --samples 0
+	-signoff sim $(CONFIG) system --corner tt --samples 0
 
 build: build/python.stamp build/rtl/trim_search_cosim build/stress/yerlin.save
 

@@ -68,8 +68,8 @@ carrier path stops toggling, and at both slow corners the enable reaches the hig
 after the low side. Every gate-stress row is broken by edge overshoot and by the high level shifter's
 latch node, which a kick or the supply ramp strands below VMID.
 
-One system run at tt takes about 4 to 5 CPU-minutes on one thread (220 s of CPU time was measured for a
-slow_hot run). The full sign-off run took 31 minutes of wall time on 8 cores, and the whole CI run
+One system run takes about 4 to 5 CPU-minutes on one thread: 283 s were measured at tt and 220 s at
+slow_hot with the KLU solver, and the sparse solver that the decks now use takes about 20% more. The full sign-off run took 31 minutes of wall time on 8 cores, and the whole CI run
 took 46 minutes (2,740 s) on a clean clone. That is over the 30-minute aim, because the system
 testbench runs 36 times (four corners and eight mismatch samples at each) at 4 to 8 CPU-minutes a run.
 
@@ -94,7 +94,7 @@ that ends SIGNOFF OPEN has failures that are all listed in `signoff/pending`.
 
 ```
 pip install -r requirements.txt
-make          # builds the logic and runs the system testbench at tt, printing its figures
+make          # builds the logic and runs the system testbench at tt, printing its rows
 make test     # what CI runs: build, measurement tests, signoff run on every configuration, open items
 ```
 
