@@ -13,7 +13,7 @@ from .rawfile import read_raw, vector
 from .saves import save_lines
 from .signal import (crossings, cycle_amplitudes, dbm, fundamental_power, mean_power,
                      settle_cycles, skew)
-from .stress import device_stress
+from .stress import device_stress, saved_current
 
 FREQUENCY = 2.4e9
 PERIOD = 1.0 / FREQUENCY
@@ -186,10 +186,10 @@ def stack_current(waves, start, stop):
 
 def device_current(waves, path, model):
     key = f"@n.xdut.{path}.n{model}[ids]"
-    for name in (key, f"i({key})"):
-        if name in waves:
-            return waves[name]
-    raise MeasurementError(f"{key} was not saved")
+    values = saved_current(waves, key)
+    if values is None:
+        raise MeasurementError(f"{key} was not saved")
+    return values
 
 
 def mode(run_dir, root):

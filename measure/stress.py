@@ -21,13 +21,17 @@ class Worst:
             self.value, self.device, self.terminal, self.time = value, device, terminal, time
 
 
-def current(waves, device):
-    """The saved drain current of a device, or None; raw files name it i(@n...[ids])."""
-    key = device.current_vector.lower()
+def saved_current(waves, vector_name):
+    """A saved device current, or None; raw files name it i(@n...[ids])."""
+    key = vector_name.lower()
     for name in (key, f"i({key})"):
         if name in waves:
             return waves[name]
     return None
+
+
+def current(waves, device):
+    return saved_current(waves, device.current_vector)
 
 
 def node_voltage(waves, node):
