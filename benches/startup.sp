@@ -17,9 +17,8 @@ vdrive drive 0 pwl(0 0 100n {vmid})
 vcarrier carrier 0 pulse(0 {vmid} 90n 30p 30p 178.33p 416.67p)
 xdrive_rf carrier rfin drive 0 bench_drive
 
-* Trim logic held in reset, so CODE stays 10000
-vclock clock 0 pulse(0 {vmid} 0.37n 30p 30p 803.33p 1.66667n)
-xdrive_clk clock clk drive 0 bench_drive
+* Trim logic held in reset with its clock still, so CODE stays 10000
+xdrive_clk 0 clk drive 0 bench_drive
 xdrive_reset 0 rst_n drive 0 bench_drive
 xdrive_start 0 trim_start drive 0 bench_drive
 
@@ -41,8 +40,10 @@ crange trim_range 0 5f
 xload out load 0 bench_load
 
 .save v(load) v(out) v(vddh_ip) v(vmid_ip) i(vvddh) i(vvmid) v(rfin) v(en)
-.option method=gear
-.tran 5p 150n
+.option method=trap
+* Let the step grow to 50 ps while the rails ramp with nothing switching; the edges set it after 90 ns.
+* The run ends 35 ns after the rails reach 90%, so a start-up slower than that reads as not settled.
+.tran 5p 125n 0 50p
 
 .control
 set filetype=binary

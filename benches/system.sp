@@ -24,16 +24,16 @@ xdrive_rf carrier rfin drive 0 bench_drive
 vclock clock 0 pulse(0 {vmid} 0.37n 30p 30p 803.33p 1.66667n)
 xdrive_clk clock clk drive 0 bench_drive
 
-* Enable at 0.5 ns, reset released at 12 ns, search started at 12.5 ns
+* Enable at 0.5 ns, reset released at 5.5 ns, search started at 6.5 ns, six tap time constants after EN
 * EN rises after the operating point rather than being high in it, because the operating point leaves
 * the enable latches and level shifters in an arbitrary state that is not an operating condition.
 ven en_level 0 pwl(0 0 0.5n 0 0.53n {vmid})
 xdrive_en en_level en drive 0 bench_drive
 vmode mode_level 0 0
 xdrive_mode mode_level mode drive 0 bench_drive
-vreset reset_level 0 pwl(0 0 12n 0 12.03n {vmid})
+vreset reset_level 0 pwl(0 0 5.5n 0 5.53n {vmid})
 xdrive_reset reset_level rst_n drive 0 bench_drive
-vstart start_level 0 pwl(0 0 12.5n 0 12.53n {vmid})
+vstart start_level 0 pwl(0 0 6.5n 0 6.53n {vmid})
 xdrive_start start_level trim_start drive 0 bench_drive
 
 * IP
@@ -50,10 +50,10 @@ xload out load 0 bench_load
 
 .save v(load) v(out) v(vddh_ip) v(vmid_ip) i(vvddh) i(vvmid) v(rfin) v(en) v(trim_start)
 .save v(trim_done) v(trim_range) v(code0) v(code1) v(code2) v(code3) v(code4)
-.option method=gear
+.option method=trap
 * Seed the operating point at the rails; without it the mode testbench diverged at slow_cold.
 .nodeset v(vddh_ip)={vdd} v(vmid_ip)={vmid} v(vddh_r)={vdd} v(vmid_r)={vmid}
-.tran 5p 74n
+.tran 5p 68n
 
 .control
 set filetype=binary

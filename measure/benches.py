@@ -19,6 +19,8 @@ FREQUENCY = 2.4e9
 PERIOD = 1.0 / FREQUENCY
 LOAD_OHMS = 50.0
 SETTLED_CYCLES = 12
+# Cycles before the search starts over which skew before trim is averaged
+BEFORE_CYCLES = 6
 # Nodes on the ports of xdut in every deck; CODE_LOAD and CODE_IN are tied low.
 TOP_PORTS = ("vddh_ip vmid_ip 0 rfin en mode clk rst_n trim_start 0 0 0 0 0 0 "
              "code4 code3 code2 code1 code0 trim_done trim_range out").split()
@@ -156,7 +158,7 @@ def system(run_dir, root):
 
     # Measure skew before and after trim
     with report.group("skew before trim"):
-        before, before_rise, before_fall = gate_skew(waves, vdd, vmid, start - SETTLED_CYCLES * PERIOD, start)
+        before, before_rise, before_fall = gate_skew(waves, vdd, vmid, start - BEFORE_CYCLES * PERIOD, start)
         report.figure("skew_before_ps", before * 1e12, 4)
         report.figure("skew_before_rise_ps", before_rise * 1e12, 4)
         report.figure("skew_before_fall_ps", before_fall * 1e12, 4)
