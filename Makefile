@@ -1,6 +1,7 @@
 # Yerlin build and checks
 
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 IVERILOG ?= iverilog
 CONFIG := signoff/yerlin.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -11,13 +12,13 @@ SAMPLES ?= 0
 LEAVES := $(filter-out circuits/yerlin.sp,$(wildcard circuits/*.sp))
 RTL := rtl/trim_search.sv rtl/trim_search_cosim.sv
 
-.PHONY: all build test pytest signoff sim pending plots clean
+.PHONY: all build layout test pytest signoff sim pending plots clean
 
 # Show the system testbench's rows at tt; rows still open make signoff sim exit 1, which is not a build error
 all: build
 	-signoff sim $(CONFIG) system --corner tt --samples 0
 
-build: build/python.stamp build/rtl/trim_search_cosim build/stress/yerlin.save
+build: build/python.stamp build/rtl/trim_search_cosim build/stress/yerlin.save build/layout/core.gds
 
 build/python.stamp: requirements.txt
 	@mkdir -p $(@D)
@@ -30,6 +31,13 @@ build/rtl/trim_search_cosim: $(RTL)
 
 build/stress/yerlin.save: circuits/yerlin.sp $(LEAVES) measure/benches.py measure/netlist.py measure/saves.py
 	$(PYTHON) -m measure.benches saves --output $@ $(LEAVES) circuits/yerlin.sp
+
+# Draw the core with the kit's PCells
+layout: build/layout/core.gds
+
+build/layout/core.gds: layout/core.py
+	@mkdir -p $(@D)
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE) layout/core.py $@
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -1,0 +1,487 @@
+"""Drawn core layout"""
+import os
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+KIT = Path(os.environ["KLAYOUT_PATH"])
+sys.path.append(str(KIT / "python"))
+sys.path.append(str(KIT / "python" / "pycell4klayout-api" / "source" / "python"))
+TECHNOLOGY = db.Technology.create_technology("sg13g2")
+TECHNOLOGY.load(str(KIT / "tech" / "sg13g2.lyt"))
+import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
+
+LAYERS = {
+    "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "metal1": (8, 0), "psd": (14, 0), "via1": (19, 0),
+    "metal2": (10, 0), "via2": (29, 0), "metal3": (30, 0), "via3": (49, 0), "metal4": (50, 0),
+    "via4": (66, 0), "metal5": (67, 0), "nwell": (31, 0), "topvia1": (125, 0), "topmetal1": (126, 0),
+    "topvia2": (133, 0), "topmetal2": (134, 0),
+}
+METALS = ["metal1", "metal2", "metal3", "metal4", "metal5", "topmetal1", "topmetal2"]
+# via layer, size, space, enclosure below, enclosure above
+VIAS = [("via1", 0.19, 0.29, 0.05, 0.05), ("via2", 0.19, 0.29, 0.05, 0.05), ("via3", 0.19, 0.29, 0.05, 0.05),
+        ("via4", 0.19, 0.29, 0.05, 0.05), ("topvia1", 0.42, 0.42, 0.10, 0.42),
+        ("topvia2", 0.90, 1.06, 0.50, 0.50)]
+TEXT_DATATYPE = 25
+
+PITCH = 0.51
+CHANNEL = 3.0
+STACK_FINGER = 5.0
+
+layout = db.Layout()
+layout.dbu = 0.001
+layout.technology_name = "sg13g2"
+top = layout.create_cell("core")
+layer_index = {name: layout.layer(*number) for name, number in LAYERS.items()}
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+def rect(layer, x0, y0, x1, y1):
+    box = db.DBox(snap(min(x0, x1)), snap(min(y0, y1)), snap(max(x0, x1)), snap(max(y0, y1)))
+    top.shapes(layer_index[layer]).insert(box)
+
+
+def label(layer, text, x, y):
+    number = LAYERS[layer][0]
+    top.shapes(layout.layer(number, TEXT_DATATYPE)).insert(db.DText(text, db.DTrans(snap(x), snap(y))))
+
+
+def via_grid(layer, size, space, x0, y0, x1, y1):
+    """Fill a zone with a centred array of square cuts; at least one cut must fit."""
+    pitch = size + space
+    columns = max(1, int((x1 - x0 + space) / pitch + 1e-6))
+    rows = max(1, int((y1 - y0 + space) / pitch + 1e-6))
+    start_x = (x0 + x1) / 2 - (columns * pitch - space) / 2
+    start_y = (y0 + y1) / 2 - (rows * pitch - space) / 2
+    for i in range(columns):
+        for j in range(rows):
+            x = snap(start_x + i * pitch)
+            y = snap(start_y + j * pitch)
+            rect(layer, x, y, x + size, y + size)
+
+
+def vias(low, high, x0, y0, x1, y1):
+    """Cuts from metal index low up to high inside a box that every metal between them covers."""
+    for level in range(low, high):
+        layer, size, space, below, above = VIAS[level - 1]
+        margin = max(below, above)
+        via_grid(layer, size, space, x0 + margin, y0 + margin, x1 - margin, y1 - margin)
+
+
+def plate(low, high, x0, y0, x1, y1, cuts=True):
+    """Same box on metals low..high, joined by cuts."""
+    for level in range(low, high + 1):
+        rect(METALS[level - 1], x0, y0, x1, y1)
+    if cuts:
+        vias(low, high, x0, y0, x1, y1)
+
+
+def via_pad(x, y, low, high, width=0.29, height=0.29):
+    """Small stack from metal low to high centred at x, y."""
+    plate(low, high, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
+
+
+def contacts(x0, y0, x1, y1):
+    via_grid("cont", 0.16, 0.20, x0, y0, x1, y1)
+
+
+class Device:
+    """One kit MOS PCell; x, y is the lower left corner of its active area."""
+
+    def __init__(self, kind, width, fingers, x, y):
+        self.kind = kind
+        self.fingers = fingers
+        cell = layout.create_cell(kind, "SG13_dev", {"w": f"{width:g}u", "l": "0.13u", "ng": str(fingers)})
+        active = cell.dbbox_per_layer(layer_index["activ"])
+        self.height = active.height()
+        self.width = active.width()
+        self.x = snap(x)
+        self.y = snap(y)
+        top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(self.x, self.y)))
+        self.top = self.y + self.height
+
+    def column(self, k):
+        return self.x + 0.15 + PITCH * k
+
+    def gate(self, k):
+        return self.x + 0.34 + PITCH * k, self.x + 0.47 + PITCH * k
+
+    def columns(self):
+        return range(self.fingers + 1)
+
+    def pads(self, columns, y0, y1):
+        """Widen the chosen columns' Metal1 and drop Via1 onto Metal2 between y0 and y1."""
+        for k in columns:
+            x = self.column(k)
+            rect("metal1", x - 0.145, y0, x + 0.145, y1)
+            via_grid("via1", 0.19, 0.22, x - 0.095, y0 + 0.05, x + 0.095, y1 - 0.05)
+
+    def bar(self, columns, y0, y1, extend_left=0.0, extend_right=0.0):
+        columns = list(columns)
+        self.pads(columns, y0, y1)
+        rect("metal2", self.column(columns[0]) - 0.145 - extend_left, y0,
+             self.column(columns[-1]) + 0.145 + extend_right, y1)
+
+    def extend_gates(self, fingers, y0, y1):
+        for k in fingers:
+            left, right = self.gate(k)
+            rect("poly", left, y0, right, y1)
+
+
+def poly_strap(x0, x1, y0, y1):
+    """Poly bar with a row of contacts under a Metal1 strap."""
+    rect("poly", x0, y0, x1, y1)
+    contacts(x0 + 0.07, y0 + 0.07, x1 - 0.07, y1 - 0.07)
+    rect("metal1", x0, y0 - 0.05, x1, y1 + 0.05)
+
+
+def ptap(x0, x1, y0, y1, metal2=True):
+    rect("activ", x0, y0, x1, y1)
+    rect("psd", x0 - 0.03, y0 - 0.03, x1 + 0.03, y1 + 0.03)
+    contacts(x0 + 0.07, y0 + 0.07, x1 - 0.07, y1 - 0.07)
+    rect("metal1", x0 + 0.02, y0 + 0.02, x1 - 0.02, y1 - 0.02)
+    if metal2:
+        via_grid("via1", 0.19, 0.29, x0 + 0.1, y0 + 0.1, x1 - 0.1, y1 - 0.1)
+
+
+def ntap(x0, x1, y0, y1):
+    rect("activ", x0, y0, x1, y1)
+    contacts(x0 + 0.07, y0 + 0.07, x1 - 0.07, y1 - 0.07)
+    rect("metal1", x0 + 0.02, y0 + 0.02, x1 - 0.02, y1 - 0.02)
+    via_grid("via1", 0.19, 0.29, x0 + 0.1, y0 + 0.1, x1 - 0.1, y1 - 0.1)
+
+
+# Rows and channels
+# Row A holds the low-domain NMOS and the NMOS stack, row B the low-domain PMOS in the VMID well, row C
+# the high-domain NMOS in the substrate and row D the high-domain PMOS and the PMOS stack in the VDDH well.
+ROW_A = 3.0
+CHANNEL_AB = ROW_A + STACK_FINGER
+ROW_B = CHANNEL_AB + CHANNEL
+VMID_RAIL = (ROW_B + STACK_FINGER + 0.6, ROW_B + STACK_FINGER + 1.6)
+PTAP_C = (VMID_RAIL[1] + 0.6, VMID_RAIL[1] + 1.2)
+ROW_C = PTAP_C[1] + 0.45
+CHANNEL_CD = ROW_C + STACK_FINGER
+ROW_D = CHANNEL_CD + CHANNEL
+VDDH_RAIL = (ROW_D + STACK_FINGER + 1.2, ROW_D + STACK_FINGER + 2.2)
+VSS_RAIL = (1.0, 1.8)
+STACK_X = 60.0
+GATE_BAND = (1.3, 1.7)
+
+
+def band(channel, offset=(0.0, 0.0)):
+    return channel + GATE_BAND[0] + offset[0], channel + GATE_BAND[1] + offset[1]
+
+
+# Inverter chains
+def inverter(n_width, n_fingers, p_width, p_fingers, right, bottom_channel, n_rail, p_rail):
+    """One inverter stage: NMOS below the channel, PMOS above, right-aligned; returns its devices."""
+    n_probe = layout.create_cell("nmos", "SG13_dev", {"w": f"{n_width:g}u", "l": "0.13u", "ng": str(n_fingers)})
+    n_height = n_probe.dbbox_per_layer(layer_index["activ"]).height()
+    n_span = PITCH * n_fingers + 0.30
+    p_span = PITCH * p_fingers + 0.30
+    nmos = Device("nmos", n_width, n_fingers, right - n_span, bottom_channel - n_height)
+    pmos = Device("pmos", p_width, p_fingers, right - p_span, bottom_channel + CHANNEL)
+
+    # Gate strap in the channel
+    strap_y = band(bottom_channel)
+    nmos.extend_gates(range(n_fingers), nmos.top, strap_y[1])
+    pmos.extend_gates(range(p_fingers), strap_y[0], pmos.y)
+    left = min(nmos.gate(0)[0], pmos.gate(0)[0])
+    right_gate = max(nmos.gate(n_fingers - 1)[1], pmos.gate(p_fingers - 1)[1])
+    poly_strap(left, right_gate, *strap_y)
+
+    # Sources to the rails, drains to the output link
+    bar = min(1.0, (nmos.height - 0.5) / 2)
+    sources = [k for k in nmos.columns() if k % 2 == 0]
+    drains = [k for k in nmos.columns() if k % 2 == 1]
+    nmos.bar(sources, nmos.y + 0.1, nmos.y + 0.1 + bar)
+    rect("metal2", nmos.column(sources[0]) - 0.145, n_rail[0], nmos.column(sources[-1]) + 0.145, nmos.y + 0.1 + bar)
+    link = (right + 0.3, right + 0.8)
+    nmos.bar(drains, nmos.top - 0.1 - bar, nmos.top - 0.1, extend_right=link[1] - nmos.column(drains[-1]) - 0.145)
+    bar = min(1.0, (pmos.height - 0.5) / 2)
+    sources = [k for k in pmos.columns() if k % 2 == 0]
+    drains = [k for k in pmos.columns() if k % 2 == 1]
+    pmos.bar(sources, pmos.top - 0.1 - bar, pmos.top - 0.1)
+    rect("metal2", pmos.column(sources[0]) - 0.145, pmos.top - 0.1 - bar, pmos.column(sources[-1]) + 0.145, p_rail[1])
+    pmos.bar(drains, pmos.y + 0.1, pmos.y + 0.1 + bar, extend_right=link[1] - pmos.column(drains[-1]) - 0.145)
+    rect("metal2", link[0], nmos.top - 0.1 - min(1.0, (nmos.height - 0.5) / 2), link[1], pmos.y + 0.1 + bar)
+    return {"n": nmos, "p": pmos, "left": left, "strap": strap_y, "link": link}
+
+
+def chain(stages, right, bottom_channel, n_rail, p_rail):
+    """Tapered chain ending at right; each stage's link feeds the next stage's gate strap."""
+    placed = []
+    x = right
+    for stage in reversed(stages):
+        placed.insert(0, inverter(*stage, x, bottom_channel, n_rail, p_rail))
+        x = min(placed[0]["n"].x, placed[0]["p"].x) - 1.6
+    for driver, load in zip(placed, placed[1:]):
+        stub(driver["link"][0], load["left"] + 0.6, load["strap"])
+    return placed
+
+
+def stub(x0, x1, strap, cuts=True):
+    """Metal2 from a link onto a Metal1 gate strap."""
+    rect("metal2", x0, strap[0] - 0.05, x1, strap[1] + 0.05)
+    if cuts:
+        via_grid("via1", 0.19, 0.22, x1 - 0.4, strap[0] + 0.05, x1 - 0.05, strap[1] - 0.05)
+
+
+FINAL_LOW = [(3, 1, 6, 2), (10, 2, 20, 4), (34, 8, 68, 14), (86, 18, 190, 38)]
+FINAL_HIGH = [(5, 1, 9, 2), (17, 4, 30, 6), (67, 14, 96, 20), (220, 44, 312, 62)]
+DRIVER_RIGHT = STACK_X - 6.0
+low_chain = chain(FINAL_LOW, DRIVER_RIGHT, CHANNEL_AB, VSS_RAIL, VMID_RAIL)
+high_chain = chain(FINAL_HIGH, DRIVER_RIGHT, CHANNEL_CD, VMID_RAIL, VDDH_RAIL)
+
+
+# Output stage
+# MN1 and MN2 share a diffusion finger by finger, columns repeating VSS, mid, OUT, mid; so do MP4 and MP3.
+def stack(kind, fingers, y, outer_bar, mid_bar, out_bar):
+    device = Device(kind, STACK_FINGER * 2 * fingers, 2 * fingers, STACK_X, y)
+    outer = [k for k in device.columns() if k % 4 == 0]
+    mid = [k for k in device.columns() if k % 2 == 1]
+    out = [k for k in device.columns() if k % 4 == 2]
+    device.bar(outer, *outer_bar)
+    device.bar(mid, *mid_bar)
+    device.bar(out, *out_bar)
+    drive = [k for k in range(2 * fingers) if k % 4 in (0, 3)]
+    cascode = [k for k in range(2 * fingers) if k % 4 in (1, 2)]
+    return device, drive, cascode
+
+
+stack_n, drive_n, cascode_n = stack("nmos", 76, ROW_A, (ROW_A + 0.15, ROW_A + 1.85), (ROW_A + 2.15, ROW_A + 2.55),
+                                    (ROW_A + 2.85, ROW_A + 4.85))
+stack_p, drive_p, cascode_p = stack("pmos", 120, ROW_D, (ROW_D + 3.15, ROW_D + 4.85), (ROW_D + 2.45, ROW_D + 2.85),
+                                    (ROW_D + 0.15, ROW_D + 2.15))
+STACK_RIGHT = {"n": stack_n.x + stack_n.width, "p": stack_p.x + stack_p.width}
+
+# Drive gates GN and GP from straps in the channels
+gn_band = band(CHANNEL_AB)
+stack_n.extend_gates(drive_n, stack_n.top, gn_band[1])
+poly_strap(stack_n.gate(0)[0], stack_n.gate(drive_n[-1])[1], *gn_band)
+gp_band = band(CHANNEL_CD)
+stack_p.extend_gates(drive_p, gp_band[0], stack_p.y)
+poly_strap(stack_p.gate(0)[0], stack_p.gate(drive_p[-1])[1], *gp_band)
+gn_strap = (gn_band[0] - 0.1, gn_band[1] + 1.3)
+gp_strap = (gp_band[0] - 1.3, gp_band[1] + 0.1)
+for strap, metal_band, device in ((gn_strap, gn_band, stack_n), (gp_strap, gp_band, stack_p)):
+    x0 = device.gate(0)[0]
+    x1 = device.gate(2 * (76 if device is stack_n else 120) - 1)[1]
+    rect("metal2", x0, strap[0], x1, strap[1])
+    via_grid("via1", 0.19, 0.29, x0 + 0.1, metal_band[0] + 0.05, x1 - 0.1, metal_band[1] - 0.05)
+
+# Equal stubs from the final stages to GN and GP
+stub(low_chain[-1]["link"][0], STACK_X + 0.6, gn_band, cuts=False)
+stub(high_chain[-1]["link"][0], STACK_X + 0.6, gp_band, cuts=False)
+
+# Tie the cascode gates to VMID
+vmid_n = (ROW_A - 0.75, ROW_A - 0.45)
+stack_n.extend_gates(cascode_n, vmid_n[0], stack_n.y)
+poly_strap(stack_n.gate(1)[0], stack_n.gate(cascode_n[-1])[1], *vmid_n)
+vmid_p = (stack_p.top + 0.45, stack_p.top + 0.75)
+stack_p.extend_gates(cascode_p, stack_p.top, vmid_p[1])
+poly_strap(stack_p.gate(1)[0], stack_p.gate(cascode_p[-1])[1], *vmid_p)
+SPINE = (STACK_X - 3.0, STACK_X - 1.5)
+rect("metal1", SPINE[0], vmid_n[0] - 0.05, stack_n.gate(1)[0] + 0.2, vmid_n[1] + 0.05)
+rect("metal1", SPINE[0], vmid_p[0] - 0.05, stack_p.gate(1)[0] + 0.2, vmid_p[1] + 0.05)
+for strap in (vmid_n, vmid_p):
+    plate(1, 3, SPINE[0], strap[0] - 0.05, SPINE[1], strap[1] + 0.05)
+rect("metal3", SPINE[0], vmid_n[0] - 0.05, SPINE[1], vmid_p[1] + 0.05)
+plate(2, 3, SPINE[0], VMID_RAIL[0], SPINE[1], VMID_RAIL[1])
+
+# Stack rails on Metal2 to Metal5
+plate(2, 5, STACK_X, VSS_RAIL[0], STACK_RIGHT["n"], ROW_A + 1.85)
+plate(2, 5, STACK_X, ROW_A + 2.85, STACK_RIGHT["n"], ROW_A + 4.85)
+plate(2, 5, STACK_X, ROW_D + 0.15, STACK_RIGHT["p"], ROW_D + 2.15)
+plate(2, 5, STACK_X, ROW_D + 3.15, STACK_RIGHT["p"], VDDH_RAIL[1])
+
+
+# Enable gates
+def gate_nor(x):
+    """AOI21 with its hold term; poly runs straight from each NMOS gate to the PMOS gate above."""
+    a_top = CHANNEL_AB
+    b_bottom = CHANNEL_AB + CHANNEL
+    hold_n = Device("nmos", 2, 2, x, a_top - 1.0)
+    hold_p = Device("pmos", 4, 2, x, b_bottom)
+    x2 = x + hold_n.width + 1.2
+    aoi_n = Device("nmos", 6, 3, x2, a_top - 2.0)
+    aoi_p = Device("pmos", 12, 4, x2, b_bottom)
+    strap_y = band(CHANNEL_AB)
+
+    # Gate lines and their pads
+    pads = {}
+    for lower, upper, finger, name in ((hold_n, hold_p, 0, "en_late"), (hold_n, hold_p, 1, "mode"),
+                                       (aoi_n, aoi_p, 0, "m"), (aoi_n, aoi_p, 1, "car_low"),
+                                       (aoi_n, aoi_p, 2, "en_low")):
+        left, right = lower.gate(finger)
+        rect("poly", left, lower.top, right, upper.y)
+        centre = (left + right) / 2
+        rect("poly", centre - 0.15, strap_y[0], centre + 0.15, strap_y[1])
+        contacts(centre - 0.08, strap_y[0] + 0.12, centre + 0.08, strap_y[1] - 0.12)
+        rect("metal1", centre - 0.13, strap_y[0] - 0.05, centre + 0.13, strap_y[1] + 0.05)
+        pads[name] = centre
+    # second hold finger of the AOI pull-up joins the first above the device
+    hold_bar = (aoi_p.top + 0.45, aoi_p.top + 0.75)
+    aoi_p.extend_gates([0, 3], aoi_p.top, hold_bar[1])
+    rect("poly", aoi_p.gate(0)[0], hold_bar[0], aoi_p.gate(3)[1], hold_bar[1])
+
+    # Hold term m: NMOS drains, PMOS drain and the m gate line
+    hold_n.bar([0, 2], hold_n.top - 0.39, hold_n.top - 0.05)
+    hold_n.pads([1], hold_n.y + 0.05, hold_n.y + 0.34)
+    rect("metal2", hold_n.column(1) - 0.145, VSS_RAIL[0], hold_n.column(1) + 0.145, hold_n.y + 0.34)
+    column_m = hold_n.column(2)
+    hold_p.pads([2], hold_p.y + 0.05, hold_p.y + 0.34)
+    rect("metal2", column_m - 0.145, hold_n.top - 0.39, column_m + 0.145, hold_p.y + 0.34)
+    rect("metal2", column_m - 0.145, strap_y[0] - 0.05, column_m + 0.45, strap_y[1] + 0.05)
+    via_grid("via1", 0.19, 0.22, column_m + 0.16, strap_y[0] + 0.05, column_m + 0.35, strap_y[1] - 0.05)
+    rect("metal1", column_m + 0.11, strap_y[0] - 0.05, pads["m"], strap_y[1] + 0.05)
+    hold_p.pads([0], hold_p.top - 0.39, hold_p.top - 0.05)
+    rect("metal2", hold_p.column(0) - 0.145, hold_p.top - 0.39, hold_p.column(0) + 0.145, VMID_RAIL[1])
+
+    # AOI pull-down: sources to VSS, output y up to the low track
+    for k in (0, 3):
+        aoi_n.pads([k], aoi_n.y + 0.05, aoi_n.y + 0.34)
+        rect("metal2", aoi_n.column(k) - 0.145, VSS_RAIL[0], aoi_n.column(k) + 0.145, aoi_n.y + 0.34)
+    low_track = (a_top + 0.4, a_top + 0.8)
+    high_track = (b_bottom - 0.8, b_bottom - 0.4)
+    link = (aoi_p.x + aoi_p.width + 0.3, aoi_p.x + aoi_p.width + 0.8)
+    aoi_n.pads([1], aoi_n.top - 0.39, aoi_n.top - 0.05)
+    rect("metal2", aoi_n.column(1) - 0.145, aoi_n.top - 0.39, aoi_n.column(1) + 0.145, low_track[1])
+    rect("metal2", aoi_n.column(1) - 0.145, low_track[0], link[1], low_track[1])
+
+    # AOI pull-up: y down to the high track, the shared node up, sources to VMID
+    aoi_p.pads([2], aoi_p.y + 0.05, aoi_p.y + 0.34)
+    rect("metal2", aoi_p.column(2) - 0.145, high_track[0], aoi_p.column(2) + 0.145, aoi_p.y + 0.34)
+    rect("metal2", aoi_p.column(2) - 0.145, high_track[0], link[1], high_track[1])
+    rect("metal2", link[0], low_track[0], link[1], high_track[1])
+    aoi_p.bar([1, 3], aoi_p.y + 1.3, aoi_p.y + 1.7)
+    for k in (0, 4):
+        aoi_p.pads([k], aoi_p.top - 0.39, aoi_p.top - 0.05)
+        rect("metal2", aoi_p.column(k) - 0.145, aoi_p.top - 0.39, aoi_p.column(k) + 0.145, VMID_RAIL[1])
+    for name in ("en_late", "mode", "car_low", "en_low"):
+        label("metal1", name, pads[name], sum(strap_y) / 2)
+    return {"link": link, "left": x, "right": link[1]}
+
+
+def gate_nand(x):
+    """NAND of the high domain; sources at VMID, bulks in the substrate."""
+    c_top = CHANNEL_CD
+    d_bottom = CHANNEL_CD + CHANNEL
+    carrier_n = Device("nmos", 3, 1, x, c_top - 3.0)
+    carrier_p = Device("pmos", 3, 1, x, d_bottom)
+    x2 = x + carrier_n.width + 1.2
+    enable_n = Device("nmos", 4, 1, x2, c_top - 4.0)
+    enable_p = Device("pmos", 2, 1, x2, d_bottom)
+    strap_y = band(CHANNEL_CD)
+
+    pads = {}
+    for lower, upper, name in ((carrier_n, carrier_p, "car_high"), (enable_n, enable_p, "en_high")):
+        left, right = lower.gate(0)
+        rect("poly", left, lower.top, right, upper.y)
+        centre = (left + right) / 2
+        rect("poly", centre - 0.15, strap_y[0], centre + 0.15, strap_y[1])
+        contacts(centre - 0.08, strap_y[0] + 0.12, centre + 0.08, strap_y[1] - 0.12)
+        rect("metal1", centre - 0.13, strap_y[0] - 0.05, centre + 0.13, strap_y[1] + 0.05)
+        pads[name] = centre
+
+    # Series node between the carrier and enable NMOS
+    middle = (carrier_n.y + 1.0, carrier_n.y + 1.4)
+    carrier_n.pads([1], *middle)
+    enable_n.pads([0], *middle)
+    rect("metal2", carrier_n.column(1) - 0.145, middle[0], enable_n.column(0) + 0.145, middle[1])
+
+    # Enable NMOS source to VMID, PMOS sources to VDDH
+    enable_n.pads([1], enable_n.y + 0.05, enable_n.y + 0.34)
+    rect("metal2", enable_n.column(1) - 0.145, VMID_RAIL[0], enable_n.column(1) + 0.145, enable_n.y + 0.34)
+    carrier_p.pads([0], carrier_p.top - 0.39, carrier_p.top - 0.05)
+    rect("metal2", carrier_p.column(0) - 0.145, carrier_p.top - 0.39, carrier_p.column(0) + 0.145, VDDH_RAIL[1])
+    enable_p.pads([1], enable_p.top - 0.39, enable_p.top - 0.05)
+    rect("metal2", enable_p.column(1) - 0.145, enable_p.top - 0.39, enable_p.column(1) + 0.145, VDDH_RAIL[1])
+
+    # Output z through both tracks
+    low_track = (c_top + 0.4, c_top + 0.8)
+    high_track = (d_bottom - 0.8, d_bottom - 0.4)
+    link = (enable_n.x + enable_n.width + 0.3, enable_n.x + enable_n.width + 0.8)
+    carrier_n.pads([0], carrier_n.top - 0.39, carrier_n.top - 0.05)
+    rect("metal2", carrier_n.column(0) - 0.145, carrier_n.top - 0.39, carrier_n.column(0) + 0.145, low_track[1])
+    rect("metal2", carrier_n.column(0) - 0.145, low_track[0], link[1], low_track[1])
+    carrier_p.pads([1], carrier_p.y + 0.05, carrier_p.y + 0.34)
+    enable_p.pads([0], enable_p.y + 0.05, enable_p.y + 0.34)
+    for column in (carrier_p.column(1), enable_p.column(0)):
+        rect("metal2", column - 0.145, high_track[0], column + 0.145, d_bottom + 0.34)
+    rect("metal2", carrier_p.column(1) - 0.145, high_track[0], link[1], high_track[1])
+    rect("metal2", link[0], low_track[0], link[1], high_track[1])
+    for name in ("car_high", "en_high"):
+        label("metal1", name, pads[name], sum(strap_y) / 2)
+    return {"link": link, "left": x, "right": link[1]}
+
+
+def left_of(placed_chain, width):
+    return min(placed_chain[0]["n"].x, placed_chain[0]["p"].x) - 1.6 - width
+
+
+nor = gate_nor(left_of(low_chain, 5.0))
+stub(nor["link"][0], low_chain[0]["left"] + 0.6, low_chain[0]["strap"])
+nand = gate_nand(left_of(high_chain, 3.6))
+stub(nand["link"][0], high_chain[0]["left"] + 0.6, high_chain[0]["strap"])
+
+# Taps, wells and rails
+LEFT = min(nor["left"], nand["left"]) - 3.0
+VSS_LINES = [(LEFT + 0.5, LEFT + 1.5), (STACK_X - 5.0, STACK_X - 4.0)]
+ptap(LEFT, STACK_RIGHT["n"], *VSS_RAIL)
+rect("metal2", LEFT, VSS_RAIL[0], STACK_RIGHT["n"], VSS_RAIL[1])
+ptap(LEFT, VSS_LINES[1][1] + 0.2, *PTAP_C, metal2=False)
+for line in VSS_LINES:
+    plate(1, 3, line[0], PTAP_C[0] + 0.02, line[1], PTAP_C[1] - 0.02)
+    plate(2, 3, line[0], VSS_RAIL[0], line[1], VSS_RAIL[1])
+    rect("metal3", line[0], VSS_RAIL[0], line[1], PTAP_C[1] - 0.02)
+
+low_well = (LEFT + 2.0, DRIVER_RIGHT + 1.2)
+ntap(low_well[0] + 0.4, low_well[1] - 0.4, *VMID_RAIL)
+rect("nwell", low_well[0], ROW_B - 0.4, low_well[1], VMID_RAIL[1] + 0.3)
+rect("metal2", LEFT, VMID_RAIL[0], SPINE[1], VMID_RAIL[1])
+high_well = (LEFT + 2.0, STACK_RIGHT["p"] + 0.6)
+ntap(high_well[0] + 0.4, high_well[1] - 0.4, *VDDH_RAIL)
+rect("nwell", high_well[0], ROW_D - 0.4, high_well[1], VDDH_RAIL[1] + 0.3)
+rect("metal2", high_well[0] + 0.4, VDDH_RAIL[0], high_well[1] - 0.4, VDDH_RAIL[1])
+
+# Top metals: VSS and VDDH on TopMetal1, OUT on TopMetal2 straps between the stacks
+vss_top = (VSS_RAIL[0] - 1.5, ROW_A + 1.2)
+rect("topmetal1", STACK_X, vss_top[0], STACK_RIGHT["n"], vss_top[1])
+via_grid("topvia1", 0.42, 0.42, STACK_X + 0.5, VSS_RAIL[0] + 0.5, STACK_RIGHT["n"] - 0.5, vss_top[1] - 0.5)
+vddh_top = (ROW_D + 3.8, VDDH_RAIL[1] + 1.5)
+rect("topmetal1", STACK_X, vddh_top[0], STACK_RIGHT["p"], vddh_top[1])
+via_grid("topvia1", 0.42, 0.42, STACK_X + 0.5, vddh_top[0] + 0.5, STACK_RIGHT["p"] - 0.5, VDDH_RAIL[1] - 0.5)
+out_n = (ROW_A + 2.85, ROW_A + 4.85)
+out_p = (ROW_D + 0.15, ROW_D + 2.15)
+for band_y, right in ((out_n, STACK_RIGHT["n"]), (out_p, STACK_RIGHT["p"])):
+    rect("topmetal1", STACK_X, band_y[0], right, band_y[1])
+    via_grid("topvia1", 0.42, 0.42, STACK_X + 0.5, band_y[0] + 0.5, right - 0.5, band_y[1] - 0.5)
+STRAP_WIDTH = 6.0
+straps = []
+x = STACK_X + 1.0
+while x + STRAP_WIDTH <= STACK_RIGHT["n"] - 0.5:
+    straps.append(x)
+    rect("topmetal2", x, out_n[0], x + STRAP_WIDTH, out_p[1])
+    for band_y in (out_n, out_p):
+        via_grid("topvia2", 0.90, 1.06, x + 0.5, band_y[0] + 0.5, x + STRAP_WIDTH - 0.5, band_y[1] - 0.5)
+    x += STRAP_WIDTH + 6.0
+
+# Port labels
+label("topmetal1", "vss", (STACK_X + STACK_RIGHT["n"]) / 2, sum(vss_top) / 2)
+label("topmetal1", "vddh", (STACK_X + STACK_RIGHT["p"]) / 2, sum(vddh_top) / 2)
+label("topmetal2", "out", straps[0] + STRAP_WIDTH / 2, (out_n[1] + out_p[0]) / 2)
+label("metal3", "vmid", sum(SPINE) / 2, sum(VMID_RAIL) / 2 + 3.0)
+label("metal2", "gn", STACK_X + 10.0, sum(gn_strap) / 2)
+label("metal2", "gp", STACK_X + 10.0, sum(gp_strap) / 2)
+
+# Write the GDS
+output = Path(sys.argv[1] if len(sys.argv) > 1 else "build/layout/core.gds")
+output.parent.mkdir(parents=True, exist_ok=True)
+layout.write(str(output))
+box = top.dbbox()
+print(f"core: {box.width():.1f} x {box.height():.1f} um, written to {output}")
