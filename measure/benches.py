@@ -1,4 +1,4 @@
-"""Figures of the system, mode and startup testbenches, printed as name = value."""
+"""Figures of the system, mode, startup and core testbenches, printed as name = value."""
 import argparse
 import os
 import sys
@@ -30,6 +30,8 @@ SELF_BIASED = ("xdut.xrx_low.x", "xdut.xrx_low.r", "xdut.xrx_high.x", "xdut.xrx_
 BIAS_VOLTS = 0.010
 # Judge an off state from 4.5 ns after EN falls, past the longest release delay
 OFF_DELAY = 4.5e-9
+# Whole cycles at the end of the core run, and as many before them for the drift
+CORE_CYCLES = 8
 
 
 class Report:
@@ -381,9 +383,49 @@ def startup(run_dir, root):
     return report
 
 
+def core_figures(waves, vdd, vmid):
+    """Output power of the drawn core over its last whole cycles, with its drift from the cycles before."""
+    report = Report()
+    time = waves["time"]
+    stop = float(time[-1])
+    start = stop - CORE_CYCLES * PERIOD
+    earlier = start - CORE_CYCLES * PERIOD
+    if earlier < time[0]:
+        raise MeasurementError(f"the run ends at {stop * 1e9:.2f} ns, too short for twice {CORE_CYCLES} cycles")
+
+    # Measure power over the settled cycles
+    load = vector(waves, "load")
+    pout = fundamental_power(time, load, FREQUENCY, start, CORE_CYCLES, LOAD_OHMS)
+    before = fundamental_power(time, load, FREQUENCY, earlier, CORE_CYCLES, LOAD_OHMS)
+    report.figure("pout_dbm", dbm(pout), 5)
+    report.figure("pout_mw", pout * 1e3, 5)
+    report.figure("pout_drift_db", dbm(pout) - dbm(before), 3)
+    with report.group("power"):
+        p_vddh, p_vmid, p_vmid_signed = rail_power(waves, start, stop)
+        total = p_vddh + p_vmid
+        if total <= 0:
+            raise MeasurementError("the supplies deliver no power")
+        report.figure("power_mw", total * 1e3, 5)
+        report.figure("power_vmid_mw", p_vmid_signed * 1e3, 5)
+        report.figure("efficiency_pct", 100 * pout / total, 4)
+
+    # Measure the gate skew that the bench's carrier offset leaves
+    with report.group("skew"):
+        value, rising, falling = skew(time, vector(waves, "gn"), vector(waves, "gp"), vmid / 2, (vdd + vmid) / 2,
+                                      start, stop, PERIOD)
+        report.figure("skew_rise_ps", rising * 1e12, 4)
+        report.figure("skew_fall_ps", falling * 1e12, 4)
+    return report
+
+
+def core(run_dir, root):
+    vdd, vmid = corner_rails()
+    return core_figures(read_raw(Path(run_dir) / "core.raw"), vdd, vmid)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["system", "mode", "startup", "saves"])
+    parser.add_argument("bench", choices=["system", "mode", "startup", "core", "saves"])
     parser.add_argument("--output", help="saves: the file to write")
     parser.add_argument("netlists", nargs="*", help="saves: the circuit files")
     parser.add_argument("--run-dir", default=os.environ.get("SIGNOFF_DIR"))
@@ -400,7 +442,8 @@ def main(argv=None):
         print("benches: no run folder (SIGNOFF_DIR)", file=sys.stderr)
         return 2
     try:
-        report = {"system": system, "mode": mode, "startup": startup}[args.bench](args.run_dir, args.root)
+        report = {"system": system, "mode": mode, "startup": startup, "core": core}[args.bench](
+            args.run_dir, args.root)
     except MeasurementError as error:
         print(f"benches: {args.bench}: {error}", file=sys.stderr)
         return 1

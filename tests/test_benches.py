@@ -66,3 +66,48 @@ def test_a_failed_group_leaves_its_figures_out():
         raise MeasurementError("no edges")
     assert report.missing == ["second"]
     assert report.lines == ["kept = 1.5", "# second: not measured: no edges"]
+
+
+def core_waves(amplitude=2.0, delay=3e-12, cycles=24):
+    period = 1 / 2.4e9
+    time = np.linspace(0, cycles * period, cycles * 400 + 1)
+    phase = 2 * np.pi * 2.4e9 * time
+    gn = 0.6 + 0.6 * np.clip(3 * np.sin(phase), -1, 1)
+    gp = 1.8 + 0.6 * np.clip(3 * np.sin(2 * np.pi * 2.4e9 * (time - delay)), -1, 1)
+    return {"time": time, "v(load)": amplitude * np.sin(phase + 0.3), "v(gn)": gn, "v(gp)": gp,
+            "v(vddh_ip)": np.full(time.shape, 2.4), "v(vmid_ip)": np.full(time.shape, 1.2),
+            "i(vvddh)": np.full(time.shape, -0.04), "i(vvmid)": np.full(time.shape, 0.01)}
+
+
+def figures(report):
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in report.lines if " = " in line}
+
+
+def test_core_power_of_a_known_sine():
+    from measure.benches import core_figures
+    values = figures(core_figures(core_waves(), 2.4, 1.2))
+    # 2 V peak into 50 ohm is 40 mW, 16.02 dBm; VDDH delivers 96 mW and VMID takes 12 mW back
+    assert values["pout_mw"] == pytest.approx(40.0, rel=1e-3)
+    assert values["pout_dbm"] == pytest.approx(16.021, abs=0.01)
+    assert values["pout_drift_db"] == pytest.approx(0.0, abs=1e-3)
+    assert values["power_mw"] == pytest.approx(96.0, rel=1e-3)
+    assert values["power_vmid_mw"] == pytest.approx(-12.0, rel=1e-3)
+
+
+def test_core_skew_is_signed_and_per_edge():
+    from measure.benches import core_figures
+    values = figures(core_figures(core_waves(delay=3e-12), 2.4, 1.2))
+    assert values["skew_rise_ps"] == pytest.approx(3.0, abs=0.2)
+    assert values["skew_fall_ps"] == pytest.approx(3.0, abs=0.2)
+    values = figures(core_figures(core_waves(delay=-5e-12), 2.4, 1.2))
+    assert values["skew_rise_ps"] == pytest.approx(-5.0, abs=0.2)
+
+
+def test_core_needs_the_load_and_enough_cycles():
+    from measure.benches import core_figures
+    waves = core_waves()
+    del waves["v(load)"]
+    with pytest.raises(MeasurementError):
+        core_figures(waves, 2.4, 1.2)
+    with pytest.raises(MeasurementError):
+        core_figures(core_waves(cycles=12), 2.4, 1.2)
