@@ -270,7 +270,7 @@ gn_strap = (gn_band[0] - 0.1, gn_band[1] + 1.3)
 gp_strap = (gp_band[0] - 1.3, gp_band[1] + 0.1)
 for strap, metal_band, device in ((gn_strap, gn_band, stack_n), (gp_strap, gp_band, stack_p)):
     x0 = device.gate(0)[0]
-    x1 = device.gate(2 * (76 if device is stack_n else 120) - 1)[1]
+    x1 = device.gate(device.fingers - 1)[1]
     rect("metal2", x0, strap[0], x1, strap[1])
     via_grid("via1", 0.19, 0.29, x0 + 0.1, metal_band[0] + 0.05, x1 - 0.1, metal_band[1] - 0.05)
 
