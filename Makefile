@@ -12,7 +12,7 @@ SAMPLES ?= 0
 LEAVES := $(filter-out circuits/yerlin.sp,$(wildcard circuits/*.sp))
 RTL := rtl/trim_search.sv rtl/trim_search_cosim.sv
 
-.PHONY: all build layout test pytest signoff sim pending plots clean
+.PHONY: all build layout layout-image test pytest signoff sim pending plots clean
 
 # Show the system testbench's rows at tt; rows still open make signoff sim exit 1, which is not a build error
 all: build
@@ -38,6 +38,10 @@ layout: build/layout/core.gds
 build/layout/core.gds: layout/core.py
 	@mkdir -p $(@D)
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE) layout/core.py $@
+
+# Redraw the picture of the core in the documents
+layout-image: build/layout/core.gds
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE) layout/snapshot.py $< doc/img/core_layout.png
 
 pytest:
 	$(PYTHON) -m pytest -q tests
