@@ -18,7 +18,7 @@ RTL := rtl/trim_search.sv rtl/trim_search_cosim.sv
 all: build
 	-signoff sim $(CONFIG) system --corner tt --samples 0
 
-build: build/python.stamp build/rtl/trim_search_cosim build/stress/yerlin.save build/layout/core.gds
+build: build/python.stamp build/rtl/trim_search_cosim build/stress/yerlin.save build/layout/core.gds build/layout/core_extracted.spice
 
 build/python.stamp: requirements.txt
 	@mkdir -p $(@D)
@@ -38,6 +38,10 @@ layout: build/layout/core.gds
 build/layout/core.gds: layout/core.py
 	@mkdir -p $(@D)
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE) layout/core.py $@
+
+# Extract the core with its fingers merged, which the core testbench simulates
+build/layout/core_extracted.spice: build/layout/core.gds layout/extract.py circuits/core.sp
+	$(PYTHON_EXE) layout/extract.py $< circuits/core.sp $@
 
 # Redraw the picture of the core in the documents
 layout-image: build/layout/core.gds

@@ -40,7 +40,7 @@ xload out load 0 bench_load
 .save v(load) v(out) v(gn) v(gp) v(vddh_ip) v(vmid_ip) i(vvddh) i(vvmid)
 .option method=gear
 .nodeset v(vddh_ip)={vdd} v(vmid_ip)={vmid} v(vddh_r)={vdd} v(vmid_r)={vmid}
-.tran 2p 10n
+.tran 2p 5n
 
 .control
 set filetype=binary

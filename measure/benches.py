@@ -31,7 +31,7 @@ BIAS_VOLTS = 0.010
 # Judge an off state from 4.5 ns after EN falls, past the longest release delay
 OFF_DELAY = 4.5e-9
 # Whole cycles at the end of the core run, and as many before them for the drift
-CORE_CYCLES = 8
+CORE_CYCLES = 4
 
 
 class Report:

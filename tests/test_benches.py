@@ -110,4 +110,4 @@ def test_core_needs_the_load_and_enough_cycles():
     with pytest.raises(MeasurementError):
         core_figures(waves, 2.4, 1.2)
     with pytest.raises(MeasurementError):
-        core_figures(core_waves(cycles=12), 2.4, 1.2)
+        core_figures(core_waves(cycles=7), 2.4, 1.2)

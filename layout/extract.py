@@ -1,0 +1,119 @@
+"""Core extraction with merged fingers"""
+import re
+from collections import defaultdict
+import subprocess
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+MAGICRC = "/opt/pdk/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc"
+SCRIPT = """crashbackups stop
+drc off
+gds read core_flat.gds
+load core
+select top cell
+expand
+extract do local
+extract no resistance
+extract do aliases
+extract all
+ext2spice lvs
+ext2spice cthresh 0
+ext2spice subcircuit top on
+ext2spice -o core_magic.spice
+quit -noprompt
+"""
+
+gds = Path(sys.argv[1] if len(sys.argv) > 1 else "build/layout/core.gds")
+schematic = Path(sys.argv[2] if len(sys.argv) > 2 else "circuits/core.sp")
+output = Path(sys.argv[3] if len(sys.argv) > 3 else "build/layout/core_extracted.spice")
+work = output.parent / "extract"
+work.mkdir(parents=True, exist_ok=True)
+
+# Flatten the PCells into the core cell
+print(f"extract: flattening {gds}")
+layout = db.Layout()
+layout.read(str(gds))
+top = layout.cell("core")
+top.flatten(True)
+layout.write(str(work / "core_flat.gds"))
+
+
+def merge_fingers(lines):
+    """Join parallel fingers into one device with summed width, areas and perimeters and ng fingers.
+
+    Magic writes every finger as its own device, which makes the simulation many times slower. Fingers
+    that share gate, bulk, model, length and the same pair of diffusion nets are summed exactly, with
+    source and drain swapped where a finger is drawn the other way round. The lines take the schematic's
+    form (total w with ng), because m on an instance of the kit's MOS subcircuits gave wrong figures here.
+    """
+    groups = defaultdict(lambda: {"w": 0.0, "as": 0.0, "ad": 0.0, "ps": 0.0, "pd": 0.0, "ng": 0})
+    order = []
+    others = []
+    for line in lines:
+        if not line[:1] or line[0] not in "Xx":
+            others.append(line)
+            continue
+        fields = line.split()
+        drain, gate, source, bulk, model = fields[1:6]
+        values = dict(field.split("=", 1) for field in fields[6:])
+        if set(values) - {"w", "l", "as", "ad", "ps", "pd", "pre_layout"} or "w" not in values:
+            sys.exit(f"extract: unexpected device line: {line}")
+        if source < drain:
+            drain, source = source, drain
+            values["as"], values["ad"] = values.get("ad", "0"), values.get("as", "0")
+            values["ps"], values["pd"] = values.get("pd", "0"), values.get("ps", "0")
+        key = (drain, gate, source, bulk, model, values["l"])
+        if key not in groups:
+            order.append(key)
+        group = groups[key]
+        for name in ("w", "as", "ad", "ps", "pd"):
+            group[name] += spice_number(values.get(name, "0"))
+        group["ng"] += 1
+    devices = []
+    for index, key in enumerate(order):
+        drain, gate, source, bulk, model, length = key
+        group = groups[key]
+        devices.append(f"X{index} {drain} {gate} {source} {bulk} {model} w={group['w']:.6g} l={length} "
+                       f"ng={group['ng']} as={group['as']:.6g} ad={group['ad']:.6g} "
+                       f"ps={group['ps']:.6g} pd={group['pd']:.6g}")
+    return others, devices
+
+
+def spice_number(text):
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+    match = re.fullmatch(r"([-+0-9.eE]+)([fpnum]?)", text)
+    if not match:
+        sys.exit(f"extract: cannot read the number {text}")
+    return float(match.group(1)) * scale.get(match.group(2), 1.0)
+
+
+# Extract capacitance with Magic
+print("extract: running Magic")
+(work / "extract.tcl").write_text(SCRIPT)
+with open(work / "magic.log", "w") as log:
+    subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", MAGICRC, "extract.tcl"], cwd=work, stdout=log,
+                   stderr=subprocess.STDOUT, check=True)
+netlist = (work / "core_magic.spice").read_text()
+
+# Give the cell the schematic's name and port order
+ports = re.search(r"^\.subckt\s+core\s+(.*)$", schematic.read_text(), re.MULTILINE | re.IGNORECASE)
+if not ports:
+    sys.exit(f"extract: no .subckt core in {schematic}")
+names = ports.group(1).split()
+lines = netlist.splitlines()
+subckt = [i for i, line in enumerate(lines) if line.lower().startswith(".subckt")]
+if len(subckt) != 1:
+    sys.exit("extract: Magic wrote no single top subcircuit")
+nets = set(re.findall(r"\S+", "\n".join(line for line in lines if line.startswith(("X", "x", "C", "c")))))
+missing = [name for name in names if name not in nets]
+if missing:
+    sys.exit(f"extract: ports without a labelled net: {' '.join(missing)}")
+fingers = sum(1 for line in lines if line.startswith(("X", "x")))
+body, devices = merge_fingers(lines[subckt[0] + 1:])
+capacitors = [line for line in body if line.startswith(("C", "c"))]
+text = lines[:subckt[0]] + [".subckt core " + " ".join(names)] + devices + capacitors + [".ends core"]
+output.write_text("\n".join(text) + "\n")
+print(f"extract: {fingers} fingers merged into {len(devices)} devices, {len(capacitors)} capacitors, "
+      f"written to {output}")
