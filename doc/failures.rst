@@ -169,3 +169,28 @@ Slow system run
    The system testbench took 8.5 CPU-minutes at tt with a 1 ps print step (which ngspice also takes as the
    largest time step) and reltol of 1e-4. A 5 ps print step and the default reltol bring it to about 4 to 5
    CPU-minutes.
+
+Core layout
+-----------
+
+Stage 1 of final_low short to VMID
+   The first LVS of the core found the first low-side driver stage merged with VMID. Its PMOS, 6 um in one
+   finger, was taller than the 5 um rows, so it reached the VMID tap rail. It is now drawn as two 3 um
+   fingers, in circuits/core.sp as well (ng=2 with its junction areas), at the same width.
+
+pSD too close to the high-domain NMOS gates
+   KLayout's pSD.j rule (0.30 um from pSD to an NMOS gate) failed 45 times along the substrate tap strip
+   under row C, which sat 0.27 um from the gates. The row was moved up by 0.15 um.
+
+Via1 overlap at the GN and GP straps
+   The Via1 of the Metal2 stubs from the final stages overlapped the Via1 row of the GN and GP straps
+   (V1.b, V1.c1). The stubs now land on the Metal2 straps without cuts of their own.
+
+Extracted core testbench over its CPU budget
+   Magic writes every finger as its own device, 647 in all, and the core testbench took 164 CPU-seconds
+   for 10 ns at tt on that netlist against a budget of 18. The run was cut to 5 ns, because the output
+   settles within 0.1 dB after four cycles (91 CPU-seconds), and layout/extract.py now extracts the core
+   with Magic and merges parallel fingers into one device each, in the schematic's form (total width and
+   ng, summed junction areas). That takes 15 CPU-seconds, and the output power stays within 0.1 dB of the
+   unmerged netlist at every corner (supply power reads 2 to 5 mW higher). A first merge that wrote the
+   fingers as m copies of one finger gave wrong figures (-7.4 dBm at slow_hot), so m is not used.
