@@ -109,6 +109,7 @@ make test     # what CI runs: build, measurement tests, signoff run on every con
 | mode | `benches/mode.sp` | EN rises from each MODE, falls at the end of a high half, at the end of a low half, in MODE 1, at six phases of a carrier cycle, and twice with the carrier stopped | off_mode0_db, off_mode1_db, settle_mode0_cycles, settle_mode1_cycles, wrong_off_states, both_on_ps, en_to_gn_ns, en_to_gp_ns, stress figures |
 | startup | `benches/startup.sp` | rails ramp together in 100 ns, carrier from 90%, EN 10 ns later | settle_ns, stress figures |
 | detector | `benches/detector.sp` | two taps and both detector flip-flops with a swept edge offset | pd_a_offset_ps, pd_b_offset_ps, tap delays |
+| core | `benches/core.sp` | drawn core alone, 5 ns, gate inputs from kit inverters | pout_dbm, power_mw, efficiency_pct, skew_rise_ps, skew_fall_ps |
 
 Every testbench drives RFIN, EN, MODE and CLK through inverters of kit devices with 20 to 30 ps edges and
 feeds VDDH and VMID through 0.2 nH and 0.1 ohm each. OUT drives the kit's bond pad model (an empty
@@ -122,6 +123,39 @@ grid, power from each rail, gate-edge skew, per-cycle settling and device stress
 tests. In the mode testbench each static off state is checked against the logic table before its
 off-state figure is printed: in MODE 0 the output stack must carry under 100 uA with GN low and GP high,
 and in MODE 1 OUT must stay within 50 mV of VSS with GN high and GP high.
+
+## Drawn core
+
+The output stage, its enable gates and the final drivers are drawn as one cell, `core`
+(`layout/core.py`, schematic `circuits/core.sp`), which places the kit's PCells one at a time and draws
+every wire. MN1 and MN2 share their middle diffusion finger by finger, and so do MP3 and MP4.
+final_low sits beside the NMOS stack and final_high beside the PMOS stack, and GN and GP reach their
+stacks through Metal2 stubs of equal length. The high-domain PMOS share an n-well at VDDH, apart from
+the low-domain n-well at VMID. VSS and VDDH leave the stacks on TopMetal1 and OUT on TopMetal2 straps.
+
+![Core layout](doc/img/core_layout.png)
+
+```
+make layout         # build/layout/core.gds
+make layout-image   # doc/img/core_layout.png
+signoff run signoff/yerlin_core.toml --only drc,lvs
+signoff sim signoff/yerlin_core.toml core --corner tt
+```
+
+The core testbench (`benches/core.sp`) drives the core's gate inputs from kit inverters at 2.4 GHz with
+EN high, into the bench load, and prints the output power over the last four of twelve carrier cycles.
+Magic writes each of the 647 fingers as a device, so `layout/extract.py` extracts the core again and
+merges parallel fingers into one device each, which the testbench simulates in about 15 CPU-seconds
+instead of 91. The configuration `signoff/yerlin_core.toml` names that netlist.
+
+| Output power (dBm) | tt | slow_cold | slow_hot | fast_cold |
+|---|---|---|---|---|
+| extracted, fingers merged (signed off) | 11.68 | 10.92 | 10.64 | 12.40 |
+| extracted, Magic's netlist | 11.69 | 10.89 | 10.73 | 12.40 |
+| schematic | 11.73 | | | |
+
+The row (at least 10 dBm at every corner) is met. DRC and LVS are clean, and the planted fault
+`tests/faults/missing_gp_via.patch` (a missing Via1 row on the GP strap) fails LVS.
 
 ## Deviations from the plan
 
@@ -140,6 +174,7 @@ and in MODE 1 OUT must stay within 50 mV of VSS with GN high and GP high.
 | `rtl/` | the trim search and its d_cosim wrapper |
 | `benches/` | system, mode, startup and detector decks, the testbench harness, block decks in `blocks/` |
 | `measure/` | measurements that the decks' post scripts run |
-| `signoff/` | the locked limits, the sign-off configuration and the pending list |
+| `layout/` | the core layout script, its extraction and its picture |
+| `signoff/` | the locked limits, the sign-off configurations and the pending list |
 | `tests/` | measurement tests, their cases, and the planted faults |
 | `doc/` | the design review, the failure log and the datasheet |
