@@ -234,6 +234,7 @@ def stub(x0, x1, strap, cuts=True):
 FINAL_LOW = [(3, 1, 6, 2), (10, 2, 20, 4), (34, 8, 68, 14), (86, 18, 190, 38)]
 FINAL_HIGH = [(5, 1, 9, 2), (17, 4, 30, 6), (67, 14, 96, 20), (220, 44, 312, 62)]
 DRIVER_RIGHT = STACK_X - 6.0
+print("core: placing the final drivers")
 low_chain = chain(FINAL_LOW, DRIVER_RIGHT, CHANNEL_AB, VSS_RAIL, VMID_RAIL)
 high_chain = chain(FINAL_HIGH, DRIVER_RIGHT, CHANNEL_CD, VMID_RAIL, VDDH_RAIL)
 
@@ -253,6 +254,7 @@ def stack(kind, fingers, y, outer_bar, mid_bar, out_bar):
     return device, drive, cascode
 
 
+print("core: placing the output stage")
 stack_n, drive_n, cascode_n = stack("nmos", 76, ROW_A, (ROW_A + 0.15, ROW_A + 1.85), (ROW_A + 2.15, ROW_A + 2.55),
                                     (ROW_A + 2.85, ROW_A + 4.85))
 stack_p, drive_p, cascode_p = stack("pmos", 120, ROW_D, (ROW_D + 3.15, ROW_D + 4.85), (ROW_D + 2.45, ROW_D + 2.85),
@@ -424,6 +426,7 @@ def left_of(placed_chain, width):
     return min(placed_chain[0]["n"].x, placed_chain[0]["p"].x) - 1.6 - width
 
 
+print("core: placing the enable gates")
 nor = gate_nor(left_of(low_chain, 5.0))
 stub(nor["link"][0], low_chain[0]["left"] + 0.6, low_chain[0]["strap"])
 nand = gate_nand(left_of(high_chain, 3.6))
@@ -431,6 +434,7 @@ stub(nand["link"][0], high_chain[0]["left"] + 0.6, high_chain[0]["strap"])
 
 # Taps, wells and rails
 LEFT = min(nor["left"], nand["left"]) - 3.0
+print("core: drawing taps, wells, rails and top metals")
 VSS_LINES = [(LEFT + 0.5, LEFT + 1.5), (STACK_X - 5.0, STACK_X - 4.0)]
 ptap(LEFT, STACK_RIGHT["n"], *VSS_RAIL)
 rect("metal2", LEFT, VSS_RAIL[0], STACK_RIGHT["n"], VSS_RAIL[1])
@@ -449,13 +453,27 @@ ntap(high_well[0] + 0.4, high_well[1] - 0.4, *VDDH_RAIL)
 rect("nwell", high_well[0], ROW_D - 0.4, high_well[1], VDDH_RAIL[1] + 0.3)
 rect("metal2", high_well[0] + 0.4, VDDH_RAIL[0], high_well[1] - 0.4, VDDH_RAIL[1])
 
+# Widen the driver rails on Metal2 to Metal5
+# New cuts stay clear of the stacks' own via arrays, which overlap these plates.
+vss_wide = (VSS_RAIL[0] - 2.0, VSS_RAIL[1])
+plate(2, 5, LEFT, vss_wide[0], STACK_RIGHT["n"], vss_wide[1], cuts=False)
+vias(2, 5, LEFT, vss_wide[0], STACK_RIGHT["n"], VSS_RAIL[0] - 0.2)
+vddh_wide = (VDDH_RAIL[0], VDDH_RAIL[1] + 2.0)
+plate(2, 5, high_well[0] + 0.4, vddh_wide[0], STACK_RIGHT["p"], vddh_wide[1], cuts=False)
+vias(2, 5, high_well[0] + 0.4, VDDH_RAIL[1] + 0.3, STACK_RIGHT["p"], vddh_wide[1])
+plate(2, 5, LEFT + 2.0, VMID_RAIL[0], VSS_LINES[1][0] - 0.4, VMID_RAIL[1])
+rect("metal4", VSS_LINES[1][0] - 0.4, VMID_RAIL[0], SPINE[1], VMID_RAIL[1])
+plate(3, 4, SPINE[0], vmid_n[0] - 0.05, SPINE[1], vmid_p[1] + 0.05)
+
 # Top metals: VSS and VDDH on TopMetal1, OUT on TopMetal2 straps between the stacks
 vss_top = (VSS_RAIL[0] - 1.5, ROW_A + 1.2)
-rect("topmetal1", STACK_X, vss_top[0], STACK_RIGHT["n"], vss_top[1])
+rect("topmetal1", LEFT, vss_top[0], STACK_RIGHT["n"], vss_top[1])
 via_grid("topvia1", 0.42, 0.42, STACK_X + 0.5, VSS_RAIL[0] + 0.5, STACK_RIGHT["n"] - 0.5, vss_top[1] - 0.5)
-vddh_top = (ROW_D + 3.8, VDDH_RAIL[1] + 1.5)
-rect("topmetal1", STACK_X, vddh_top[0], STACK_RIGHT["p"], vddh_top[1])
+via_grid("topvia1", 0.42, 0.42, LEFT + 0.5, vss_top[0] + 0.45, STACK_X - 0.5, vss_wide[1] - 0.15)
+vddh_top = (ROW_D + 3.8, vddh_wide[1])
+rect("topmetal1", high_well[0] + 0.4, vddh_top[0], STACK_RIGHT["p"], vddh_top[1])
 via_grid("topvia1", 0.42, 0.42, STACK_X + 0.5, vddh_top[0] + 0.5, STACK_RIGHT["p"] - 0.5, VDDH_RAIL[1] - 0.5)
+via_grid("topvia1", 0.42, 0.42, high_well[0] + 0.9, vddh_wide[0] + 0.15, STACK_X - 0.5, vddh_top[1] - 0.45)
 out_n = (ROW_A + 2.85, ROW_A + 4.85)
 out_p = (ROW_D + 0.15, ROW_D + 2.15)
 for band_y, right in ((out_n, STACK_RIGHT["n"]), (out_p, STACK_RIGHT["p"])):
