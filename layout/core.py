@@ -80,11 +80,6 @@ def plate(low, high, x0, y0, x1, y1, cuts=True):
         vias(low, high, x0, y0, x1, y1)
 
 
-def via_pad(x, y, low, high, width=0.29, height=0.29):
-    """Small stack from metal low to high centred at x, y."""
-    plate(low, high, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
-
-
 def contacts(x0, y0, x1, y1):
     via_grid("cont", 0.16, 0.20, x0, y0, x1, y1)
 
@@ -93,7 +88,6 @@ class Device:
     """One kit MOS PCell; x, y is the lower left corner of its active area."""
 
     def __init__(self, kind, width, fingers, x, y):
-        self.kind = kind
         self.fingers = fingers
         cell = layout.create_cell(kind, "SG13_dev", {"w": f"{width:g}u", "l": "0.13u", "ng": str(fingers)})
         active = cell.dbbox_per_layer(layer_index["activ"])
@@ -172,8 +166,8 @@ STACK_X = 60.0
 GATE_BAND = (1.3, 1.7)
 
 
-def band(channel, offset=(0.0, 0.0)):
-    return channel + GATE_BAND[0] + offset[0], channel + GATE_BAND[1] + offset[1]
+def band(channel):
+    return channel + GATE_BAND[0], channel + GATE_BAND[1]
 
 
 # Inverter chains
