@@ -22,14 +22,10 @@ xshift_clear en_late late_h vddh vmid vss level_shift_high
 xlatch_low en_l car_low en_late en_lq vmid vss vss enable_latch
 xlatch_high en_h car_high late_h en_hq vddh vmid vss enable_latch
 
-* Gates and final drivers
-xgate_nor car_low en_lq en_late mode y vmid vss gate_nor
-xgate_nand car_high en_hq z vddh vmid vss gate_nand
-xfinal_low y gn vmid vss final_low
-xfinal_high z gp vddh vmid vss final_high
+* Drawn core: gates, final drivers and output stage
+xcore car_low en_lq en_late mode car_high en_hq gn gp out vddh vmid vss core
 
-* Output stage and supply decoupling
-xoutput gn gp out vddh vmid vss output_stage
+* Supply decoupling
 xdecap vddh vmid vss decap
 
 * Edge taps and phase detectors

@@ -185,7 +185,7 @@ def stack_current(waves, start, stop):
     """Mean magnitude of the current through MP4, the top of the output stack."""
     time = waves["time"]
     window = (time >= start) & (time <= stop)
-    return float(np.mean(np.abs(device_current(waves, "xoutput.xmp4", "sg13_lv_pmos")[window])))
+    return float(np.mean(np.abs(device_current(waves, "xcore.xoutput.xmp4", "sg13_lv_pmos")[window])))
 
 
 def device_current(waves, path, model):
@@ -314,8 +314,8 @@ def mode(run_dir, root):
 def both_on(waves, threshold=10e-3):
     """Longest interval during which MN1 and MP4 both carry more than threshold."""
     time = waves["time"]
-    both = ((np.abs(device_current(waves, "xoutput.xmn1", "sg13_lv_nmos")) > threshold)
-            & (np.abs(device_current(waves, "xoutput.xmp4", "sg13_lv_pmos")) > threshold))
+    both = ((np.abs(device_current(waves, "xcore.xoutput.xmn1", "sg13_lv_nmos")) > threshold)
+            & (np.abs(device_current(waves, "xcore.xoutput.xmp4", "sg13_lv_pmos")) > threshold))
     longest = 0.0
     start = None
     for index, flag in enumerate(both):

@@ -5,8 +5,8 @@ import pytest
 from measure import MeasurementError
 from measure.benches import both_on, rails_settled_at, supply_current
 
-MN1 = "i(@n.xdut.xoutput.xmn1.nsg13_lv_nmos[ids])"
-MP4 = "i(@n.xdut.xoutput.xmp4.nsg13_lv_pmos[ids])"
+MN1 = "i(@n.xdut.xcore.xoutput.xmn1.nsg13_lv_nmos[ids])"
+MP4 = "i(@n.xdut.xcore.xoutput.xmp4.nsg13_lv_pmos[ids])"
 
 
 def overlap_case(first, second):
