@@ -12,7 +12,7 @@ SAMPLES ?= 0
 LEAVES := $(filter-out circuits/yerlin.sp,$(wildcard circuits/*.sp))
 RTL := rtl/trim_search.sv rtl/trim_search_cosim.sv
 
-.PHONY: all build layout layout-image test pytest signoff sim pending plots clean
+.PHONY: all build layout layout-image flow test pytest signoff sim pending plots clean
 
 # Show the system testbench's rows at tt; rows still open make signoff sim exit 1, which is not a build error
 all: build
@@ -46,6 +46,11 @@ build/layout/core_extracted.spice: build/layout/core.gds layout/extract.py circu
 # Redraw the picture of the core in the documents
 layout-image: build/layout/core.gds
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE) layout/snapshot.py $< doc/img/core_layout.png
+
+# Take the trim search through the stock flow, outside CI; its reports land in build/flow/reports
+flow:
+	@mkdir -p build/flow
+	cd build/flow && $(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/config.mk NUM_CORES=2
 
 pytest:
 	$(PYTHON) -m pytest -q tests
