@@ -12,7 +12,7 @@ SAMPLES ?= 0
 LEAVES := $(filter-out circuits/yerlin.sp,$(wildcard circuits/*.sp))
 RTL := rtl/trim_search.sv rtl/trim_search_cosim.sv
 
-.PHONY: all build layout layout-image test pytest signoff sim pending plots clean
+.PHONY: all build layout layout-image test pytest signoff sim pending plots drain-attempts clean
 
 # Show the system testbench's rows at tt; rows still open make signoff sim exit 1, which is not a build error
 all: build
@@ -59,6 +59,10 @@ signoff: build
 plots: build
 	-YERLIN_KEEP_RAW=1 signoff sim $(CONFIG) system --corner tt --samples 0 --out build/signoff/plots
 	$(PYTHON) scripts/plot_system.py build/signoff/plots/spec/system/tt/system.raw --output doc/img
+
+# Run the drain-stress attempts on the core's schematic, outside CI
+drain-attempts: build
+	$(PYTHON) -m measure.attempts --out build/signoff/drain_attempts
 
 pending:
 	@echo "Open items (signoff/pending):"

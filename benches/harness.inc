@@ -15,13 +15,13 @@ xp out mid vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4 as=3.18p ad=2.28p ps=20.12u p
 
 * Output load
 * The kit's bond pad model is an empty placeholder, so 100 fF stands in for the pad itself.
-.subckt bench_load out load vss
+.subckt bench_load out load vss cs=0.663p
 xpad out bondpad
 xcpad out vss cparasitic c=100f
 lbond out bond_r 1n
 rbond bond_r wire 0.50
 lseries wire series_r 5.63n
 rseries series_r tank 5.66
-cseries tank load 0.663p
+cseries tank load {cs}
 rload load vss 50
 .ends bench_load

@@ -11,9 +11,9 @@ from . import MeasurementError
 from .netlist import device_list
 from .rawfile import read_raw, vector
 from .saves import save_lines
-from .signal import (crossings, cycle_amplitudes, dbm, fundamental_power, mean_power,
+from .signal import (crossings, cycle_amplitudes, dbm, edge_times, fundamental_power, mean_power,
                      settle_cycles, skew)
-from .stress import device_stress, saved_current
+from .stress import device_stress, rail_excursions, saved_current, worst_excursion
 
 FREQUENCY = 2.4e9
 PERIOD = 1.0 / FREQUENCY
@@ -34,6 +34,13 @@ BIAS_VOLTS = 0.010
 OFF_DELAY = 4.5e-9
 # Whole cycles at the end of the core run, and as many before them for the drift
 CORE_CYCLES = 4
+# Ports of xcore in the core testbench
+CORE_PORTS = "car_low en_low en_late mode car_high en_high gn gp out vddh_ip vmid_ip 0".split()
+LOW_RAILS = ("0", "vmid_ip")
+HIGH_RAILS = ("vmid_ip", "vddh_ip")
+CORE_PORT_RAILS = {"gn": LOW_RAILS, "gp": HIGH_RAILS, "out": ("0", "vddh_ip")}
+LOW_BLOCKS = ("xcore.y", "xcore.xgate_nor.", "xcore.xfinal_low.", "xcore.xoutput.midn")
+HIGH_BLOCKS = ("xcore.z", "xcore.xgate_nand.", "xcore.xfinal_high.", "xcore.xoutput.midp")
 
 
 class Report:
@@ -417,12 +424,82 @@ def core_figures(waves, vdd, vmid):
                                       start, stop, PERIOD)
         report.figure("skew_rise_ps", rising * 1e12, 4)
         report.figure("skew_fall_ps", falling * 1e12, 4)
+
+    # Measure the gate edges, 20 to 80% of each domain's swing
+    with report.group("gate edges"):
+        for node, low, high in (("gn", 0.0, vmid), ("gp", vmid, vdd)):
+            rise, fall = edge_times(time, vector(waves, node), low, high, start, stop)
+            report.figure(f"{node}_rise_ps", rise * 1e12, 4)
+            report.figure(f"{node}_fall_ps", fall * 1e12, 4)
     return report
+
+
+def core_domains(devices):
+    """Rails of every port and inner node of the core; an inner node takes the domain of its block."""
+    domains = dict(CORE_PORT_RAILS)
+    for device in devices:
+        for node in (device.drain, device.gate, device.source):
+            if node in domains or not node.startswith("xcore."):
+                continue
+            if node.startswith(LOW_BLOCKS):
+                domains[node] = LOW_RAILS
+            elif node.startswith(HIGH_BLOCKS):
+                domains[node] = HIGH_RAILS
+            else:
+                raise MeasurementError(f"node {node} belongs to no domain")
+    return domains
+
+
+def short_name(node):
+    return node.removeprefix("xcore.").replace(".", "_")
+
+
+def excursion_figures(report, waves, domains):
+    """Excursion of each node past its own domain's rails, in mV, with the worst one named."""
+    excursions = rail_excursions(waves, domains)
+    for excursion in excursions:
+        name = short_name(excursion.node)
+        report.figure(f"{name}_over_mv", excursion.above * 1e3, 4)
+        report.figure(f"{name}_under_mv", excursion.below * 1e3, 4)
+    worst = worst_excursion(excursions)
+    side, time = ("over", worst.above_time) if worst.above >= worst.below else ("under", worst.below_time)
+    report.figure("excursion_mv", worst.worst * 1e3, 4)
+    report.note(f"excursion worst: {worst.node} {side} its rail by {worst.worst * 1e3:.1f} mV at {time * 1e9:.4f} ns")
+
+
+def core_stress_figures(report, waves, devices):
+    """Device stress over the whole run, and drain stress over the settled cycles alone."""
+    gate, drain, off = device_stress(waves, devices)
+    report.figure("gate_stress_v", gate.value, 4)
+    report.figure("drain_stress_v", drain.value, 4)
+    report.figure("vds_off_v", off.value, 4)
+    report.figure("drain_stress_time_ns", drain.time * 1e9, 5)
+    report.note(f"gate stress worst: {gate.device} v{gate.terminal} {gate.value:.4f} V at {gate.time * 1e9:.4f} ns")
+    report.note(f"drain stress worst: {drain.device} vds {drain.value:.4f} V at {drain.time * 1e9:.4f} ns")
+    report.note(f"off-state vds worst: {off.device} vds {off.value:.4f} V at {off.time * 1e9:.4f} ns")
+    stop = float(waves["time"][-1])
+    _, settled, _ = device_stress(waves, devices, start=stop - CORE_CYCLES * PERIOD, stop=stop)
+    report.figure("drain_stress_settled_v", settled.value, 4)
+    report.note(f"settled drain stress worst: {settled.device} vds {settled.value:.4f} V "
+                f"at {settled.time * 1e9:.4f} ns")
 
 
 def core(run_dir, root):
     vdd, vmid = corner_rails()
-    return core_figures(read_raw(Path(run_dir) / "core.raw"), vdd, vmid)
+    waves = read_raw(Path(run_dir) / "core.raw")
+    report = core_figures(waves, vdd, vmid)
+
+    # Judge inner nodes and devices only where the schematic run saved them
+    devices = device_list([Path(root) / "circuits" / "core.sp"], "core", "xcore", CORE_PORTS)
+    if any(saved_current(waves, device.current_vector) is not None for device in devices):
+        with report.group("inner nodes"):
+            excursion_figures(report, waves, core_domains(devices))
+        with report.group("stress"):
+            core_stress_figures(report, waves, devices)
+    else:
+        with report.group("port excursions"):
+            excursion_figures(report, waves, CORE_PORT_RAILS)
+    return report
 
 
 def main(argv=None):

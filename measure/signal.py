@@ -140,3 +140,31 @@ def settle_cycles(amplitudes, final, tolerance_db=0.5):
     if outside.size and outside[-1] == amplitudes.size - 1:
         raise MeasurementError("the output has not settled by the last cycle")
     return int(outside[-1] + 2) if outside.size else 1
+
+
+def edge_times(time, value, low, high, start, stop, fraction=0.2):
+    """Mean rise and fall times between fraction and 1 - fraction of the swing from low to high, over [start, stop]."""
+    time = check_time(time, value)
+    if not high > low:
+        raise MeasurementError("the swing must run from a low to a higher level")
+    window = (time >= start) & (time <= stop)
+    if np.count_nonzero(window) < 4:
+        raise MeasurementError("the edge window holds too few points")
+    time, value = time[window], np.asarray(value, dtype=float)[window]
+    if not 0 < fraction < 0.5:
+        raise MeasurementError("the edge fraction must lie between 0 and one half")
+    near, far = low + fraction * (high - low), high - fraction * (high - low)
+    results = []
+    for direction, first_level, last_level in ((1, near, far), (-1, far, near)):
+        starts = crossings(time, value, first_level, direction)
+        ends = crossings(time, value, last_level, direction)
+        durations = []
+        for index, begin in enumerate(starts):
+            later = ends[ends > begin]
+            limit = starts[index + 1] if index + 1 < starts.size else np.inf
+            if later.size and later[0] < limit:
+                durations.append(later[0] - begin)
+        if not durations:
+            raise MeasurementError(f"no full {'rising' if direction > 0 else 'falling'} edge in the window")
+        results.append(float(np.mean(durations)))
+    return tuple(results)

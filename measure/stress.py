@@ -85,3 +85,42 @@ def device_stress(waves, devices, start=None, stop=None):
     if drain.value < 0:
         drain.value = 0.0
     return gate, drain, off
+
+
+@dataclass
+class Excursion:
+    node: str
+    above: float
+    above_time: float
+    below: float
+    below_time: float
+
+    @property
+    def worst(self):
+        return max(self.above, self.below)
+
+
+def rail_excursions(waves, domains):
+    """How far each node goes above its upper rail and below its lower rail, against the rails' own waveforms.
+
+    domains maps a node to its (lower, upper) rail nodes; a negative figure is the closest approach.
+    """
+    if "time" not in waves:
+        raise MeasurementError("the waveforms have no time axis")
+    if not domains:
+        raise MeasurementError("no nodes to judge")
+    time = waves["time"]
+    results = []
+    for node, (lower, upper) in domains.items():
+        value = node_voltage(waves, node)
+        above = value - node_voltage(waves, upper)
+        below = node_voltage(waves, lower) - value
+        high, low = int(np.argmax(above)), int(np.argmax(below))
+        results.append(Excursion(node, float(above[high]), float(time[high]), float(below[low]), float(time[low])))
+    return results
+
+
+def worst_excursion(excursions):
+    if not excursions:
+        raise MeasurementError("no excursions to compare")
+    return max(excursions, key=lambda excursion: excursion.worst)
