@@ -128,23 +128,53 @@ Drain-source stress of the cascodes
 
 The drain-stress rows ask for at most 1.32 V drain-source on every device while it conducts over 1 mA.
 With the gate edges aligned, as the skew row requires, MN2 starts to conduct while OUT still sits near
-VDDH, and MP3 does the same on rising edges. Three attempts are planned before the rows are declared out of
-reach. Only the first has been run.
+VDDH, and MP3 does the same on rising edges. Three attempts were run before the rows were declared out
+of reach.
 
 Attempt 1, aligned hard switching
    The system testbench at tt (schematic, code set by the search, skew after trim 2.3 ps) gives 1.99 V on
    MP3 at 4.87 ns, in the first cycles after EN rises, and 1.90 V on MP3 at 27.8 ns in steady switching.
    The output block testbench gives 1.79 V on MN2 and 1.84 V on MP3 at tt and 1.98 V on both at fast_cold.
+   The core testbench (schematic, nominal Cs) gives 1.85 V on MN2 at tt and 1.98 V on MN2 at fast_cold.
    The cause is as predicted: each cascode takes the whole step of its middle node while its channel
    already carries the load current. The row stays unmet.
 
-Attempt 2, Cs detuned inductive
-   Not run yet. The plan is to lower Cs until OUT moves on the load current before the opposite side turns
-   on, with the fastest gate edges that the skew row allows.
+Attempt 2, Cs detuned
+   The core testbench was run on the schematic with Cs from 0.5 to 3 pF, at tt and fast_cold, with the
+   gate edges aligned (skew within 2.5 ps at both corners) and with 5 ps of dead time on both edges, which
+   is the most that the skew row allows. The gate edges are the core's own, 22 to 29 ps at tt and 18 to
+   22 ps at fast_cold (20 to 80%). Below 0.663 pF the load turns capacitive, its current leads, and the
+   stress grows (2.00 V at 0.5 pF at tt, 2.13 V at fast_cold). Above it the load turns inductive and the
+   stress falls a little, while the output power falls fast.
+
+   ============  ===========  =========  ==========  =========================  ===========  ==========
+   Cs (pF)       Dead time    Corner     Worst       Vds (V), whole run         Pout (dBm)   Efficiency
+   ============  ===========  =========  ==========  =========================  ===========  ==========
+   0.663         0            fast_cold  MN2         1.98 (settled 1.98)        12.42        28.1%
+   1.0           5 ps         tt         MN2         1.75 (settled 1.72)        10.65        26.4%
+   1.0           5 ps         fast_cold  MN2         1.91 (settled 1.87)        11.28        25.3%
+   1.5           5 ps         fast_cold  MN2         1.90 (settled 1.88)        9.78         19.7%
+   3.0           5 ps         fast_cold  MN2         1.93 (settled 1.90)        8.21         14.6%
+   ============  ===========  =========  ==========  =========================  ===========  ==========
+
+   The best setting, Cs of 1.5 pF with 5 ps of dead time, still gives 1.90 V on MN2 at fast_cold, and costs
+   2.6 dB of output power and 8 points of efficiency. Detuning cannot move OUT far before the other side
+   turns on, because a load current of at most about 25 mA charges the 0.9 pF on OUT by at most 0.14 V in
+   the 5 ps that the skew row allows. The row stays unmet.
 
 Attempt 3, a designed dead time
-   Not run yet. About 40 ps of dead time should remove the stress and break the 5 ps skew row, which the
-   run must show.
+   The two bench carriers were set 40 ps apart on both edges (``dead=40p``), so each output device conducts
+   40 ps less per half cycle. The skew is then -48 ps on rising and +44 ps on falling edges at tt (-39 and
+   +38 ps at fast_cold), so the 5 ps skew row fails by a factor of eight to ten. The stress falls, but not
+   to the row: at nominal Cs it is 1.90 V on MN2 over the whole run and 1.66 V over the settled cycles at tt,
+   and 1.75 V and 1.72 V at fast_cold. With Cs of 1.5 pF it is 1.77 V at fast_cold. Output power drops by
+   0.1 to 0.4 dB at nominal Cs and efficiency rises by about 2 points. Even 40 ps is too short, because the
+   load current moves OUT by only about 1 V in that time, so a dead time near 100 ps would be needed.
+
+Aligned gate edges keep the drain-stress rows out of reach. The best figure that keeps the skew row is
+1.90 V on MN2 at fast_cold (Cs 1.5 pF, 5 ps of dead time, schematic), against 1.98 V with the nominal
+load. The best figure found at all is 1.72 V over the settled cycles with 40 ps of dead time, which fails
+the skew row. ``make drain-attempts`` reruns every case (about 5 CPU-minutes) and prints the whole table.
 
 Testbench traps
 ---------------
