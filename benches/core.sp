@@ -6,7 +6,7 @@ Yerlin drawn core testbench: output power into the bench load
 * dead is the time from one side turning off to the other turning on, on both edges
 * stress=1 saves the schematic's inner nodes and device currents; the extracted core has other device names
 .param period=416.667p edge=25p skew=23p dead=0 cs=0.663p stress=0
-* EN rises in the low half of the second carrier cycle, as the enable latches pass it
+* EN rises in the low half of the first carrier cycle, as the enable latches pass it
 .param enable=0.28n
 .csparam stress={stress}
 
@@ -60,6 +60,7 @@ if stress gt 0
   save v(xcore.xfinal_low.n3)
   save v(xcore.xgate_nand.stack)
   save v(xcore.xgate_nor.hold)
+  save v(xcore.xgate_nor.latef)
   save v(xcore.xgate_nor.m)
   save v(xcore.xgate_nor.stack)
   save v(xcore.xgate_nor.up)

@@ -27,12 +27,16 @@ xmp4 midp gp vddh vddh sg13_lv_pmos w=600u l=0.13u ng=120 as=115.5p ad=114p ps=6
 
 .subckt gate_nor a e late mode y vdd vss
 
+* input resistor
+* 5.4k slows the late edge, which kicked hold 120 mV past VMID through xpl at fast_cold; the hold term is static
+xrl late latef vss rppd w=0.5e-6 l=10e-6
+
 * hold term m = NOR(late, mode)
 * static term, drives two small gates
-xnl m late vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xnl m latef vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xnm m mode vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * series pair, twice the NMOS width
-xpl hold late vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xpl hold latef vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xpm m mode hold vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * AOI21, y = NOT(a AND e OR m)

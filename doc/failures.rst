@@ -21,6 +21,64 @@ High-side stack at 11.8 ohm at slow_hot
    MP3 and MP4 at 500 um gave 11.8 ohm against the 10 ohm budget. They were widened to 600 um, which costs
    about 1.8 points of efficiency at tt.
 
+Gate nodes past their rails
+   The core testbench raises EN 0.28 ns after the carriers start, as the enable latches do, and reports how
+   far every node of the core goes past its own domain's rails (schematic, ``--at stress=1``). No corner
+   keeps every node within 30 mV. The worst excursions in mV, over and under the rails, are:
+
+   =====================  ===========  ===========  ===========  ===========
+   Node                   tt           slow_cold    slow_hot     fast_cold
+   =====================  ===========  ===========  ===========  ===========
+   y (gate_nor output)    94 / 90      75 / 100     38 / 85      114 / 94
+   z (gate_nand output)   97 / 83      109 / 89     90 / 71      101 / 103
+   hold (was)             59 (105)     67 (109)     56 (101)     58 (123)
+   m (was)                47 (53)      51 (69)      38 (57)      52 (69)
+   final chains, n1-n3    48 / 40      57 / 51      42 / 40      56 / 39
+   GN                     46 / 37      66 / 65      44 / 39      47 / 37
+   GP                     60 / 39      101 / 65     59 / 42      57 / 38
+   OUT, first cycles      70 / none    50 / none    89 / none    13 / none
+   =====================  ===========  ===========  ===========  ===========
+
+   OUT stays inside its rails once switching has settled. The worst gate stress is 1.31 V at tt and
+   1.37 V at fast_cold.
+
+Hold node of gate_nor kicked past VMID
+   The rising en_late edge coupled through the gate-drain capacitance of xpl onto hold, the series node of
+   the hold term, which has almost no capacitance of its own. hold rose 105 mV above VMID at tt and 123 mV
+   at fast_cold, where xpm saw 1.38 V gate-source. en_late now reaches the hold term through a 5.4 kOhm
+   rppd (0.5 by 10 um), which leaves hold 56 to 67 mV and m 38 to 52 mV past VMID at every corner. The hold
+   term is static, so the 20 ps that the resistor adds does no harm. Swapping xpl and xpm was tried first,
+   and moved the kick onto m (140 mV at fast_cold).
+
+y and z kicked past their rails by the carrier edges
+   A rising carrier couples through the gate-drain capacitance of the carrier devices onto y or z while the
+   device that held the node high is turning off, and a falling carrier does the same downward. y and z go
+   75 to 114 mV past their rails, which puts up to 1.37 V on the first stages of final_low and final_high
+   and on xpe of gate_nand at fast_cold. At the tt corner y rises to within 10 mV of VMID before the next
+   carrier edge, so the slow rise through the series PMOS is not the main cause here; the kick is about
+   100 mV on its own. The kick grows with the carrier's edge rate over the gate's own speed, so resizing
+   barely helps, as these runs at fast_cold showed:
+
+   - an AOI pull-up 1.5 times wider: y 131 mV over, worse;
+   - first driver stages twice as wide: y 84 mV, but y stays 103 mV short of VMID at slow_cold and the output
+     loses 0.34 dB there;
+   - 20 fF of load on y and z (tt): y 49 mV under and never up to VMID, and the low path 13 ps slower;
+   - carrier PMOS moved to the rail side of the AOI: y 62 mV, but m is kicked 102 mV below VSS and the
+     shared node 83 mV above VMID;
+   - rppd of 2.7 and 1.9 kOhm in series with car_low and car_high: y and z 64 to 79 mV, but the extracted
+     output power at slow_hot fell from 10.63 to 9.36 dBm, under the 10 dBm row;
+   - 6.5 and 4.9 kOhm: y and z 30 to 48 mV, but the slow corners stopped switching.
+
+   The resistors show that slower carrier edges at the core's inputs would solve it, about 40 ps at
+   fast_cold instead of 20, and that the core cannot make them slower itself without losing the slow
+   corners. The bench's own drivers add to it, because car_low and car_high overshoot their rails by
+   up to 80 mV at fast_cold. This is still open.
+
+GN, GP and the driver chains 40 to 100 mV past their rails
+   Each inverter of final_low and final_high is kicked by its input edge in the same way, 40 to 57 mV on the
+   inner nodes and up to 66 mV on GN and 101 mV on GP at slow_cold. A stage 3 18% smaller in both chains
+   gained only 2 to 3 mV, so the taper was left as it is. This is still open.
+
 Carrier path
 ------------
 
@@ -135,46 +193,48 @@ Attempt 1, aligned hard switching
    The system testbench at tt (schematic, code set by the search, skew after trim 2.3 ps) gives 1.99 V on
    MP3 at 4.87 ns, in the first cycles after EN rises, and 1.90 V on MP3 at 27.8 ns in steady switching.
    The output block testbench gives 1.79 V on MN2 and 1.84 V on MP3 at tt and 1.98 V on both at fast_cold.
-   The core testbench (schematic, nominal Cs) gives 1.85 V on MN2 at tt and 1.98 V on MN2 at fast_cold.
-   The cause is as predicted: each cascode takes the whole step of its middle node while its channel
-   already carries the load current. The row stays unmet.
+   The core testbench (schematic, nominal Cs) gives 1.82 V on MN2 in steady switching at tt and 1.98 V at
+   fast_cold. The cause is as predicted: each cascode takes the whole step of its middle node while its
+   channel already carries the load current. The row stays unmet.
 
 Attempt 2, Cs detuned
-   The core testbench was run on the schematic with Cs from 0.5 to 3 pF, at tt and fast_cold, with the
-   gate edges aligned (skew within 2.5 ps at both corners) and with 5 ps of dead time on both edges, which
-   is the most that the skew row allows. The gate edges are the core's own, 22 to 29 ps at tt and 18 to
-   22 ps at fast_cold (20 to 80%). Below 0.663 pF the load turns capacitive, its current leads, and the
-   stress grows (2.00 V at 0.5 pF at tt, 2.13 V at fast_cold). Above it the load turns inductive and the
-   stress falls a little, while the output power falls fast.
+   The core testbench was run on the schematic with Cs from 0.5 to 3 pF at tt and fast_cold, with the gate
+   edges aligned (skew within 2.5 ps at both corners) and with 5 ps of dead time on both edges, which is as
+   much as the skew row allows. The gate edges are the core's own, 22 to 29 ps at tt and 18 to 22 ps at
+   fast_cold (20 to 80%). Below 0.663 pF the load turns capacitive, its current leads, and the stress grows
+   (1.99 V at 0.5 pF at tt, 2.11 V at fast_cold). Above it the load turns inductive and the stress falls a
+   little, while the output power falls fast. With 5 ps of dead time, in steady switching:
 
-   ============  ===========  =========  ==========  =========================  ===========  ==========
-   Cs (pF)       Dead time    Corner     Worst       Vds (V), whole run         Pout (dBm)   Efficiency
-   ============  ===========  =========  ==========  =========================  ===========  ==========
-   0.663         0            fast_cold  MN2         1.98 (settled 1.98)        12.42        28.1%
-   1.0           5 ps         tt         MN2         1.75 (settled 1.72)        10.65        26.4%
-   1.0           5 ps         fast_cold  MN2         1.91 (settled 1.87)        11.28        25.3%
-   1.5           5 ps         fast_cold  MN2         1.90 (settled 1.88)        9.78         19.7%
-   3.0           5 ps         fast_cold  MN2         1.93 (settled 1.90)        8.21         14.6%
-   ============  ===========  =========  ==========  =========================  ===========  ==========
+   =======  ==================  ==================  ==================
+   Cs (pF)  MN2 Vds, tt (V)     MN2 Vds, fast_cold  Pout, fast_cold
+   =======  ==================  ==================  ==================
+   0.663    1.82 (aligned)      1.98 (aligned)      12.42 dBm, 28.1%
+   0.8      1.70                1.90                12.11 dBm, 28.2%
+   1.0      1.72                1.87                11.28 dBm, 25.3%
+   1.5      1.73                1.87                9.78 dBm, 19.8%
+   3.0      1.73                1.90                8.21 dBm, 14.7%
+   =======  ==================  ==================  ==================
 
-   The best setting, Cs of 1.5 pF with 5 ps of dead time, still gives 1.90 V on MN2 at fast_cold, and costs
-   2.6 dB of output power and 8 points of efficiency. Detuning cannot move OUT far before the other side
-   turns on, because a load current of at most about 25 mA charges the 0.9 pF on OUT by at most 0.14 V in
-   the 5 ps that the skew row allows. The row stays unmet.
+   Over the whole run, which includes the first cycles after EN, every setting stays at 1.85 V or more at
+   tt and 1.95 V or more at fast_cold. The best setting, Cs of 1 pF with 5 ps of dead time, still gives
+   1.87 V on MN2 at fast_cold, and costs 1.1 dB of output power and 3 points of efficiency. Detuning can't
+   move OUT far before the other side turns on, because a load current of at most about 25 mA charges the
+   0.9 pF on OUT by at most 0.14 V in the 5 ps that the skew row allows. The row stays unmet.
 
 Attempt 3, a designed dead time
-   The two bench carriers were set 40 ps apart on both edges (``dead=40p``), so each output device conducts
-   40 ps less per half cycle. The skew is then -48 ps on rising and +44 ps on falling edges at tt (-39 and
-   +38 ps at fast_cold), so the 5 ps skew row fails by a factor of eight to ten. The stress falls, but not
-   to the row: at nominal Cs it is 1.90 V on MN2 over the whole run and 1.66 V over the settled cycles at tt,
-   and 1.75 V and 1.72 V at fast_cold. With Cs of 1.5 pF it is 1.77 V at fast_cold. Output power drops by
-   0.1 to 0.4 dB at nominal Cs and efficiency rises by about 2 points. Even 40 ps is too short, because the
-   load current moves OUT by only about 1 V in that time, so a dead time near 100 ps would be needed.
+   The two bench carriers were set 40 ps apart on both edges (``--at dead=40p``), so each output device
+   conducts 40 ps less per half cycle. The skew is then -48 ps on rising and +44 ps on falling edges at tt
+   (-39 and +38 ps at fast_cold), so the 5 ps skew row fails by a factor of eight to ten. The stress falls,
+   but not to the row: at nominal Cs MN2 sees 1.66 V at tt and 1.72 V at fast_cold in steady switching, and
+   1.90 V and 2.04 V in the first cycles after EN. Detuning does not improve on this. Output power drops by
+   0.36 dB at tt and 0.13 dB at fast_cold, and efficiency rises to 30.7% at both. Even 40 ps is too short,
+   because the load current moves OUT by only about 1 V in that time, so about 100 ps of dead time would be
+   needed.
 
 Aligned gate edges keep the drain-stress rows out of reach. The best figure that keeps the skew row is
-1.90 V on MN2 at fast_cold (Cs 1.5 pF, 5 ps of dead time, schematic), against 1.98 V with the nominal
-load. The best figure found at all is 1.72 V over the settled cycles with 40 ps of dead time, which fails
-the skew row. ``make drain-attempts`` reruns every case (about 5 CPU-minutes) and prints the whole table.
+1.87 V on MN2 at fast_cold in steady switching (Cs 1 pF, 5 ps of dead time, schematic), against 1.98 V
+with the nominal load. The best figure found at all is 1.72 V with 40 ps of dead time, which fails the skew
+row. ``make drain-attempts`` reruns every case (about 5 CPU-minutes) and prints the whole table.
 
 Testbench traps
 ---------------
@@ -215,6 +275,11 @@ pSD too close to the high-domain NMOS gates
 Via1 overlap at the GN and GP straps
    The Via1 of the Metal2 stubs from the final stages overlapped the Via1 row of the GN and GP straps
    (V1.b, V1.c1). The stubs now land on the Metal2 straps without cuts of their own.
+
+Resistor bodies left floating in the extraction
+   Magic writes the body of an rppd as a net of its own, joined to the rest only by capacitors, and the
+   extracted core testbench then failed its operating point ('timestep too small'). layout/extract.py now
+   moves each body's capacitance half to each end of its resistor.
 
 Extracted core testbench over its CPU budget
    Magic writes every finger as its own device, 647 in all, and the core testbench took 164 CPU-seconds

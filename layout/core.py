@@ -358,9 +358,9 @@ def gate_nor(x):
     for k in (0, 4):
         aoi_p.pads([k], aoi_p.top - 0.39, aoi_p.top - 0.05)
         rect("metal2", aoi_p.column(k) - 0.145, aoi_p.top - 0.39, aoi_p.column(k) + 0.145, VMID_RAIL[1])
-    for name in ("en_late", "mode", "car_low", "en_low"):
+    for name in ("mode", "car_low", "en_low"):
         label("metal1", name, pads[name], sum(strap_y) / 2)
-    return {"link": link, "left": x, "right": link[1]}
+    return {"link": link, "left": x, "right": link[1], "pads": pads, "strap": strap_y}
 
 
 def gate_nand(x):
@@ -413,7 +413,7 @@ def gate_nand(x):
     rect("metal2", link[0], low_track[0], link[1], high_track[1])
     for name in ("car_high", "en_high"):
         label("metal1", name, pads[name], sum(strap_y) / 2)
-    return {"link": link, "left": x, "right": link[1]}
+    return {"link": link, "left": x, "right": link[1], "pads": pads, "strap": strap_y}
 
 
 def left_of(placed_chain, width):
@@ -426,8 +426,37 @@ stub(nor["link"][0], low_chain[0]["left"] + 0.6, low_chain[0]["strap"])
 nand = gate_nand(left_of(high_chain, 3.6))
 stub(nand["link"][0], high_chain[0]["left"] + 0.6, high_chain[0]["strap"])
 
+# Input resistor
+class Resistor:
+    """One kit rppd PCell laid along x; x0 is the left end of its body and y its centre line."""
+
+    def __init__(self, length, x0, y):
+        cell = layout.create_cell("rppd", "SG13_dev", {"w": "0.5u", "l": f"{length:g}u", "b": "0"})
+        x0, y = snap(x0), snap(y)
+        top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DTrans.R270, db.DVector(x0, y + 0.25))))
+        self.left_pad = (x0 - 0.43, x0 - 0.13)
+        self.right_pad = (x0 + length + 0.13, x0 + length + 0.43)
+        self.span = (x0 - 0.61, x0 + length + 0.61)
+
+
+def resistor_left_of(x, length, y):
+    """A resistor whose implant ends 0.8 um left of x."""
+    return Resistor(length, x - 0.8 - 0.61 - length, y)
+
+
+def strap_to_pad(resistor, pad, strap):
+    """Metal1 from a resistor's right end along the channel to a gate pad."""
+    rect("metal1", resistor.right_pad[0], strap[0] - 0.05, pad + 0.13, strap[1] + 0.05)
+
+
+print("core: placing the en_late resistor")
+late_y = sum(nor["strap"]) / 2
+late_resistor = resistor_left_of(nor["left"], 10, late_y)
+strap_to_pad(late_resistor, nor["pads"]["en_late"], nor["strap"])
+label("metal1", "en_late", sum(late_resistor.left_pad) / 2, late_y)
+
 # Taps, wells and rails
-LEFT = min(nor["left"], nand["left"]) - 3.0
+LEFT = min(late_resistor.span[0], nand["left"]) - 2.5
 print("core: drawing taps, wells, rails and top metals")
 VSS_LINES = [(LEFT + 0.5, LEFT + 1.5), (STACK_X - 5.0, STACK_X - 4.0)]
 ptap(LEFT, STACK_RIGHT["n"], *VSS_RAIL)

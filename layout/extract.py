@@ -8,6 +8,7 @@ from pathlib import Path
 import klayout.db as db
 
 MAGICRC = "/opt/pdk/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc"
+RESISTORS = ("rppd", "rhigh", "rsil")
 SCRIPT = """crashbackups stop
 drc off
 gds read core_flat.gds
@@ -56,6 +57,9 @@ def merge_fingers(lines):
             others.append(line)
             continue
         fields = line.split()
+        if len(fields) > 4 and fields[4] in RESISTORS:
+            others.append(line)
+            continue
         drain, gate, source, bulk, model = fields[1:6]
         values = dict(field.split("=", 1) for field in fields[6:])
         if set(values) - {"w", "l", "as", "ad", "ps", "pd", "pre_layout"} or "w" not in values:
@@ -89,6 +93,43 @@ def spice_number(text):
     return float(match.group(1)) * scale.get(match.group(2), 1.0)
 
 
+def spread_bodies(capacitors, resistors, connected):
+    """Move each resistor body's capacitance half to each end of its resistor.
+
+    Magic writes the body of an rppd as a net of its own, joined to the rest only by capacitors, which
+    leaves the operating point without a DC path to it.
+    """
+    coupled = defaultdict(set)
+    for line in capacitors:
+        nets = set(line.split()[1:3])
+        if len(nets - connected) == 1:
+            loose = (nets - connected).pop()
+            coupled[loose] |= nets - {loose}
+    ends = {}
+    for loose, nets in coupled.items():
+        owners = [line.split()[1:3] for line in resistors if set(line.split()[1:3]) <= nets]
+        if len(owners) != 1:
+            sys.exit(f"extract: cannot place the floating net {loose} on one resistor")
+        ends[loose] = owners[0]
+    kept = []
+    moved = 0
+    for line in capacitors:
+        name, first, second, value = line.split()[:4]
+        loose = [net for net in (first, second) if net not in connected]
+        if not loose:
+            kept.append(line)
+            continue
+        if len(loose) > 1 or loose[0] not in ends:
+            sys.exit(f"extract: capacitor {name} joins nets with no DC path")
+        moved += 1
+        other = second if loose[0] == first else first
+        if other in ends[loose[0]]:
+            continue
+        half = spice_number(value) / 2
+        kept += [f"{name}{end} {terminal} {other} {half:.6g}" for end, terminal in zip("ab", ends[loose[0]])]
+    return kept, moved
+
+
 # Extract capacitance with Magic
 print("extract: running Magic")
 (work / "extract.tcl").write_text(SCRIPT)
@@ -112,8 +153,12 @@ if missing:
     sys.exit(f"extract: ports without a labelled net: {' '.join(missing)}")
 fingers = sum(1 for line in lines if line.startswith(("X", "x")))
 body, devices = merge_fingers(lines[subckt[0] + 1:])
-capacitors = [line for line in body if line.startswith(("C", "c"))]
-text = lines[:subckt[0]] + [".subckt core " + " ".join(names)] + devices + capacitors + [".ends core"]
+resistors = [line for line in body if line.startswith(("X", "x"))]
+connected = set(names) | {"0"} | {net for line in devices + resistors for net in line.split()[1:5]}
+capacitors, moved = spread_bodies([line for line in body if line.startswith(("C", "c"))], resistors, connected)
+text = (lines[:subckt[0]] + [".subckt core " + " ".join(names)] + devices + resistors + capacitors
+        + [".ends core"])
 output.write_text("\n".join(text) + "\n")
-print(f"extract: {fingers} fingers merged into {len(devices)} devices, {len(capacitors)} capacitors, "
+print(f"extract: {fingers - len(resistors)} fingers merged into {len(devices)} devices, "
+      f"{len(resistors)} resistors, {len(capacitors)} capacitors ({moved} moved off resistor bodies), "
       f"written to {output}")
