@@ -12,7 +12,7 @@ SAMPLES ?= 0
 LEAVES := $(filter-out circuits/yerlin.sp,$(wildcard circuits/*.sp))
 RTL := rtl/trim_search.sv rtl/trim_search_cosim.sv
 
-.PHONY: all build layout layout-image flow test pytest signoff sim pending plots drain-attempts clean
+.PHONY: all build layout layout-image flow test pytest signoff sim pending plots drain-attempts crossed clean
 
 # Show the system testbench's rows at tt; rows still open make signoff sim exit 1, which is not a build error
 all: build
@@ -51,6 +51,11 @@ layout-image: build/layout/core.gds
 flow:
 	@mkdir -p build/flow
 	cd build/flow && $(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/config.mk NUM_CORES=2
+
+# Run each block's shortest testbench at the crossed corners, outside CI
+CROSSED := ss_high_supply,ff_low_supply_hot,ss_fast_passives,ff_slow_passives
+crossed: build
+	-signoff sim benches/crossed/core.toml core --corner $(CROSSED) --out build/signoff/crossed_core
 
 pytest:
 	$(PYTHON) -m pytest -q tests

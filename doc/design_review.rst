@@ -103,3 +103,74 @@ covers the case. Where a case still fails, ``signoff/pending`` lists it with its
        latch through a third level shifter, so the output turns off about 2 ns after EN falls with or
        without a carrier.
      - mode testbench, EN falling with the carrier stopped in each MODE; wrong_off_states
+   * - 13
+     - A small replica biased each receiver, so its trip-point mismatch of 15 to 20 mV against an input
+       slope near 7 mV/ps became up to 21.5 ps of duty difference between GN and GP (tt, mismatch
+       sample 2), and 19.5 ps of falling skew after trim.
+     - Blocks skew_after_trim
+     - Each receiver is biased at its own trip point through its own feedback resistor, and its input
+       slope is at least 10 mV/ps.
+     - path testbench (duty difference at every corner, its spread over mismatch samples, input slope);
+       skew_after_trim
+   * - 14
+     - The paths drifted while the search ran. At code 10000 the rising skew ended 3.5 to 5.3 ps later
+       and the falling skew 2.2 to 4.5 ps earlier than just before the search.
+     - Blocks skew_after_trim
+     - The skew at a fixed code settles within 0.5 ps before the search starts.
+     - path testbench (drift at a fixed code); the system testbench prints the skew at code 10000
+       just before the search
+   * - 15
+     - The high level shifter coupled low-domain edges onto its latch nodes through MIM kick
+       capacitors. A kick or the supply ramp stranded a latch node below VMID (2.0 V gate-source at
+       power-up), and at slow_hot the high side enabled 6.5 ns after EN.
+     - Blocks the gate-stress, enable and off-state rows at the slow corners
+     - No capacitor joins the two domains. The regenerative PMOS take the restored outputs, and the
+       pull-downs are about five times stronger.
+     - shifter testbench (delay, DC state and power-up stress at every corner); the enable rows
+   * - 16
+     - A static shifter whose regenerative PMOS see only VMID plus one threshold cannot hold a timing
+       window over corners, so one side enables cycles before the other.
+     - Blocks the enable and off-state rows
+     - Retime clock-to-Q plus shifter delay between 50 and 250 ps at every corner, the two copies
+       within 50 ps.
+     - shifter testbench; both_on_mode; enable_mode0, enable_mode1
+   * - 17
+     - With the carrier stopped high in MODE 1, the low latch was cleared before the high one, so MN1
+       turned on while MP4 was still on, about 230 mA for the whole shifter delay.
+     - Crowbar current at every corner
+     - The low latch's clear follows the high latch's. The mode testbench stops the carrier high and
+       low in both MODE values.
+     - mode testbench; both_on_mode; off_states_right
+   * - 18
+     - rx_low drove the loaded first stage of the delay line from a 0.46 V swing at slow_cold, so the
+       low carrier path stopped (-10.5 dBm). rx_high drove a quarter of that load.
+     - Blocks pout, efficiency, startup and skew at slow_cold
+     - Both paths run in the same order: RFIN, an input buffer, the delay line, the receiver, the
+       chain. The delay lines drive the coupling capacitors with steep edges.
+     - system testbench at slow_cold; path testbench
+   * - 19
+     - The delay line stepped rising and falling edges differently, 6.5 ps against 11.4 ps from code 16
+       to 20, so the mean of the two passes landed off centre.
+     - Blocks skew_after_trim
+     - Each step delays both edges alike, within 10% of the step, into the real chain load.
+     - path testbench (step asymmetry and monotonicity at every corner)
+   * - 20
+     - The skew budget summed to 7.7 ps even with each block within its own share.
+     - Blocks skew_after_trim
+     - Duty difference at most 1 ps nominal and 0.5 ps sigma, flip-flop offset mismatch at most 1 ps
+       (3 sigma), quantisation at most 0.75 LSB, which sums to 3.4 ps at tt and 3.9 ps at slow corners.
+     - detector testbench with mismatch samples; path testbench; skew_after_trim
+   * - 21
+     - Lightly loaded nodes next to fast edges were kicked past their rails: the retiming flip-flop's
+       keeper saw 1.364 V at tt, and GN and GP overshot their rails by 50 to 100 mV.
+     - Blocks gate_stress_system
+     - Every node stays within about 30 mV of its own rails.
+     - gate_stress_system, gate_stress_mode, gate_stress_startup; the core testbench prints each gate
+       node's excursion
+   * - 22
+     - One system run took about 11 CPU-minutes under the load of a full run, and a 2-core machine could
+       not finish CI in time.
+     - CI cannot land on a small machine
+     - Shorter runs (the search starts once the paths settle), fewer devices (each delay-line bit one
+       instance), trap integration. CLK at the carrier divided by 3 only where the flow closes.
+     - CPU-minutes of each testbench, recorded in the README
