@@ -1,11 +1,11 @@
 * High carrier chain
 .subckt chain_high in out vtop vbot vsub
-* same taper as chain_low; NMOS about 1.4x wider against the body effect, last NMOS trimmed
-* so car_high has the duty of car_low
-xn1 n1 in vbot vsub sg13_lv_nmos w=0.85u l=0.13u ng=1 as=0.289p ad=0.289p ps=2.38u pd=2.38u
-xp1 n1 in vtop vtop sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.374p ad=0.374p ps=2.88u pd=2.88u
-xn2 n2 n1 vbot vsub sg13_lv_nmos w=2.1u l=0.13u ng=1 as=0.714p ad=0.714p ps=4.88u pd=4.88u
-xp2 n2 n1 vtop vtop sg13_lv_pmos w=2.7u l=0.13u ng=1 as=0.918p ad=0.918p ps=6.08u pd=6.08u
-xn3 out n2 vbot vsub sg13_lv_nmos w=4.4u l=0.13u ng=1 as=1.496p ad=1.496p ps=9.48u pd=9.48u
-xp3 out n2 vtop vtop sg13_lv_pmos w=5.4u l=0.13u ng=1 as=1.836p ad=1.836p ps=11.48u pd=11.48u
+* one stage, 1.45 times chain_low and its NMOS scaled as in rx_high
+xn1 out in vbot vsub sg13_lv_nmos w=17.8u l=0.2u ng=4 as=4.717p ad=3.382p ps=28.82u pd=19.32u
+xp1 out in vtop vtop sg13_lv_pmos w=19.1u l=0.13u ng=4 as=5.062p ad=3.629p ps=30.77u pd=20.62u
+
+* load matching car_low's
+* car_low also clocks en_retime, so car_high carries kit gates of the same widths at its own rails.
+xdummy_n vbot out vbot vsub sg13_lv_nmos w=10.3u l=0.13u ng=2 as=3.5p ad=1.96p ps=21.96u pd=11.06u
+xdummy_p vtop out vtop vtop sg13_lv_pmos w=3.5u l=0.13u ng=1 as=1.19p ad=1.19p ps=7.68u pd=7.68u
 .ends chain_high

@@ -4,12 +4,13 @@
 + code4 code3 code2 code1 code0 trim_done trim_range out
 
 * Low carrier path
-xrx_low rfin rx_low_out vmid vss rx_low
-xdelay_line rx_low_out delay_out code0 code1 code2 code3 code4 vmid vss delay_line
-xchain_low delay_out car_low vmid vss chain_low
+xbuffer rfin buffered vmid vss input_buffer
+xdelay_line buffered delay_out code0 code1 code2 code3 code4 vmid vss delay_line
+xrx_low delay_out rx_low_out vmid vss rx_low
+xchain_low rx_low_out car_low vmid vss chain_low
 
 * High carrier path
-xdelay_fixed rfin fixed_out vmid vss delay_fixed
+xdelay_fixed buffered fixed_out vmid vss delay_fixed
 xrx_high fixed_out rx_high_out vddh vmid vss rx_high
 xchain_high rx_high_out car_high vddh vmid vss chain_high
 
@@ -33,10 +34,18 @@ xoutput gn gp out vddh vmid vss output_stage
 xdecap vddh vmid vss decap
 
 * Edge taps and phase detectors
+* Every flip-flop input is driven by its own edge_inverter loaded by that input alone, pd_a's through a
+* second one so that it sees rising edges where pd_b sees falling ones. Both taps carry two inverter gates.
 xtap_n gn tn vmid vss tap
 xtap_p gp tp vmid vss tap
-xpd_a tn tp pd_a vmid vss detector_ff
-xpd_b tp tn pd_b vmid vss detector_ff
+xinvert_a_n tn a_n vmid vss edge_inverter
+xinvert_a_d a_n a_d vmid vss edge_inverter
+xinvert_a_p tp a_p vmid vss edge_inverter
+xinvert_a_clk a_p a_clk vmid vss edge_inverter
+xinvert_b_d tp b_d vmid vss edge_inverter
+xinvert_b_clk tn b_clk vmid vss edge_inverter
+xpd_a a_d a_clk pd_a vmid vss detector_ff
+xpd_b b_d b_clk pd_b vmid vss detector_ff
 
 * Trim logic
 * The search logic is synthesised on sg13g2 cells; in simulation its RTL runs in Icarus through d_cosim,
