@@ -59,9 +59,10 @@ xwire_gp gp 0 cparasitic c=40f
 * third less CPU.
 .tran 5p 9.3n
 .save v(rfin) v(buffered) v(delay_out) v(fixed_out) v(rx_low_out) v(rx_high_out) v(car_low) v(car_high)
-+ v(gn) v(gp)
++ v(gn) v(gp) v(xrx_low.x) v(xrx_high.x)
 .csparam rail_mid={vmid}
 .csparam rail_top={vdd}
+.csparam period=416.667p
 
 .control
 run
@@ -210,5 +211,30 @@ echo "car_skew_rise_ps = $&car_rise"
 echo "car_skew_fall_ps = $&car_fall"
 echo "car_skew_ps = $&car_skew_ps"
 echo "car_duty_difference_ps = $&car_duty_difference_ps"
+
+* Gate swing over the last two cycles, in percent of each domain
+let swing_from = 7.9n
+let swing_to = 7.9n + 2*period
+meas tran gn_top max v(gn) from=$&swing_from to=$&swing_to
+meas tran gn_bottom min v(gn) from=$&swing_from to=$&swing_to
+meas tran gp_top max v(gp) from=$&swing_from to=$&swing_to
+meas tran gp_bottom min v(gp) from=$&swing_from to=$&swing_to
+let swing_pct = min((gn_top - gn_bottom)/rail_mid, (gp_top - gp_bottom)/(rail_top - rail_mid))*100
+echo "swing_pct = $&swing_pct"
+
+* Receiver input slope over 40 mV around its mean, the receiver's trip point
+let cycle_to = 7.9n + period
+meas tran low_mean avg v(xrx_low.x) from=$&swing_from to=$&cycle_to
+meas tran high_mean avg v(xrx_high.x) from=$&swing_from to=$&cycle_to
+let low_below = low_mean - 20m
+let low_above = low_mean + 20m
+let high_below = high_mean - 20m
+let high_above = high_mean + 20m
+meas tran low_rise_time trig v(xrx_low.x) val=$&low_below rise=1 targ v(xrx_low.x) val=$&low_above rise=1 from=$&swing_from
+meas tran low_fall_time trig v(xrx_low.x) val=$&low_above fall=1 targ v(xrx_low.x) val=$&low_below fall=1 from=$&swing_from
+meas tran high_rise_time trig v(xrx_high.x) val=$&high_below rise=1 targ v(xrx_high.x) val=$&high_above rise=1 from=$&swing_from
+meas tran high_fall_time trig v(xrx_high.x) val=$&high_above fall=1 targ v(xrx_high.x) val=$&high_below fall=1 from=$&swing_from
+let input_slope_mv_ps = 40/(max(max(low_rise_time, low_fall_time), max(high_rise_time, high_fall_time))/1p)
+echo "input_slope_mv_ps = $&input_slope_mv_ps"
 .endc
 .end
