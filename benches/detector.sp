@@ -30,7 +30,7 @@ xpd_b b_d b_clk pd_b vmid 0 detector_ff
 xsync_a pd_a sync_a vmid 0 bench_inverter
 xsync_b pd_b sync_b vmid 0 bench_inverter
 
-.tran 5p 8.2n
+.tran 5p 9n
 .save v(pd_a) v(pd_b)
 .csparam rail_mid={vmid}
 
@@ -39,7 +39,7 @@ let threshold = rail_mid/2
 let period = 416.667p
 
 * Stop at the start of every other cycle for pd_a and 200 ps into it for pd_b
-let steps = 9
+let steps = 10
 let k = 1
 while k <= steps + 1
   let at_a = (2*k - 1)*period
@@ -52,11 +52,12 @@ end
 * Bisect both offsets, one step every two cycles
 * Each skew is held for two decisions and the second one is read, just before the next clock edge,
 * because a decision within a few ps of the offset takes over 300 ps to resolve. A skew below the offset
-* returns 1. The first cycle only settles the flip-flops.
-let low_a = -40p
-let high_a = 40p
-let low_b = -40p
-let high_b = 40p
+* returns 1. The search runs from -70 to 10 ps, around the offsets of -20 to -50 ps. The first cycle only
+* settles the flip-flops.
+let low_a = -70p
+let high_a = 10p
+let low_b = -70p
+let high_b = 10p
 let try_a = 0
 let try_b = 0
 let k = 1
@@ -102,7 +103,7 @@ echo "offset_mismatch_abs_ps = $&offset_mismatch_abs_ps"
 
 * An offset at the end of the search range means the flip-flop never flipped
 let at_limit = 0
-if abs(pd_a_offset_ps) > 39 | abs(pd_b_offset_ps) > 39
+if pd_a_offset_ps lt -69 | pd_b_offset_ps lt -69 | pd_a_offset_ps gt 9 | pd_b_offset_ps gt 9
   let at_limit = 1
 end
 echo "offset_at_limit = $&at_limit"

@@ -22,4 +22,9 @@ XR1 bias sense vss rppd w=1e-6 l=10e-6
 * drives one flip-flop data and one clock input
 XMN3 out sharp vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMP3 out sharp vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* operating point guess
+* At rest the output sits near its trip point and the inverters and flip-flops behind it have no clear
+* level, so the whole-circuit operating point failed at slow_cold; the guess lets it converge.
+.nodeset v(out)=0
 .ends tap

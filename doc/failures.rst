@@ -103,6 +103,44 @@ Enable too late at slow_hot
    0.6 ns, and MN1 and MP4 conducted together for 227 ps. The retiming flip-flop, the level shifter and the
    latch together need more than one carrier period there. This is still open.
 
+Receiver bias from a replica
+   A single replica biased each receiver, and its trip-point mismatch against the receiver became a duty
+   difference of up to 21.5 ps (tt, sample 2). Each receiver now takes its bias from its own output through
+   an rhigh resistor, so no second device sets its input level. The own-output loop kicks the input by a
+   few tens of mV at each large code step and recovers with a time constant of about 0.5 ns, so the skew at
+   a fixed code settles within 0.14 ps 1.5 ns after a step of 16 codes (tt, path testbench, schematic).
+
+Low path order and load
+   In the first cut rx_low drove the loaded first stage of the delay line and the low path stopped at
+   slow_cold. Both paths now run buffer, delay line, receiver and chain, and the delay lines' unloaded
+   third stage drives the coupling MIM. In the path testbench GN and GP switch rail to rail at all four
+   corners, with 13.7 mV/ps at the receiver inputs at slow_cold (schematic).
+
+Delay-line steps unequal between edges
+   From code 16 to 20 the first cut moved the rising skew 6.5 ps and the falling skew 11.4 ps. Every unit
+   now has one copy on each of the two loaded nodes, so each edge meets one copy behind a pull-down and one
+   behind a pull-up. The worst step asymmetry is 3.3% at tt, 3.0% at slow_cold, 6.9% at fast_cold and
+   10.5% at slow_hot (bit 0, schematic), where the row asks for 10%.
+
+Code nodes settling over 0.3 ns
+   With about 5 fF of decoupling MIM per switch gate behind minimum code buffers, a change to 11111 still
+   moved the line's delay 0.15 ns later, and a step measured then was off by 12 ps. The buffers were
+   widened and the MIMs halved, so the switch gates settle in about 0.1 ns.
+
+High path slower than the low path
+   With the high NMOS sized only for the trip point, car_high came 11 to 16 ps after car_low. rx_high and
+   chain_high are now 1.45 times their low copies, and car_high comes 5.5 to 5.9 ps later at tt, 1.4 to
+   1.6 ps earlier at slow_cold, 3.4 to 4.5 ps later at slow_hot and 4.3 to 4.9 ps later at fast_cold
+   (schematic). 1.8 times made tt no better and slow_cold 8 ps early. This is still open.
+
+Duty and skew added by the gates and final drivers
+   In the path testbench car_low and car_high differ in duty by 0.4 ps at tt and at most 1.1 ps at any
+   corner, but GN and GP differ by 7.4 ps at tt, 21.4 ps at slow_cold, 15.7 ps at slow_hot and 3.7 ps at
+   fast_cold, and the gates and final drivers add 13 to 36 ps of skew at code 10000. Over eight mismatch
+   samples at tt the duty difference has a sigma of 0.8 ps at car_low and car_high and 5.4 ps at GN and GP.
+   In the system testbench at tt the search therefore ended at code 11111 (TRIM_RANGE set) with 11.7 dBm.
+   This is still open.
+
 Enable logic, taps and detectors
 --------------------------------
 
@@ -122,6 +160,21 @@ Enable latch missed its window
 Detector offsets of -23 and -55 ps
    A clocked-inverter master moved the decision offsets to -23 ps and -55 ps. The pass-gate master was
    restored.
+
+Detector inputs loaded unequally
+   With pd_b's inputs through one inverter each and pd_a's straight from the taps, the offsets were 20.8
+   and -3.9 ps (tt), because pd_a's clock came from a tap output loaded by two gates and was slower than
+   pd_b's. Every flip-flop input is now driven by its own edge_inverter (pd_a's through a second one), and
+   the flip-flop's d input carries a dummy gate equal to its clock input.
+
+Slow detector decisions
+   A decision within a few ps of the offset takes over 300 ps to resolve, and a flip-flop re-clocked every
+   carrier cycle then keeps its previous output, so a bisection that changes the skew every cycle stalls
+   at early trial values. The detector testbench holds each skew for two decisions and reads the second.
+   The slave is now fed from its own inverter, so it no longer loads the master latch. Over eight
+   mismatch samples at tt the offset difference has a 3 sigma of 5.9 ps against 1 ps, and at slow_cold the
+   offset falls outside the +-40 ps search. This is still open; a regenerative sense-amplifier flip-flop
+   is the likely fix.
 
 Drain-source stress of the cascodes
 -----------------------------------
