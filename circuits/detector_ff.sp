@@ -2,7 +2,6 @@
 .subckt detector_ff d clk q vdd vss
 
 * clock buffer; its two stages set the clock delay against the setup time of the master
-* 2u first stage loads the tap output like a data input does
 XMN0 clk_n clk vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMP0 clk_n clk vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * drives three gate pairs
