@@ -21,8 +21,12 @@ xinvert_a_n tn a_n vmid 0 edge_inverter
 xinvert_a_d a_n a_d vmid 0 edge_inverter
 xinvert_a_p tp a_p vmid 0 edge_inverter
 xinvert_a_clk a_p a_clk vmid 0 edge_inverter
-xinvert_b_d tp b_d vmid 0 edge_inverter
-xinvert_b_clk tn b_clk vmid 0 edge_inverter
+xinvert_b_p tp b_p vmid 0 edge_inverter
+xinvert_b_pp b_p b_pp vmid 0 edge_inverter
+xinvert_b_d b_pp b_d vmid 0 edge_inverter
+xinvert_b_n tn b_n vmid 0 edge_inverter
+xinvert_b_nn b_n b_nn vmid 0 edge_inverter
+xinvert_b_clk b_nn b_clk vmid 0 edge_inverter
 xpd_a a_d a_clk pd_a vmid 0 detector_ff
 xpd_b b_d b_clk pd_b vmid 0 detector_ff
 
@@ -30,7 +34,7 @@ xpd_b b_d b_clk pd_b vmid 0 detector_ff
 xsync_a pd_a sync_a vmid 0 bench_inverter
 xsync_b pd_b sync_b vmid 0 bench_inverter
 
-.tran 5p 9n
+.tran 5p 12.8n
 .save v(pd_a) v(pd_b)
 .csparam rail_mid={vmid}
 
@@ -38,38 +42,35 @@ xsync_b pd_b sync_b vmid 0 bench_inverter
 let threshold = rail_mid/2
 let period = 416.667p
 
-* Stop at the start of every other cycle for pd_a and 200 ps into it for pd_b
-let steps = 10
+* Bisect both offsets, one step every three cycles
+* A decision within a few ps of the offset takes over 300 ps to resolve and leans toward the one before,
+* so each skew is held for three decisions and the output is read before the next step, when the second
+* one has settled. Both searches run together from -40 to 40 ps; a wider search moved each flip-flop's
+* own master phase through the other skew and shifted the offsets by up to 20 ps. A skew below the
+* offset returns 1.
+let steps = 9
 let k = 1
-while k <= steps + 1
-  let at_a = (2*k - 1)*period
-  let at_b = (2*k - 1)*period + 200p
+while k le steps + 1
+  let at_a = 3*k*period + 50p
+  let at_b = 3*k*period + 258p
   stop when time = $&at_a
   stop when time = $&at_b
   let k = k + 1
 end
-
-* Bisect both offsets, one step every two cycles
-* Each skew is held for two decisions and the second one is read, just before the next clock edge,
-* because a decision within a few ps of the offset takes over 300 ps to resolve. A skew below the offset
-* returns 1. The search runs from -70 to 10 ps, around the offsets of -20 to -50 ps. The first cycle only
-* settles the flip-flops.
-let low_a = -70p
-let high_a = 10p
-let low_b = -70p
-let high_b = 10p
+let low_a = -40p
+let high_a = 40p
+let low_b = -40p
+let high_b = 40p
 let try_a = 0
 let try_b = 0
 let k = 1
 run
-while k <= steps + 1
+while k le steps + 1
   let q_a = pd_a[length(pd_a) - 1]
-  if k > 1
-    if q_a > threshold
-      let low_a = try_a
-    else
-      let high_a = try_a
-    end
+  if q_a gt threshold
+    let low_a = try_a
+  else
+    let high_a = try_a
   end
   let try_a = (low_a + high_a)/2
   let volts_a = try_a*1e9
@@ -77,12 +78,10 @@ while k <= steps + 1
   resume
 
   let q_b = pd_b[length(pd_b) - 1]
-  if k > 1
-    if q_b > threshold
-      let low_b = try_b
-    else
-      let high_b = try_b
-    end
+  if q_b gt threshold
+    let low_b = try_b
+  else
+    let high_b = try_b
   end
   let try_b = (low_b + high_b)/2
   let volts_b = try_b*1e9
@@ -103,7 +102,7 @@ echo "offset_mismatch_abs_ps = $&offset_mismatch_abs_ps"
 
 * An offset at the end of the search range means the flip-flop never flipped
 let at_limit = 0
-if pd_a_offset_ps lt -69 | pd_b_offset_ps lt -69 | pd_a_offset_ps gt 9 | pd_b_offset_ps gt 9
+if abs(pd_a_offset_ps) gt 39 | abs(pd_b_offset_ps) gt 39
   let at_limit = 1
 end
 echo "offset_at_limit = $&at_limit"

@@ -8,12 +8,6 @@ XMP0 clk_n clk vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8
 XMN1 clk_d clk_n vss vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 XMP1 clk_d clk_n vdd vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 
-* dummy load on d, the clock buffer's first stage
-* With both inputs loaded alike, the two inverters ahead of pd_a and the one ahead of pd_b shift d and the
-* clock equally, whatever the slope that they are driven with.
-XMN13 d_load d vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMP13 d_load d vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-
 * master input gate, open while the clock is low
 * a rising d is decided by the PMOS, which clk_d closes two stages after the clock
 XMN3 d clk_n master vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u

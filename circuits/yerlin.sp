@@ -34,16 +34,21 @@ xoutput gn gp out vddh vmid vss output_stage
 xdecap vddh vmid vss decap
 
 * Edge taps and phase detectors
-* Every flip-flop input is driven by its own edge_inverter loaded by that input alone, pd_a's through a
-* second one so that it sees rising edges where pd_b sees falling ones. Both taps carry two inverter gates.
+* Each flip-flop input ends in a chain of edge_inverters, two for pd_a and three for pd_b, so that pd_b
+* decides on falling tap edges. Every inverter that drives a flip-flop is driven by one loaded by a single
+* gate, so d and clock switch alike at both flip-flops, and each tap carries two inverter gates.
 xtap_n gn tn vmid vss tap
 xtap_p gp tp vmid vss tap
 xinvert_a_n tn a_n vmid vss edge_inverter
 xinvert_a_d a_n a_d vmid vss edge_inverter
 xinvert_a_p tp a_p vmid vss edge_inverter
 xinvert_a_clk a_p a_clk vmid vss edge_inverter
-xinvert_b_d tp b_d vmid vss edge_inverter
-xinvert_b_clk tn b_clk vmid vss edge_inverter
+xinvert_b_p tp b_p vmid vss edge_inverter
+xinvert_b_pp b_p b_pp vmid vss edge_inverter
+xinvert_b_d b_pp b_d vmid vss edge_inverter
+xinvert_b_n tn b_n vmid vss edge_inverter
+xinvert_b_nn b_n b_nn vmid vss edge_inverter
+xinvert_b_clk b_nn b_clk vmid vss edge_inverter
 xpd_a a_d a_clk pd_a vmid vss detector_ff
 xpd_b b_d b_clk pd_b vmid vss detector_ff
 

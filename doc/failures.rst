@@ -164,17 +164,22 @@ Detector offsets of -23 and -55 ps
 Detector inputs loaded unequally
    With pd_b's inputs through one inverter each and pd_a's straight from the taps, the offsets were 20.8
    and -3.9 ps (tt), because pd_a's clock came from a tap output loaded by two gates and was slower than
-   pd_b's. Every flip-flop input is now driven by its own edge_inverter (pd_a's through a second one), and
-   the flip-flop's d input carries a dummy gate equal to its clock input.
+   pd_b's. A dummy clock-sized gate on each d input evened the loads but moved both offsets to -20 ps.
+   Each flip-flop input now ends in a chain of edge_inverters, two for pd_a and three for pd_b, and every
+   inverter that drives a flip-flop is itself driven by an inverter loaded by one gate, so both flip-flops
+   see the same edges. Both offsets are -2.5 ps at tt (schematic).
 
 Slow detector decisions
-   A decision within a few ps of the offset takes over 300 ps to resolve, and a flip-flop re-clocked every
-   carrier cycle then keeps its previous output, so a bisection that changes the skew every cycle stalls
-   at early trial values. The detector testbench holds each skew for two decisions and reads the second.
-   The slave is now fed from its own inverter, so it no longer loads the master latch. Over eight
-   mismatch samples at tt the offset difference has a 3 sigma of 5.9 ps against 1 ps, and at slow_cold the
-   offset falls outside the +-40 ps search. This is still open; a regenerative sense-amplifier flip-flop
-   is the likely fix.
+   A decision within a few ps of the offset takes over 300 ps to resolve, and at slow_cold a decision
+   with d 70 ps late still sat at 0.9 V 450 ps after the clock. A flip-flop re-clocked every carrier cycle
+   keeps leaning toward its previous output, so a bisection stalls near its early trial values, and the
+   offset moved by up to 20 ps with the length of the clock-low phase before the decision. The slave is
+   now fed from its own inverter, so it no longer loads the master latch, and the detector testbench holds
+   each skew for three decisions. Over eight mismatch samples at tt the offset difference still has a
+   sigma of 4.7 ps (3 sigma 16.7 ps against 1 ps), and at slow_cold the offsets are 20.0 and 0.0 ps, both
+   on trial values of the search, so the figures show the flip-flop's history more than its mismatch.
+   This is still open; a regenerative sense-amplifier flip-flop with a defined reset phase is the likely
+   fix.
 
 Drain-source stress of the cascodes
 -----------------------------------
