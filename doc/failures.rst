@@ -138,8 +138,10 @@ Duty and skew added by the gates and final drivers
    corner, but GN and GP differ by 7.4 ps at tt, 21.4 ps at slow_cold, 15.7 ps at slow_hot and 3.7 ps at
    fast_cold, and the gates and final drivers add 13 to 36 ps of skew at code 10000. Over eight mismatch
    samples at tt the duty difference has a sigma of 0.8 ps at car_low and car_high and 5.4 ps at GN and GP.
-   In the system testbench at tt the search therefore ended at code 11111 (TRIM_RANGE set) with 11.7 dBm.
-   This is still open.
+   In the system testbench at tt the skew at code 10000 is 26.0 ps rising and 23.0 ps falling, one search
+   pass ends at a code limit (TRIM_RANGE set, loaded code 29, 0.75 ps after trim) and the output gives
+   11.69 dBm at 26.9%. At slow_cold the low path now toggles: 10.88 dBm at 28.2%, skew 18.7 and 36.2 ps
+   at code 10000, TRIM_RANGE set. This is still open.
 
 Enable logic, taps and detectors
 --------------------------------
@@ -181,6 +183,13 @@ Slow detector decisions
    This is still open; a regenerative sense-amplifier flip-flop with a defined reset phase is the likely
    fix.
 
+Detector flip-flop nodes kicked past the rails
+   In the system testbench at tt the master input gate of pd_b (xmn3) sees 1.40 V gate-drain at 6.5 ns.
+   Its clock node clk_n rises to 1.32 V and its d input falls to -0.07 V, because the edge inverters and
+   the flip-flop's clock buffer drive nodes that carry only a pass gate or two small gates. Inverters of
+   half the size still left 1.30 V and -0.06 V in the detector testbench, so they were kept at the tap's
+   output size. This is still open.
+
 Drain-source stress of the cascodes
 -----------------------------------
 
@@ -217,6 +226,12 @@ Operating point failure at slow_cold
    without KLU, and with gmin raised. A node set of the four supply nodes at their rails lets it converge,
    and the system and mode decks carry it. A gated NAND stage in the bench's carrier driver also stopped the
    operating point there, so the carrier is now gated ahead of a plain driver.
+
+Operating point failure with the detector chains
+   With two and three inverters behind each tap, the system testbench's operating point failed at
+   slow_cold after three minutes of gmin and source stepping, because the taps rest near their trip point
+   and every stage behind them has no clear level. A node set of each tap output at 0 V, placed in the tap
+   subcircuit, lets it converge.
 
 Operating point failure with KLU
    With the KLU solver the system testbench's operating point failed at slow_cold (singular matrix, then
