@@ -161,6 +161,46 @@ Enable too late at slow_hot
    0.6 ns, and MN1 and MP4 conducted together for 227 ps. The retiming flip-flop, the level shifter and the
    latch together need more than one carrier period there. This is still open.
 
+Receiver bias from a replica
+   A single replica biased each receiver, and its trip-point mismatch against the receiver became a duty
+   difference of up to 21.5 ps (tt, sample 2). Each receiver now takes its bias from its own output through
+   an rhigh resistor, so no second device sets its input level. The own-output loop kicks the input by a
+   few tens of mV at each large code step and recovers with a time constant of about 0.5 ns, so the skew at
+   a fixed code settles within 0.14 ps 1.5 ns after a step of 16 codes (tt, path testbench, schematic).
+
+Low path order and load
+   In the first cut rx_low drove the loaded first stage of the delay line and the low path stopped at
+   slow_cold. Both paths now run buffer, delay line, receiver and chain, and the delay lines' unloaded
+   third stage drives the coupling MIM. In the path testbench GN and GP switch rail to rail at all four
+   corners, with 13.7 mV/ps at the receiver inputs at slow_cold (schematic).
+
+Delay-line steps unequal between edges
+   From code 16 to 20 the first cut moved the rising skew 6.5 ps and the falling skew 11.4 ps. Every unit
+   now has one copy on each of the two loaded nodes, so each edge meets one copy behind a pull-down and one
+   behind a pull-up. The worst step asymmetry is 3.3% at tt, 3.0% at slow_cold, 6.9% at fast_cold and
+   10.5% at slow_hot (bit 0, schematic), where the row asks for 10%.
+
+Code nodes settling over 0.3 ns
+   With about 5 fF of decoupling MIM per switch gate behind minimum code buffers, a change to 11111 still
+   moved the line's delay 0.15 ns later, and a step measured then was off by 12 ps. The buffers were
+   widened and the MIMs halved, so the switch gates settle in about 0.1 ns.
+
+High path slower than the low path
+   With the high NMOS sized only for the trip point, car_high came 11 to 16 ps after car_low. rx_high and
+   chain_high are now 1.45 times their low copies, and car_high comes 5.5 to 5.9 ps later at tt, 1.4 to
+   1.6 ps earlier at slow_cold, 3.4 to 4.5 ps later at slow_hot and 4.3 to 4.9 ps later at fast_cold
+   (schematic). 1.8 times made tt no better and slow_cold 8 ps early. This is still open.
+
+Duty and skew added by the gates and final drivers
+   In the path testbench car_low and car_high differ in duty by 0.4 ps at tt and at most 1.1 ps at any
+   corner, but GN and GP differ by 7.4 ps at tt, 21.4 ps at slow_cold, 15.7 ps at slow_hot and 3.7 ps at
+   fast_cold, and the gates and final drivers add 13 to 36 ps of skew at code 10000. Over eight mismatch
+   samples at tt the duty difference has a sigma of 0.8 ps at car_low and car_high and 5.4 ps at GN and GP.
+   In the system testbench at tt the skew at code 10000 is 26.0 ps rising and 23.0 ps falling, one search
+   pass ends at a code limit (TRIM_RANGE set, loaded code 29, 0.75 ps after trim) and the output gives
+   11.69 dBm at 26.9%. At slow_cold the low path now toggles: 10.88 dBm at 28.2%, skew 18.7 and 36.2 ps
+   at code 10000, TRIM_RANGE set. This is still open.
+
 Enable logic, taps and detectors
 --------------------------------
 
@@ -180,6 +220,33 @@ Enable latch missed its window
 Detector offsets of -23 and -55 ps
    A clocked-inverter master moved the decision offsets to -23 ps and -55 ps. The pass-gate master was
    restored.
+
+Detector inputs loaded unequally
+   With pd_b's inputs through one inverter each and pd_a's straight from the taps, the offsets were 20.8
+   and -3.9 ps (tt), because pd_a's clock came from a tap output loaded by two gates and was slower than
+   pd_b's. A dummy clock-sized gate on each d input evened the loads but moved both offsets to -20 ps.
+   Each flip-flop input now ends in a chain of edge_inverters, two for pd_a and three for pd_b, and every
+   inverter that drives a flip-flop is itself driven by an inverter loaded by one gate, so both flip-flops
+   see the same edges. Both offsets are -2.5 ps at tt (schematic).
+
+Slow detector decisions
+   A decision within a few ps of the offset takes over 300 ps to resolve, and at slow_cold a decision
+   with d 70 ps late still sat at 0.9 V 450 ps after the clock. A flip-flop re-clocked every carrier cycle
+   keeps leaning toward its previous output, so a bisection stalls near its early trial values, and the
+   offset moved by up to 20 ps with the length of the clock-low phase before the decision. The slave is
+   now fed from its own inverter, so it no longer loads the master latch, and the detector testbench holds
+   each skew for three decisions. Over eight mismatch samples at tt the offset difference still has a
+   sigma of 4.7 ps (3 sigma 16.7 ps against 1 ps), and at slow_cold the offsets are 20.0 and 0.0 ps, both
+   on trial values of the search, so the figures show the flip-flop's history more than its mismatch.
+   This is still open; a regenerative sense-amplifier flip-flop with a defined reset phase is the likely
+   fix.
+
+Detector flip-flop nodes kicked past the rails
+   In the system testbench at tt the master input gate of pd_b (xmn3) sees 1.40 V gate-drain at 6.5 ns.
+   Its clock node clk_n rises to 1.32 V and its d input falls to -0.07 V, because the edge inverters and
+   the flip-flop's clock buffer drive nodes that carry only a pass gate or two small gates. Inverters of
+   half the size still left 1.30 V and -0.06 V in the detector testbench, so they were kept at the tap's
+   output size. This is still open.
 
 Drain-source stress of the cascodes
 -----------------------------------
@@ -249,6 +316,12 @@ Operating point failure at slow_cold
    without KLU, and with gmin raised. A node set of the four supply nodes at their rails lets it converge,
    and the system and mode decks carry it. A gated NAND stage in the bench's carrier driver also stopped the
    operating point there, so the carrier is now gated ahead of a plain driver.
+
+Operating point failure with the detector chains
+   With two and three inverters behind each tap, the system testbench's operating point failed at
+   slow_cold after three minutes of gmin and source stepping, because the taps rest near their trip point
+   and every stage behind them has no clear level. A node set of each tap output at 0 V, placed in the tap
+   subcircuit, lets it converge.
 
 Operating point failure with KLU
    With the KLU solver the system testbench's operating point failed at slow_cold (singular matrix, then
