@@ -43,17 +43,10 @@ xload_latch_low_p vmid car_low vmid vmid sg13_lv_pmos w=5u l=0.13u ng=1 as=1.7p 
 xload_latch_high_n vmid car_high vmid 0 sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xload_latch_high_p vddh car_high vddh vddh sg13_lv_pmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 
-* Gates and final drivers, enabled
-xgate_nor car_low vmid vmid 0 y vmid 0 gate_nor
-xgate_nand car_high vddh z vddh vmid 0 gate_nand
-xfinal_low y gn vmid 0 final_low
-xfinal_high z gp vddh vmid 0 final_high
-
-* Output device gates and their wires
-xmn1 0 gn 0 0 sg13_lv_nmos w=380u l=0.13u ng=76 as=73.7p ad=72.2p ps=419.5u pd=408.9u
-xmp4 vddh gp vddh vddh sg13_lv_pmos w=600u l=0.13u ng=120 as=115.5p ad=114p ps=656.2u pd=645.6u
-xwire_gn gn 0 cparasitic c=20f
-xwire_gp gp 0 cparasitic c=40f
+* Drawn core, enabled, into the bench load
+* The output stage switches too, so GN and GP carry their real load, gate-drain coupling included.
+xcore car_low vmid vmid 0 car_high vddh gn gp out vddh vmid 0 core
+xload out load 0 bench_load
 
 * A print step of 5 ps moves a single edge by under 0.3 ps against 2 ps, and skews by under 0.05 ps, at a
 * third less CPU.
