@@ -1,41 +1,39 @@
 * Enable latch
-.subckt enable_latch d car clr_n q vtop vbot vsub
+.subckt enable_latch d_n car clr q vtop vbot vsub
 
 * local inverted carrier
 * NMOS bulk stays at vsub, so the high domain runs with body effect
 XMP0 car_n car vtop vtop sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMN0 car_n car vbot vsub sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* local clear, active high
-XMP1 clr clr_n vtop vtop sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMN1 clr clr_n vbot vsub sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* input inverter
+* d_n is the shifter's ratioed output, so it sees only these two gates.
+XMP1 d d_n vtop vtop sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMN1 d d_n vbot vsub sg13_lv_nmos w=0.7u l=0.13u as=0.238p ad=0.238p ps=2.08u pd=2.08u
 
 * input gate, open while car is low
-* 3u against the hold node load
-XMP2 d car hold vtop sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XMN2 d car_n hold vsub sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+* The NMOS is the narrow side, and hold carries 6 fF of its own, because car_n lags car by one stage
+* and its falling edge alone would otherwise kick hold past vbot as the gate closes.
+XMP2 d car hold vtop sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMN2 d car_n hold vsub sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XCH hold vbot cap_cmim w=2u l=2u
 
-* inverter
-* drives the output NOR, fanout about two
-XMP3 hold_n hold vtop vtop sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMN3 hold_n hold vbot vsub sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+* inverter, kept light so the loop closes early and the setup time stays short
+XMP3 hold_n hold vtop vtop sg13_lv_pmos w=0.7u l=0.13u as=0.238p ad=0.238p ps=2.08u pd=2.08u
+XMN3 hold_n hold vbot vsub sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* output NOR with the clear
-* 6u series pull-up, 2u pull-down: drives the e input of a gate, a few um
-XMP4 q hold_n stack vtop sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
-XMP5 stack clr vtop vtop sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
-XMN4 q hold_n vbot vsub sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* clear pull-down
-XMN5 q clr vbot vsub sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* keeper, a weak inverter that every driver of hold overrides
+* It has no clocked devices, so no floating inner node is kicked past a rail by the carrier.
+XMP4 hold hold_n vtop vtop sg13_lv_pmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMN4 hold hold_n vbot vsub sg13_lv_nmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
-* keeper from the inverter, closed while car is high
-* taps hold_n so the loop closes after one gate, which keeps the setup short
-XMP6 keep_up hold_n vtop vtop sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMP7 hold car_n keep_up vtop sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMN6 hold car keep_down vsub sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMN7 keep_down hold_n vbot vsub sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* clear, through the hold node only, so the clear shifter sees one gate
+* 3u wins over the open input inverter
+XMN6 hold clr vbot vsub sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 
-* clear also empties the hold node, so q stays low after clr_n returns
-* 1.5u wins over the keeper
-XMN8 hold clr vbot vsub sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+* output buffer, drives the e input of a gate, a few um
+XMP6 hold_b hold vtop vtop sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMN7 hold_b hold vbot vsub sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMP7 q hold_b vtop vtop sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+XMN8 q hold_b vbot vsub sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 .ends enable_latch

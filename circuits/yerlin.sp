@@ -14,13 +14,17 @@ xrx_high fixed_out rx_high_out vddh vmid vss rx_high
 xchain_high rx_high_out car_high vddh vmid vss chain_high
 
 * Enable retiming and level shifting
+* The shifters give the inverse of their input. The low latch takes its clear through a copy of the
+* clear shifter and a delay on the rising edge only, so it clears after the high latch.
 xrelease en en_late vmid vss release_delay
 xretime en car_low en_late en_r vmid vss en_retime
-xshift_high en_r en_h vddh vmid vss level_shift_high
-xshift_low en_r en_l vmid vss level_shift_low
-xshift_clear en_late late_h vddh vmid vss level_shift_high
-xlatch_low en_l car_low en_late en_lq vmid vss vss enable_latch
-xlatch_high en_h car_high late_h en_hq vddh vmid vss enable_latch
+xshift_high en_r en_h_n vddh vmid vss level_shift_high
+xshift_low en_r en_l_n vmid vss level_shift_low
+xshift_clear en_late late_h_n vddh vmid vss level_shift_high
+xshift_clear_low en_late late_l_n vmid vss level_shift_low
+xclear_low late_l_n clear_low vmid vss clear_delay
+xlatch_low en_l_n car_low clear_low en_lq vmid vss vss enable_latch
+xlatch_high en_h_n car_high late_h_n en_hq vddh vmid vss enable_latch
 
 * Gates and final drivers
 xgate_nor car_low en_lq en_late mode y vmid vss gate_nor
