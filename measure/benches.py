@@ -1,4 +1,4 @@
-"""Figures of the system, mode and startup testbenches, printed as name = value."""
+"""Figures of the system, mode, startup and level shifter testbenches, printed as name = value."""
 import argparse
 import os
 import sys
@@ -30,6 +30,8 @@ SELF_BIASED = ("xdut.xrx_low.x", "xdut.xrx_low.r", "xdut.xrx_high.x", "xdut.xrx_
 BIAS_VOLTS = 0.010
 # Judge an off state from 4.5 ns after EN falls, past the longest release delay
 OFF_DELAY = 4.5e-9
+# Shortest off window with the carrier stopped
+STOPPED_WINDOW = 0.5e-9
 
 
 class Report:
@@ -261,10 +263,15 @@ def mode(run_dir, root):
         for fall in falls:
             start = fall + OFF_DELAY
             stop = next_event(fall) - 0.1e-9
-            if stop - start < 4 * PERIOD:
+            # A stopped window ends where the carrier starts again, and needs no whole cycles
+            running = carrier_runs(start - 3 * PERIOD, start)
+            if not running:
+                restarts = carrier_edges[carrier_edges > start]
+                if restarts.size:
+                    stop = min(stop, float(restarts[0]) - 0.05e-9)
+            if stop - start < (4 * PERIOD if running else STOPPED_WINDOW):
                 continue
             value = mode_at(start)
-            running = carrier_runs(start, stop)
             window = (time >= start) & (time <= stop)
             gn_high = float(np.min(vector(waves, "xdut.gn")[window])) > 0.9 * vmid
             gn_low = float(np.max(vector(waves, "xdut.gn")[window])) < 0.1 * vmid
@@ -325,6 +332,93 @@ def both_on(waves, threshold=10e-3):
     return longest
 
 
+SHIFTER_PORTS = ("en car_low car_high en_r en_h_n en_l_n late_h_n clear_low en_hq en_lq "
+                 "vddh vmid 0").split()
+# The shifter run's carrier runs from 100.5 ns until it stops high at 106.87 ns
+SHIFTER_START = 100e-9
+SHIFTER_STOP = 106.8e-9
+
+
+def retimed_delays(time, clock, retimed, outputs, start=0.0, stop=np.inf, period=PERIOD):
+    """Delay from each retiming clock edge to each output's answering edge.
+
+    clock, retimed and outputs are (values, level) pairs; the outputs invert the retimed signal. For every
+    edge of the retimed signal between start and stop, the retiming edge is the last rising clock edge before it,
+    and each output must cross the other way within two periods of that clock edge.
+    """
+    clock_edges = crossings(time, clock[0], clock[1], 1)
+    delays = []
+    for direction in (1, -1):
+        for edge in crossings(time, retimed[0], retimed[1], direction):
+            if edge < start or edge > stop:
+                continue
+            earlier = clock_edges[clock_edges <= edge]
+            if earlier.size == 0 or edge - earlier[-1] > period:
+                raise MeasurementError(f"no retiming clock edge before the retimed edge at {edge * 1e9:.3f} ns")
+            retiming = float(earlier[-1])
+            row = []
+            for values, level in outputs:
+                answers = crossings(time, values, level, -direction)
+                answers = answers[(answers > retiming) & (answers < retiming + 2 * period)]
+                if answers.size == 0:
+                    raise MeasurementError(f"an output does not follow the retimed edge at {edge * 1e9:.3f} ns "
+                                           "within two periods")
+                row.append(float(answers[0]) - retiming)
+            delays.append(row)
+    if not delays:
+        raise MeasurementError("the retimed enable never changes")
+    return np.array(delays)
+
+
+def shifter(run_dir, root):
+    vdd, vmid = corner_rails()
+    waves = read_raw(Path(run_dir) / "shifter.raw")
+    report = Report()
+    time = waves["time"]
+    high_level = (vdd + vmid) / 2
+
+    # Delay from the retiming edge to each data shifter's output
+    with report.group("delays"):
+        delays = retimed_delays(time, (vector(waves, "car_low"), vmid / 2), (vector(waves, "en_r"), vmid / 2),
+                                [(vector(waves, "en_h_n"), high_level), (vector(waves, "en_l_n"), vmid / 2)],
+                                start=SHIFTER_START, stop=SHIFTER_STOP)
+        report.figure("shift_delay_min_ps", float(np.min(delays)) * 1e12, 4)
+        report.figure("shift_delay_max_ps", float(np.max(delays)) * 1e12, 4)
+        report.figure("shift_mismatch_ps", float(np.max(np.abs(delays[:, 0] - delays[:, 1]))) * 1e12, 4)
+        for row in delays:
+            report.note(f"retiming edge to high copy {row[0] * 1e12:.1f} ps, low copy {row[1] * 1e12:.1f} ps")
+
+    # Clear order with the carrier stopped high: the low latch must clear after the high one
+    with report.group("clear order"):
+        high_clear = crossings(time, vector(waves, "en_hq"), high_level, -1)
+        low_clear = crossings(time, vector(waves, "en_lq"), vmid / 2, -1)
+        if high_clear.size == 0 or low_clear.size == 0:
+            raise MeasurementError("a latch output never falls")
+        report.figure("clear_lead_ps", (float(low_clear[-1]) - float(high_clear[-1])) * 1e12, 4)
+
+    # Each held input must leave its shifter in the one right state
+    with report.group("DC states"):
+        expected = {"dc_high0": vdd, "dc_high1": vmid, "dc_low0": vmid, "dc_low1": 0.0}
+        wrong = 0
+        for node, target in expected.items():
+            final = float(vector(waves, node)[-1])
+            # A ratioed output sits up to about 130 mV off its rail, so a quarter of the swing is allowed
+            good = abs(final - target) < 0.25 * vmid
+            wrong += not good
+            report.note(f"{node} ends at {final:.3f} V: {'right' if good else 'WRONG'}")
+        report.figure("dc_wrong_states", wrong)
+
+    with report.group("stress"):
+        netlists = [Path(run_dir) / "cells.spice", Path(root) / "benches" / "shifter.sp"]
+        devices = device_list(netlists, "enable_bench", "xdut", SHIFTER_PORTS)
+        gate, _, _ = device_stress(waves, devices)
+        report.figure("gate_stress_v", gate.value, 4)
+        report.figure("gate_stress_time_ns", gate.time * 1e9, 5)
+        report.note(f"gate stress worst: {gate.device} v{gate.terminal} {gate.value:.4f} V at "
+                    f"{gate.time * 1e9:.4f} ns")
+    return report
+
+
 def write_saves(output, netlists):
     """Write the .save lines of every device terminal of xdut, for the stress figures."""
     devices = device_list(netlists, "yerlin", "xdut", TOP_PORTS)
@@ -383,7 +477,7 @@ def startup(run_dir, root):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["system", "mode", "startup", "saves"])
+    parser.add_argument("bench", choices=["system", "mode", "startup", "shifter", "saves"])
     parser.add_argument("--output", help="saves: the file to write")
     parser.add_argument("netlists", nargs="*", help="saves: the circuit files")
     parser.add_argument("--run-dir", default=os.environ.get("SIGNOFF_DIR"))
@@ -400,7 +494,8 @@ def main(argv=None):
         print("benches: no run folder (SIGNOFF_DIR)", file=sys.stderr)
         return 2
     try:
-        report = {"system": system, "mode": mode, "startup": startup}[args.bench](args.run_dir, args.root)
+        report = {"system": system, "mode": mode, "startup": startup,
+                  "shifter": shifter}[args.bench](args.run_dir, args.root)
     except MeasurementError as error:
         print(f"benches: {args.bench}: {error}", file=sys.stderr)
         return 1

@@ -66,3 +66,36 @@ def test_a_failed_group_leaves_its_figures_out():
         raise MeasurementError("no edges")
     assert report.missing == ["second"]
     assert report.lines == ["kept = 1.5", "# second: not measured: no edges"]
+
+
+def retiming_case(high_delay, low_delay):
+    """A 2.4 GHz clock, a retimed signal that rises at 1 ns and falls at 2 ns, and two inverted copies."""
+    from measure.benches import PERIOD
+    time = np.arange(0, 3000) * 1e-12
+    clock = np.where((time % PERIOD) < PERIOD / 2, 1.0, 0.0)
+    edges = np.arange(0, 3e-9, PERIOD)
+    rise_edge, fall_edge = edges[edges > 0.9e-9][0], edges[edges > 1.9e-9][0]
+    retimed = np.where((time > rise_edge + 50e-12) & (time < fall_edge + 50e-12), 1.0, 0.0)
+    high = np.where((time > rise_edge + high_delay) & (time < fall_edge + high_delay), 0.0, 1.0)
+    low = np.where((time > rise_edge + low_delay) & (time < fall_edge + low_delay), 0.0, 1.0)
+    return time, clock, retimed, high, low
+
+
+@pytest.mark.parametrize("high_delay, low_delay", [(150e-12, 180e-12), (180e-12, 150e-12)])
+def test_retimed_delays_count_from_the_retiming_edge_in_either_order(high_delay, low_delay):
+    from measure.benches import retimed_delays
+    time, clock, retimed, high, low = retiming_case(high_delay, low_delay)
+    print(f"retimed delays: high {high_delay * 1e12:.0f} ps, low {low_delay * 1e12:.0f} ps")
+    delays = retimed_delays(time, (clock, 0.5), (retimed, 0.5), [(high, 0.5), (low, 0.5)])
+    assert delays.shape == (2, 2)
+    assert delays[:, 0] == pytest.approx([high_delay] * 2, abs=2e-12)
+    assert delays[:, 1] == pytest.approx([low_delay] * 2, abs=2e-12)
+
+
+def test_retimed_delays_need_an_answering_edge():
+    from measure.benches import retimed_delays
+    time, clock, retimed, high, low = retiming_case(150e-12, 180e-12)
+    with pytest.raises(MeasurementError):
+        retimed_delays(time, (clock, 0.5), (retimed, 0.5), [(high, 0.5), (np.ones_like(low), 0.5)])
+    with pytest.raises(MeasurementError):
+        retimed_delays(time, (clock, 0.5), (np.zeros_like(retimed), 0.5), [(high, 0.5), (low, 0.5)])
