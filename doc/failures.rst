@@ -123,6 +123,49 @@ Detector offsets of -23 and -55 ps
    A clocked-inverter master moved the decision offsets to -23 ps and -55 ps. The pass-gate master was
    restored.
 
+Level shifter read by PMOS at slow_cold
+   Without kick capacitors, a pulled latch node stops one PMOS threshold above VMID, which leaves any
+   PMOS that reads it about 0.54 V of gate drive at slow_cold. The first redesign, a full cross-coupled
+   latch behind the cascodes, stayed at VMID + 0.66 V there and never flipped. Each pulled node is now
+   read by an NMOS, whose body-effect threshold lies above that level, into a ratioed node with a
+   standing current of about 40 uA at tt while the node is high.
+
+Level shifter lift fought the new pull-down
+   While both nodes read low during a change, lifting both of them fought the node being pulled, and at
+   tt it stalled at 1.94 V. A C-element now holds the settled state, only the node pulled first is
+   lifted, and the output is taken from the first node pulled, so it does not wait for the other node.
+
+Level shifter node floating at the operating point
+   A released node had no pull-up of its own, and the operating point left it at 1.10 V, below VMID, in
+   a state that nothing resolved. Each node now has a weak pull-up (0.15/0.5 um).
+
+Level shifter node kicked past the rail
+   The state's edge reached a released node through the lift device next to it and lifted it 190 mV
+   above the rail of the low copy. The lift stacks now put the state device at the rail and the node's
+   own reader device next to the node.
+
+Retiming master node kicked by the clear
+   With the clear in the master NAND, the NAND's output edge lifted the master node to 1.61 V while only
+   its keeper held it, and the NAND's 1 um series stack gave 137 ps of clock-to-q. The clear now pulls
+   the master node directly and a 4/3 um inverter drives the slave.
+
+Latch and flip-flop inner nodes past the rails
+   Clocked inverters left their inner nodes floating between two off devices, and carrier edges kicked
+   them to 2.65 V and 1.10 V in the high latch (gate-source 1.40 V). The latches and the flip-flop now
+   take their input through transmission gates, keep state with weak static inverters, and the latch
+   hold node carries a 6 fF MIM to vbot. The slave node still rose 110 mV as its gate closed, until the
+   gate was made symmetric (4 um each) and its keeper 0.3 um.
+
+Level shifter state stuck at slow_cold
+   The C-element's 0.15 um keeper held its node at 0.47 V against 0.5 um stacks in the low copy at
+   slow_cold. Its stacks are now 2 um and its keeper 0.3 um.
+
+Level shifter too slow at slow_cold
+   At slow_cold the retiming edge reaches the shifter outputs after 271 to 417 ps against 250 ps, and
+   the copies differ by up to 105 ps (schematic, shifter testbench). Clearing the node pulled first
+   takes about 0.7 ns there, so an input that changes back within that time finds a stale state. This
+   is still open.
+
 Drain-source stress of the cascodes
 -----------------------------------
 
