@@ -18,11 +18,11 @@ vdrive drive 0 {vmid}
 * receivers start at their running bias instead of settling for several of their 2 to 5 ns time constants.
 vcarrier carrier 0 pwl(0 {vmid/2} 0.1n {vmid/2} 0.13n {vmid} 0.30833n {vmid} 0.33833n 0
 + 0.51667n 0 0.54667n {vmid} 0.725n {vmid} 0.755n 0 0.93333n 0) r=0.51667n
-vrun run 0 pwl(0 {vmid} 57.9084n {vmid} 57.9384n 0 63.3251n 0 63.3551n {vmid} 64.7934n {vmid} 64.8234n 0
-+ 70.2101n 0 70.2401n {vmid} 72.4917n {vmid} 72.5217n 0 77.9084n 0 77.9384n {vmid} 79.3767n {vmid}
-+ 79.4067n 0 84.7934n 0 84.8234n {vmid})
-vstop stop_level 0 pwl(0 0 57.8084n 0 57.8384n 0 64.6934n 0 64.7234n {vmid} 72.3917n {vmid} 72.4217n 0 79.2767n 0
-+ 79.3067n {vmid})
+vrun run 0 pwl(0 {vmid} 64.1584n {vmid} 64.1884n 0 69.5751n 0 69.6051n {vmid} 71.0434n {vmid} 71.0734n 0
++ 76.4601n 0 76.4901n {vmid} 78.7417n {vmid} 78.7717n 0 84.1584n 0 84.1884n {vmid} 85.6267n {vmid}
++ 85.6567n 0 91.0434n 0 91.0734n {vmid})
+vstop stop_level 0 pwl(0 0 64.0584n 0 64.0884n 0 70.9434n 0 70.9734n {vmid} 78.6417n {vmid} 78.6717n 0 85.5267n 0
++ 85.5567n {vmid})
 * Gate the carrier ahead of the driver; a gated driver stage stopped the operating point at slow_cold.
 * run switches only while the carrier already sits at the stop level, so no edge is cut short.
 bgate carrier_run 0 v = (v(carrier) * v(run) + v(stop_level) * ({vmid} - v(run))) / {vmid}
@@ -33,18 +33,19 @@ xdrive_clk 0 clk drive 0 bench_drive
 xdrive_reset 0 rst_n drive 0 bench_drive
 xdrive_start 0 trim_start drive 0 bench_drive
 
-* EN falls at the end of a high half in MODE 0 (6.54 ns) and in MODE 1 (18.16 ns), at six phases across
-* one carrier cycle in MODE 0, the first at the end of a low half (26.75 to 53.77 ns), and with the
-* carrier stopped low and high in MODE 0 (58.22, 65.11 ns) and in MODE 1 (72.81, 79.69 ns).
-ven en_level 0 pwl(0 0 1.5800n 0 1.6100n {vmid} 6.5283n {vmid} 6.5583n 0 13.3783n 0 13.4083n {vmid} 18.1467n {vmid}
-+ 18.1767n 0 24.9967n 0 25.0267n {vmid} 26.7367n {vmid} 26.7667n 0 33.1867n 0 33.2167n {vmid}
-+ 35.1395n {vmid} 35.1695n 0 37.7395n 0 37.7695n {vmid} 39.7923n {vmid} 39.8223n 0 42.3923n 0
-+ 42.4223n {vmid} 44.4450n {vmid} 44.4750n 0 47.0450n 0 47.0750n {vmid} 49.0978n {vmid} 49.1278n 0
-+ 51.6978n 0 51.7278n {vmid} 53.7506n {vmid} 53.7806n 0 56.3506n 0 56.3806n {vmid} 58.2084n {vmid}
-+ 58.2384n 0 63.5084n 0 63.5384n {vmid} 65.0934n {vmid} 65.1234n 0 70.6934n 0 70.7234n {vmid}
-+ 72.7917n {vmid} 72.8217n 0 78.0917n 0 78.1217n {vmid} 79.6767n {vmid} 79.7067n 0)
+* EN first rises at 7.9 ns, after the low carrier path has started at the slow corners. It falls at the
+* end of a high half in MODE 0 (12.79 ns) and in MODE 1 (24.41 ns), at six phases across one carrier
+* cycle in MODE 0, the first at the end of a low half (33.00 to 60.02 ns), and with the carrier stopped
+* low and high in MODE 0 (64.47, 71.36 ns) and in MODE 1 (79.06, 85.94 ns).
+ven en_level 0 pwl(0 0 7.8300n 0 7.8600n {vmid} 12.7783n {vmid} 12.8083n 0 19.6283n 0 19.6583n {vmid} 24.3967n {vmid}
++ 24.4267n 0 31.2467n 0 31.2767n {vmid} 32.9867n {vmid} 33.0167n 0 39.4367n 0 39.4667n {vmid}
++ 41.3895n {vmid} 41.4195n 0 43.9895n 0 44.0195n {vmid} 46.0423n {vmid} 46.0723n 0 48.6423n 0
++ 48.6723n {vmid} 50.6950n {vmid} 50.7250n 0 53.2950n 0 53.3250n {vmid} 55.3478n {vmid} 55.3778n 0
++ 57.9478n 0 57.9778n {vmid} 60.0006n {vmid} 60.0306n 0 62.6006n 0 62.6306n {vmid} 64.4584n {vmid}
++ 64.4884n 0 69.7584n 0 69.7884n {vmid} 71.3434n {vmid} 71.3734n 0 76.9434n 0 76.9734n {vmid}
++ 79.0417n {vmid} 79.0717n 0 84.3417n 0 84.3717n {vmid} 85.9267n {vmid} 85.9567n 0)
 xdrive_en en_level en drive 0 bench_drive
-vmode mode_level 0 pwl(0 0 12.9783n 0 13.0083n {vmid} 24.5967n {vmid} 24.6267n 0 70.3934n 0 70.4234n {vmid})
+vmode mode_level 0 pwl(0 0 19.2283n 0 19.2583n {vmid} 30.8467n {vmid} 30.8767n 0 76.6434n 0 76.6734n {vmid})
 xdrive_mode mode_level mode drive 0 bench_drive
 
 * IP
@@ -63,7 +64,13 @@ xload out load 0 bench_load
 .option method=trap
 * Seed the operating point at the rails; without it the mode testbench diverged at slow_cold.
 .nodeset v(vddh_ip)={vdd} v(vmid_ip)={vmid} v(vddh_r)={vdd} v(vmid_r)={vmid}
-.tran 5p 84.99n
+* Hold the level shifters in their EN-low state for the operating point; with seeds alone the search
+* for it failed at tt.
+.ic v(xdut.xshift_high.pa)={vdd} v(xdut.xshift_high.pb)={vmid} v(xdut.xshift_high.st)={vmid}
+.ic v(xdut.xshift_clear.pa)={vdd} v(xdut.xshift_clear.pb)={vmid} v(xdut.xshift_clear.st)={vmid}
+.ic v(xdut.xshift_low.pa)={vmid} v(xdut.xshift_low.pb)=0 v(xdut.xshift_low.st)=0
+.ic v(xdut.xshift_clear_low.pa)={vmid} v(xdut.xshift_clear_low.pb)=0 v(xdut.xshift_clear_low.st)=0
+.tran 5p 91.24n
 
 .control
 set filetype=binary
