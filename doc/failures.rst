@@ -166,6 +166,17 @@ Level shifter too slow at slow_cold
    takes about 0.7 ns there, so an input that changes back within that time finds a stale state. This
    is still open.
 
+Both output devices on when EN falls
+   In the mode testbench at tt, MN1 and MP4 both carried over 10 mA for 87 to 118 ps about 1 ns after
+   each EN fall with the carrier running. The retimed fall reaches the shifter outputs 245 to 300 ps
+   after the retiming edge, against the 250 ps budget, so one latch takes it a half cycle later than
+   the other. This is still open.
+
+First EN rise before the carrier paths start
+   The low carrier path starts to toggle 2.8 ns after the start of the mode testbench at tt and 7.1 ns
+   after it at slow_hot (not at all at slow_cold), so an EN rise at 1.65 ns was retimed only then and
+   its settling was not measured. EN now first rises at 7.9 ns.
+
 Drain-source stress of the cascodes
 -----------------------------------
 
