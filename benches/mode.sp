@@ -13,38 +13,39 @@ lvmid vmid_src vmid_r 0.2n
 rvmid vmid_r vmid_ip 0.1
 vdrive drive 0 {vmid}
 
-* Carrier, 2.4 GHz, stopped twice to test EN low without it
+* Carrier, 2.4 GHz, stopped four times, low and high, to test EN low without it
 * The carrier sits at VMID/2 in the operating point, its mean once running, so the AC-coupled
 * receivers start at their running bias instead of settling for several of their 2 to 5 ns time constants.
 vcarrier carrier 0 pwl(0 {vmid/2} 0.1n {vmid/2} 0.13n {vmid} 0.30833n {vmid} 0.33833n 0
 + 0.51667n 0 0.54667n {vmid} 0.725n {vmid} 0.755n 0 0.93333n 0) r=0.51667n
-vrun run 0 pwl(0 {vmid} 69n {vmid} 69.03n 0 76.6n 0 76.63n {vmid} 79.5n {vmid} 79.53n 0)
+vrun run 0 pwl(0 {vmid} 64.1584n {vmid} 64.1884n 0 69.5751n 0 69.6051n {vmid} 71.0434n {vmid} 71.0734n 0
++ 76.4601n 0 76.4901n {vmid} 78.7417n {vmid} 78.7717n 0 84.1584n 0 84.1884n {vmid} 85.6267n {vmid}
++ 85.6567n 0 91.0434n 0 91.0734n {vmid})
+vstop stop_level 0 pwl(0 0 64.0584n 0 64.0884n 0 70.9434n 0 70.9734n {vmid} 78.6417n {vmid} 78.6717n 0 85.5267n 0
++ 85.5567n {vmid})
 * Gate the carrier ahead of the driver; a gated driver stage stopped the operating point at slow_cold.
-bgate carrier_run 0 v = v(carrier) * v(run) / {vmid}
+* run switches only while the carrier already sits at the stop level, so no edge is cut short.
+bgate carrier_run 0 v = (v(carrier) * v(run) + v(stop_level) * ({vmid} - v(run))) / {vmid}
 xdrive_rf carrier_run rfin drive 0 bench_drive
 
-* Trim logic held in reset, so CODE stays 10000
-vclock clock 0 pulse(0 {vmid} 0.37n 30p 30p 803.33p 1.66667n)
-xdrive_clk clock clk drive 0 bench_drive
+* Trim logic held in reset with CLK still, so CODE stays 10000
+xdrive_clk 0 clk drive 0 bench_drive
 xdrive_reset 0 rst_n drive 0 bench_drive
 xdrive_start 0 trim_start drive 0 bench_drive
 
-* EN falls at the end of a high half (9.86 ns), in MODE 1 (22.70 ns), at the end of a low half (35.49 ns),
-* at six phases across one carrier cycle (44.27 to 64.61 ns) and twice with the carrier stopped.
-ven en_level 0 pwl(0 0
-+ 4n 0 4.03n {vmid} 9.8617n {vmid} 9.8917n 0
-+ 17n 0 17.03n {vmid} 22.7042n {vmid} 22.7342n 0
-+ 30n 0 30.03n {vmid} 35.4867n {vmid} 35.5167n 0
-+ 42.6n 0 42.63n {vmid} 44.2667n {vmid} 44.2967n 0
-+ 46.6n 0 46.63n {vmid} 48.5028n {vmid} 48.5328n 0
-+ 50.6n 0 50.63n {vmid} 52.3222n {vmid} 52.3522n 0
-+ 54.6n 0 54.63n {vmid} 56.5583n {vmid} 56.5883n 0
-+ 58.6n 0 58.63n {vmid} 60.3778n {vmid} 60.4078n 0
-+ 62.6n 0 62.63n {vmid} 64.6139n {vmid} 64.6439n 0
-+ 66.6n 0 66.63n {vmid} 70n {vmid} 70.03n 0
-+ 77n 0 77.03n {vmid} 80.5n {vmid} 80.53n 0)
+* EN first rises at 7.9 ns, after the low carrier path has started at the slow corners. It falls at the
+* end of a high half in MODE 0 (12.79 ns) and in MODE 1 (24.41 ns), at six phases across one carrier
+* cycle in MODE 0, the first at the end of a low half (33.00 to 60.02 ns), and with the carrier stopped
+* low and high in MODE 0 (64.47, 71.36 ns) and in MODE 1 (79.06, 85.94 ns).
+ven en_level 0 pwl(0 0 7.8300n 0 7.8600n {vmid} 12.7783n {vmid} 12.8083n 0 19.6283n 0 19.6583n {vmid} 24.3967n {vmid}
++ 24.4267n 0 31.2467n 0 31.2767n {vmid} 32.9867n {vmid} 33.0167n 0 39.4367n 0 39.4667n {vmid}
++ 41.3895n {vmid} 41.4195n 0 43.9895n 0 44.0195n {vmid} 46.0423n {vmid} 46.0723n 0 48.6423n 0
++ 48.6723n {vmid} 50.6950n {vmid} 50.7250n 0 53.2950n 0 53.3250n {vmid} 55.3478n {vmid} 55.3778n 0
++ 57.9478n 0 57.9778n {vmid} 60.0006n {vmid} 60.0306n 0 62.6006n 0 62.6306n {vmid} 64.4584n {vmid}
++ 64.4884n 0 69.7584n 0 69.7884n {vmid} 71.3434n {vmid} 71.3734n 0 76.9434n 0 76.9734n {vmid}
++ 79.0417n {vmid} 79.0717n 0 84.3417n 0 84.3717n {vmid} 85.9267n {vmid} 85.9567n 0)
 xdrive_en en_level en drive 0 bench_drive
-vmode mode_level 0 pwl(0 0 16.6n 0 16.63n {vmid} 29.6n {vmid} 29.63n 0 76.5n 0 76.53n {vmid})
+vmode mode_level 0 pwl(0 0 19.2283n 0 19.2583n {vmid} 30.8467n {vmid} 30.8767n 0 76.6434n 0 76.6734n {vmid})
 xdrive_mode mode_level mode drive 0 bench_drive
 
 * IP
@@ -60,10 +61,16 @@ crange trim_range 0 5f
 xload out load 0 bench_load
 
 .save v(load) v(out) v(vddh_ip) v(vmid_ip) i(vvddh) i(vvmid) v(rfin) v(en) v(mode)
-.option method=gear
+.option method=trap
 * Seed the operating point at the rails; without it the mode testbench diverged at slow_cold.
 .nodeset v(vddh_ip)={vdd} v(vmid_ip)={vmid} v(vddh_r)={vdd} v(vmid_r)={vmid}
-.tran 5p 87.2n
+* Hold the level shifters in their EN-low state for the operating point; with seeds alone the search
+* for it failed at tt.
+.ic v(xdut.xshift_high.pa)={vdd} v(xdut.xshift_high.pb)={vmid} v(xdut.xshift_high.st)={vmid}
+.ic v(xdut.xshift_clear.pa)={vdd} v(xdut.xshift_clear.pb)={vmid} v(xdut.xshift_clear.st)={vmid}
+.ic v(xdut.xshift_low.pa)={vmid} v(xdut.xshift_low.pb)=0 v(xdut.xshift_low.st)=0
+.ic v(xdut.xshift_clear_low.pa)={vmid} v(xdut.xshift_clear_low.pb)=0 v(xdut.xshift_clear_low.st)=0
+.tran 5p 91.24n
 
 .control
 set filetype=binary
