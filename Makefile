@@ -56,7 +56,7 @@ flow:
 CROSSED := ss_high_supply,ff_low_supply_hot,ss_fast_passives,ff_slow_passives
 crossed: build
 	-signoff sim benches/crossed/core.toml core --corner $(CROSSED) --out build/signoff/crossed_core
-	-signoff sim benches/crossed/blocks.toml path detector --corner $(CROSSED) --out build/signoff/crossed_blocks
+	-signoff sim benches/crossed/blocks.toml path detector shifter --corner $(CROSSED) --out build/signoff/crossed_blocks
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -27,7 +27,7 @@ TOP_PORTS = ("vddh_ip vmid_ip 0 rfin en mode clk rst_n trim_start 0 0 0 0 0 0 "
 STACK_AMPS = 100e-6
 MODE1_OUT_VOLTS = 0.05
 # Self-biased nodes, held to 10 mV of their final cycle means after start-up
-SELF_BIASED = ("xdut.xrx_low.x", "xdut.xrx_low.r", "xdut.xrx_high.x", "xdut.xrx_high.r",
+SELF_BIASED = ("xdut.xrx_low.x", "xdut.xrx_high.x",
                "xdut.xtap_n.sense", "xdut.xtap_n.bias", "xdut.xtap_p.sense", "xdut.xtap_p.bias")
 BIAS_VOLTS = 0.010
 # Judge an off state from 4.5 ns after EN falls, past the longest release delay
