@@ -13,5 +13,8 @@ xmn out x vbot vsub sg13_lv_nmos w=11.9u l=0.2u ng=2 as=4.046p ad=2.261p ps=25.1
 xmp out x vtop vtop sg13_lv_pmos w=12.8u l=0.13u ng=2 as=4.352p ad=2.432p ps=26.96u pd=13.56u
 
 * bias from its own output
-xrb out x vsub rhigh w=0.5u l=3u
+* About 50 kohm, a bias time constant near 4 ns with the input node. A shorter one let a stopped
+* carrier drift the input to the trip point within a nanosecond while EN was still high, which left
+* GN and GP mid-rail and both stacks on until the clear.
+xrb out x vsub rhigh w=0.5u l=20u
 .ends rx_high

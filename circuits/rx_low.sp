@@ -12,5 +12,8 @@ xmp out x vdd vdd sg13_lv_pmos w=8.8u l=0.13u ng=2 as=2.99p ad=1.67p ps=18.96u p
 
 * bias from its own output
 * The resistor holds x at the receiver's own trip point, so no replica mismatch reaches the duty cycle.
-xrb out x vss rhigh w=0.5u l=3u
+* About 50 kohm, a bias time constant near 4 ns with the input node. A shorter one let a stopped
+* carrier drift the input to the trip point within a nanosecond while EN was still high, which left
+* GN and GP mid-rail and both stacks on until the clear.
+xrb out x vss rhigh w=0.5u l=20u
 .ends rx_low
