@@ -201,6 +201,20 @@ Duty and skew added by the gates and final drivers
    11.69 dBm at 26.9%. At slow_cold the low path now toggles: 10.88 dBm at 28.2%, skew 18.7 and 36.2 ps
    at code 10000, TRIM_RANGE set. This is still open.
 
+Crowbar with the carrier stopped
+   With the receivers biased through about 8 kohm, a stopped carrier drifted their inputs to the trip
+   point within a nanosecond while EN was still high, so GN and GP sat mid-rail and MN1 and MP4 both
+   conducted for 1.0 to 1.9 ns until the clear (mode testbench, every corner). About 50 kohm gives a bias
+   time constant near 4 ns, and both_on fell to 107 ps at tt and 0 at fast_cold. The longer time constant
+   costs settling: the path testbench's skew drift grew from 0.14 to 0.60 ps at tt and to 48 ps at
+   slow_cold, and at slow_cold the search now ends at a code limit. This trade is still open.
+
+High side 24 ps late at code 10000
+   With both paths built alike, the carriers arrive within 6 ps, but gate_nand and final_high lag
+   gate_nor and final_low by about 20 ps, so every search ended at a code limit at tt. The fixed delay is
+   now the delay line held at code 00000, 16 steps shorter, which leaves 3.5 ps at tt and 3.0 ps at
+   fast_cold but 15 to 35 ps the other way at the slow corners, where the steps are longer.
+
 Enable logic, taps and detectors
 --------------------------------
 
@@ -385,6 +399,99 @@ Slow system run
    The system testbench took 8.5 CPU-minutes at tt with a 1 ps print step (which ngspice also takes as the
    largest time step) and reltol of 1e-4. A 5 ps print step and the default reltol bring it to about 4 to 5
    CPU-minutes.
+
+System run over its CPU budget
+   The system testbench took 12.2 CPU-minutes at tt (``signoff sim`` of 2026-12-20, schematic of the
+   first cut, 74 ns, gear integration, one run beside three others), against about 4 CPU-minutes under the
+   load of a full run. Over the first 15 ns, trap integration took 120 CPU-seconds against 146 for gear
+   (18% less) and moved the gate skew by under 0.1 ps, KLU saved another 3%, and a largest time step of
+   25 ps instead of 5 ps cut the time points by 14% but not the CPU time. The search now starts 6 ns after
+   EN instead of 12 ns and the run ends at 68 ns, which with trap integration gave 8.9 CPU-minutes and
+   the same code, power and skew. The rest has to come from fewer devices (the delay lines' units as one
+   instance a bit) and a shorter search.
+
+Trim clock at 800 MHz
+   A CLK of 800 MHz would shorten the search by a quarter. The stock flow (``make flow``, sg13g2 cells,
+   slow and fast libraries, 5% derate) gives a worst setup slack of -0.88 ns at 1.25 ns and -0.52 ns at
+   1.667 ns at the slow corner, on a path from the search state through the bit decision into CODE.
+   So the clock stays at 600 MHz, and the logic does not close at 600 MHz either until that path is
+   shortened.
+
+Start-up run over its CPU budget
+   The start-up testbench took 14.5 CPU-minutes at tt over 150 ns, most of it in the 100 ns supply ramp,
+   where the 5 ps print step also capped the time step and the trim clock kept switching. With the clock
+   held still (the logic is in reset), a largest step of 50 ps and trap integration it took 6.9
+   CPU-minutes with the same figures. The run now ends 35 ns after the rails reach 90%.
+
+Crossed corners
+---------------
+
+Each block's shortest testbench ran once at four crossed corners (``make crossed``, schematic except the
+core, which is extracted): slow devices at 2.52 V and -40 C with slow passives, fast devices at 2.28 V
+and 105 C with fast passives, slow devices with fast passives (2.28 V, -40 C), and fast devices with slow
+passives (2.52 V, -40 C).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss, 2.52 V
+     - ff, 2.28 V, 105 C
+     - ss, fast passives
+     - ff, slow passives
+   * - core output power (dBm, at least 10)
+     - 12.12
+     - 11.23
+     - 10.92
+     - 12.40
+   * - GN and GP duty difference (ps, at most 1)
+     - 1.9
+     - 2.8
+     - 14.7
+     - 0.1
+   * - skew at code 10000 (ps, at most 8)
+     - 7.3
+     - 3.6
+     - 11.4
+     - 1.6
+   * - step asymmetry (%, at most 10)
+     - 3.7
+     - 3.5
+     - 2.1
+     - 7.0
+   * - skew drift (ps, at most 0.5)
+     - 2.2
+     - 0.28
+     - 2.5
+     - 0.58
+   * - detector offsets pd_a / pd_b (ps)
+     - 0.04 / -0.04
+     - -0.59 / -1.13
+     - 20.0 / -0.04
+     - -3.2 / -3.2
+   * - level shifter delay (ps, 50 to 250)
+     - 213 to 265
+     - 186 to 212
+     - 269 to 415
+     - 149 to 175
+   * - level shifter copies apart (ps, at most 50)
+     - 17
+     - 12
+     - 108
+     - 11
+   * - enable path gate stress (V, at most 1.32)
+     - 1.442
+     - 1.256
+     - 1.314
+     - 1.428
+
+The core keeps its row at every crossed corner, and the delay line stays monotonic with its steps alike.
+What fails there fails at the locked corners too: the GN and GP duty difference and the skew at code
+10000 with slow devices and fast passives, the drift, pd_a's offset, which lands on a bisection trial
+with slow devices and fast passives as it does at slow_cold, the level shifters' delay and mismatch with
+slow devices, and the enable path's gate stress. One case is new: with slow devices at 2.52 V the level
+shifters take 265 ps, over the 250 ps budget, which at the locked slow corners (2.28 V) is exceeded
+already. No block stops working at a crossed corner, and each row that misses is in signoff/pending.
 
 Core layout
 -----------
