@@ -26,8 +26,8 @@ Ports
    * - VMID
      - supply
      -
-     - VDDH/2, ramped with VDDH; it sources the low domain and sinks the high domain's current (about
-       1.4 mW net returned at tt, so its regulator must sink current)
+     - VDDH/2, ramped with VDDH; it sources the low domain and takes back the high domain's current
+       (about 0.4 mW net drawn at tt), so its regulator must both source and sink current
    * - VSS
      - ground
      -
@@ -131,14 +131,16 @@ has stopped.
 Trim procedure
 --------------
 
-The trim aligns the falling edges of the two gate drives, GN and GP, in production. Run it once for each
+The trim aligns the edges of the two gate drives, GN and GP, in production: pass A on rising edges and
+pass B on falling edges. Run it once for each
 part at its operating supply, and store the code.
 
 1. Power up VDDH and VMID, start the carrier and CLK, and raise EN.
 2. Hold RST_N low for at least one CLK cycle, then release it. CODE is 10000.
-3. Wait at least 11 ns after EN rises, so the edge taps reach their bias.
+3. Wait at least 6 ns after EN rises, so the edge taps reach their bias. At the slow corners the carrier
+   paths settle more slowly, and a longer wait is needed (see the open items).
 4. Raise TRIM_START. The logic runs two passes of five steps, three CLK cycles a step: the first pass
-   on detector pd_a, the second on pd_b with the opposite decision sign. It then loads the rounded mean of
+   on detector pd_a (rising edges), the second on pd_b (falling edges) with the opposite decision sign. It then loads the rounded mean of
    the two codes and sets TRIM_DONE, about 55 ns after TRIM_START at 600 MHz.
 5. Read CODE. If TRIM_RANGE is set, a pass ended at either end of the code range, so the part's skew lay
    outside the trim range and the part fails the trim.
@@ -148,8 +150,9 @@ part at its operating supply, and store the code.
 Characteristics
 ---------------
 
-The table gives the schematic figures of the full sign-off run of 2026-12-19 at tt (2.40 V, 27 C),
-nominal devices. The README lists every corner and the rows that are still open.
+The table gives the schematic figures of the ``signoff sim`` runs of 2026-12-20 at tt (2.40 V, 27 C),
+nominal devices (system, mode and startup testbenches). The README lists every corner and the rows that
+are still open.
 
 .. list-table::
    :header-rows: 1
@@ -158,46 +161,45 @@ nominal devices. The README lists every corner and the rows that are still open.
      - Value at tt
      - Limit
    * - Output power at 2.4 GHz into 50 ohm
-     - 11.66 dBm
+     - 11.69 dBm
      - at least 10 dBm
    * - Efficiency, fundamental output over power from VDDH and VMID
-     - 27.4%
+     - 27.2%
      - at least 22%
    * - Power from VDDH
-     - 53.5 mW
+     - 53.9 mW
      - at most 90 mW in total
-   * - Power returned into VMID
-     - 1.35 mW
+   * - Power drawn from VMID, net
+     - 0.41 mW
      -
    * - Gate-edge skew at code 10000
-     - 8.8 ps
+     - 4.8 ps
      - reported
-   * - Gate-edge skew after trim (code 20)
-     - 3.9 ps
+   * - Gate-edge skew after trim (code 16)
+     - 2.8 ps
      - at most 5 ps
    * - Off-state attenuation, MODE 0 / MODE 1
-     - 84.4 / 106.8 dB
+     - 90.8 / 114.3 dB
      - at least 40 dB
    * - Cycles from EN to within 0.5 dB of final, from MODE 0 / MODE 1
-     - 6 / 5
+     - 6 / 6
      - at most 6
    * - Delay from EN to the first change of GN / GP, from MODE 0
-     - 0.43 / 1.23 ns
+     - 0.45 / 1.53 ns
      -
    * - Start-up, rails at 90% to settled bias and full gate swing
-     - 15 ns
+     - 15.4 ns
      - at most 50 ns
    * - Trim duration, TRIM_START to TRIM_DONE
-     - 54.6 ns
+     - 54.0 ns
      -
    * - Largest gate-source or gate-drain voltage, system testbench
-     - 1.364 V
+     - 1.396 V
      - at most 1.32 V, not met
    * - Largest drain-source voltage above 1 mA (MP3)
-     - 1.98 V
+     - 2.00 V
      - at most 1.32 V, not met
 
-Note that the rows the datasheet marks "not met", and the slow corners, are open items of this first
-cut and are listed in ``signoff/pending``. The carrier at the first EN edge of MODE 0 turns MN1 on at
+Note that the rows the datasheet marks "not met", and the slow corners, are open items and are listed in ``signoff/pending``. The carrier at the first EN edge of MODE 0 turns MN1 on at
 once, because the release-delayed EN lifts the mode term before the retimed EN arrives, so OUT is pulled
 to VSS for about two carrier cycles before the output starts.
