@@ -31,9 +31,10 @@ drivers and the output stage. `circuits/yerlin.sp` is the top level. The trim lo
 
 The figures below come from `signoff sim` runs of 2026-12-20 on the schematic of the whole circuit (kit
 devices with junction areas, the core without wire loads, trim logic in the loop), one nominal run a
-corner. The drawn core's own row is judged on its extracted netlist (section Drawn core). No figure comes
-from the model, which is not built yet. The CI run's `signoff run` repeats these runs and adds eight
-mismatch samples at each corner for the sampled rows.
+corner. The mismatch figures come from the first clean-clone CI run of the same day (eight samples a
+corner, fixed seeds), in which TRIM_RANGE was set in 3 of the 8 slow_cold samples. The drawn core's own
+row is judged on its extracted netlist (section Drawn core). No figure comes from the model, which is
+not built yet.
 
 | Row (limit) | tt | slow_cold | slow_hot | fast_cold | Status |
 |---|---|---|---|---|---|
@@ -44,7 +45,8 @@ mismatch samples at each corner for the sampled rows.
 | code loaded by the search | 16 | 8 | 9 | 20 | reported |
 | skew_before_trim (ps), at code 10000 | 4.8 | no value | 13.5 | 8.0 | reported |
 | skew_after_trim (at most 5 ps), nominal | 2.8 | 23.1 | 14.0 | 1.7 | open |
-| trim_in_range (TRIM_RANGE 0) | 0 | 1 | 0 | 0 | open |
+| skew_after_trim, worst of 8 mismatch samples | 6.6 | 28.8 | 21.9 | 7.8 | open |
+| trim_in_range (TRIM_RANGE 0), nominal | 0 | 1 | 0 | 0 | open |
 | off_mode0 (at least 40 dB) | 90.8 | 80.4 | 86.5 | 84.7 | met |
 | off_mode1 (at least 40 dB) | 114.3 | 127.3 | 124.2 | 108.1 | met |
 | enable_mode0 (at most 6 cycles) | 6 | no value | 7 | 5 | open |
@@ -108,7 +110,10 @@ The CPU-minutes are user time of one ngspice thread, measured with 8 to 12 runs 
 in a full run (`signoff sim` runs of 2026-12-20, schematic). A full `signoff run` of `signoff/yerlin.toml`
 runs the system testbench 36 times (four corners and eight mismatch samples at each), the path and
 detector testbenches 36 times each, and the others four times. That adds up to about 430
-CPU-minutes, over the 200 CPU-minutes that CI is allowed; see `signoff/pending`.
+CPU-minutes, over the 200 CPU-minutes that CI is allowed; see `signoff/pending`. The first clean-clone
+CI run of 2026-12-20 took 58 minutes of wall time on 8 cores for the build, the tests and the sign-off
+run of `signoff/yerlin.toml` (3,455 s), where it stopped on a configuration error of two detector rows,
+since mended. The run of `signoff/yerlin_core.toml` takes about 1.5 minutes and ends SIGNOFF PASS.
 
 The measurements (`measure/`) are Python: the fundamental power over whole carrier cycles on a uniform
 grid, power from each rail, gate-edge skew, per-cycle settling, level-shifter delays and device stress.
