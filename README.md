@@ -110,10 +110,10 @@ The CPU-minutes are user time of one ngspice thread, measured with 8 to 12 runs 
 in a full run (`signoff sim` runs of 2026-12-20, schematic). A full `signoff run` of `signoff/yerlin.toml`
 runs the system testbench 36 times (four corners and eight mismatch samples at each), the path and
 detector testbenches 36 times each, and the others four times. That adds up to about 430
-CPU-minutes, over the 200 CPU-minutes that CI is allowed; see `signoff/pending`. The first clean-clone
-CI run of 2026-12-20 took 58 minutes of wall time on 8 cores for the build, the tests and the sign-off
-run of `signoff/yerlin.toml` (3,455 s), where it stopped on a configuration error of two detector rows,
-since mended. The run of `signoff/yerlin_core.toml` takes about 1.5 minutes and ends SIGNOFF PASS.
+CPU-minutes, over the 200 CPU-minutes that CI is allowed; see `signoff/pending`. The clean-clone CI run
+of 2026-12-20 took 3,093 s (52 minutes) of wall time on 8 cores and exited 0: `signoff/yerlin.toml`
+ended SIGNOFF OPEN with every failure in `signoff/pending`, and `signoff/yerlin_core.toml` ended SIGNOFF
+PASS.
 
 The measurements (`measure/`) are Python: the fundamental power over whole carrier cycles on a uniform
 grid, power from each rail, gate-edge skew, per-cycle settling, level-shifter delays and device stress.
