@@ -315,6 +315,22 @@ First EN rise before the carrier paths start
    after it at slow_hot (not at all at slow_cold), so an EN rise at 1.65 ns was retimed only then and
    its settling was not measured. EN now first rises at 7.9 ns.
 
+Trim logic
+----------
+
+Setup slack of -0.52 ns at 600 MHz
+   Through the stock flow at the slow corner with the 5% derate, the search missed 600 MHz by 0.52 ns on
+   the path from its binary state through the bit decision, a shifted mask and the rounded-mean adder into
+   CODE. The state is now one-hot, the bit under test a one-hot mask, both candidate codes of a step wait
+   in registers, and the mean is added in two halves over two cycles. The slow corner now closes with
+   0.08 ns to spare after routing (`make flow`, 2026-12-20), and a trim takes one CLK cycle longer.
+
+CLK at 800 MHz out of reach
+   At 1.25 ns the same flow left -0.61 ns on the restructured logic. A flip-flop of the kit's slow library
+   takes 0.35 ns from clock to output and 0.2 ns of setup, so with the clock uncertainty about 0.6 ns is
+   left for logic, which is three cells. The decision path alone needs a synchroniser select, a candidate
+   select and the CODE_LOAD select behind a buffer, so CLK stays at 600 MHz (the carrier divided by 4).
+
 Drain-source stress of the cascodes
 -----------------------------------
 

@@ -127,6 +127,26 @@ def gate_skew(waves, vdd, vmid, start, stop):
     return value, rising, falling
 
 
+def pass_codes(path):
+    """Codes of pass A and pass B from the file that the co-simulated search writes."""
+    codes = {}
+    try:
+        lines = Path(path).read_text().split("\n")
+    except OSError as error:
+        raise MeasurementError(f"no pass codes: {error}") from error
+    for line in filter(None, (line.strip() for line in lines)):
+        fields = line.split()
+        if len(fields) != 2 or fields[0] not in ("pass_a_code", "pass_b_code") or not fields[1].isdigit():
+            raise MeasurementError(f"unreadable line in {path}: {line!r}")
+        value = int(fields[1])
+        if value > 31:
+            raise MeasurementError(f"{fields[0]} {value} is not a 5-bit code")
+        codes[fields[0]] = value
+    if set(codes) != {"pass_a_code", "pass_b_code"}:
+        raise MeasurementError(f"{path} holds {sorted(codes) or 'no codes'}, not both passes")
+    return codes["pass_a_code"], codes["pass_b_code"]
+
+
 def system(run_dir, root):
     vdd, vmid = corner_rails()
     waves = read_raw(Path(run_dir) / "system.raw")
@@ -151,6 +171,10 @@ def system(run_dir, root):
             code |= int(level > vmid / 2) << bit
         report.figure("code", code)
         report.figure("trim_range", int(vector(waves, "trim_range")[-1] > vmid / 2))
+    with report.group("pass codes"):
+        pass_a, pass_b = pass_codes(Path(run_dir) / "trim_passes.txt")
+        report.figure("pass_a_code", pass_a)
+        report.figure("pass_b_code", pass_b)
 
     # Measure power and efficiency over the settled cycles
     if "search" not in report.missing:

@@ -15,13 +15,6 @@ module trim_search (
 );
 
   localparam logic [4:0] CODE_MID = 5'b10000;
-  localparam int STEP_CYCLES = 3;
-
-  typedef enum logic [1:0] {
-    IDLE,
-    PASS_A,
-    PASS_B
-  } state_t;
 
   // Synchronise detector outputs and start
   logic [1:0] pd_a_sync, pd_b_sync, start_sync;
@@ -44,74 +37,110 @@ module trim_search (
   wire start_rise = start_sync[1] && !start_seen;
 
   // Successive approximation over two passes
-  state_t state;
+  // Each step takes three cycles, so the detector decision has crossed both synchroniser stages after
+  // the new code. The decision is the last signal to arrive: the state is one-hot and both candidate
+  // codes wait in registers, so only a few gates sit between the synchroniser and CODE.
+  logic idle, pass_a, pass_b;
+  logic [2:0] phase;
   logic [4:0] trial;
-  logic [2:0] bit_index;
-  logic [1:0] wait_count;
+  logic [4:0] bit_mask;
+  logic [4:0] next_kept;
+  logic [4:0] next_dropped;
+  logic upper_zero, upper_ones;
   logic [4:0] code_a;
+  logic [4:0] code_b;
+  logic [2:0] low_kept, low_dropped;
+  logic [4:0] mean_kept, mean_dropped;
 
   // Pass A keeps a bit while GN still leads; pass B keeps it while GN does not yet lag.
-  wire keep_bit = (state == PASS_A) ? pd_a_sync[1] : !pd_b_sync[1];
-  wire [4:0] decided = keep_bit ? trial : (trial & ~(5'b00001 << bit_index));
-  wire [5:0] code_sum = {1'b0, code_a} + {1'b0, decided} + 6'd1;
-  wire at_end = (decided == 5'b00000) || (decided == 5'b11111);
+  wire keep_bit = pass_b ? !pd_b_sync[1] : pd_a_sync[1];
+  wire decide = phase[2];
+  wire last_bit = bit_mask[0];
+  wire step = decide && !last_bit;
+  wire [4:0] stepped = keep_bit ? next_kept : next_dropped;
+
+  // A last decision lands on a code limit when the bits above it are all equal to it
+  wire at_end = keep_bit ? upper_ones : upper_zero;
+  wire [4:0] decided_last = {trial[4:1], keep_bit};
+
+
+  // Prepare both candidates of the next step
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      next_kept    <= CODE_MID;
+      next_dropped <= CODE_MID;
+      upper_zero   <= 1'b0;
+      upper_ones   <= 1'b0;
+      low_kept     <= 3'b000;
+      low_dropped  <= 3'b000;
+      mean_kept    <= CODE_MID;
+      mean_dropped <= CODE_MID;
+    end else begin
+      next_kept    <= trial | {1'b0, bit_mask[4:1]};
+      next_dropped <= (trial & ~bit_mask) | {1'b0, bit_mask[4:1]};
+      upper_zero   <= (trial[4:1] == 4'b0000);
+      upper_ones   <= (trial[4:1] == 4'b1111);
+
+      // Add the rounded mean of both passes in two halves, for either last decision of pass B
+      // The sums only count in the last step, whose trial has been steady for three cycles.
+      low_kept     <= {1'b0, code_a[1:0]} + {1'b0, trial[1], 1'b1} + 3'd1;
+      low_dropped  <= {1'b0, code_a[1:0]} + {1'b0, trial[1], 1'b0} + 3'd1;
+      mean_kept    <= {{1'b0, code_a[4:2]} + {1'b0, trial[4:2]} + {3'b000, low_kept[2]}, low_kept[1]};
+      mean_dropped <= {{1'b0, code_a[4:2]} + {1'b0, trial[4:2]} + {3'b000, low_dropped[2]}, low_dropped[1]};
+    end
+  end
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      state      <= IDLE;
+      {idle, pass_a, pass_b} <= 3'b100;
+      phase      <= 3'b001;
       trial      <= CODE_MID;
-      bit_index  <= 3'd4;
-      wait_count <= 2'd0;
+      bit_mask   <= CODE_MID;
       code_a     <= CODE_MID;
+      code_b     <= CODE_MID;
       code       <= CODE_MID;
       trim_done  <= 1'b0;
       trim_range <= 1'b0;
     end else if (code_load) begin
-      state <= IDLE;
+      {idle, pass_a, pass_b} <= 3'b100;
+      phase <= 3'b001;
       code  <= code_in;
     end else begin
-      case (state)
-        IDLE: begin
-          if (start_rise) begin
-            state      <= PASS_A;
-            trial      <= CODE_MID;
-            code       <= CODE_MID;
-            bit_index  <= 3'd4;
-            wait_count <= 2'd0;
-            trim_done  <= 1'b0;
-            trim_range <= 1'b0;
-          end
-        end
+      phase <= (pass_a || pass_b) ? {phase[1:0], phase[2]} : 3'b001;
 
-        PASS_A, PASS_B: begin
-          if (wait_count != STEP_CYCLES - 1) begin
-            wait_count <= wait_count + 2'd1;
-          end else if (bit_index != 3'd0) begin
-            // Decide this bit and try the next lower one
-            wait_count <= 2'd0;
-            bit_index  <= bit_index - 3'd1;
-            trial      <= decided | (5'b00001 << (bit_index - 3'd1));
-            code       <= decided | (5'b00001 << (bit_index - 3'd1));
-          end else if (state == PASS_A) begin
-            // Keep pass A and restart from mid-code
-            if (at_end) trim_range <= 1'b1;
-            code_a     <= decided;
-            state      <= PASS_B;
-            wait_count <= 2'd0;
-            bit_index  <= 3'd4;
-            trial      <= CODE_MID;
-            code       <= CODE_MID;
-          end else begin
-            // Load the rounded mean of both passes
-            if (at_end) trim_range <= 1'b1;
-            code      <= code_sum[5:1];
-            state     <= IDLE;
-            trim_done <= 1'b1;
-          end
-        end
+      if (idle && start_rise) begin
+        {idle, pass_a} <= 2'b01;
+        trial      <= CODE_MID;
+        bit_mask   <= CODE_MID;
+        code       <= CODE_MID;
+        trim_done  <= 1'b0;
+        trim_range <= 1'b0;
+      end
 
-        default: state <= IDLE;
-      endcase
+      if (step) begin
+        // Decide this bit and try the next lower one
+        bit_mask <= {1'b0, bit_mask[4:1]};
+        trial    <= stepped;
+        code     <= stepped;
+      end
+
+      if (decide && last_bit) begin
+        if (at_end) trim_range <= 1'b1;
+        if (pass_a) begin
+          // Keep pass A and restart from mid-code
+          code_a   <= decided_last;
+          {pass_a, pass_b} <= 2'b01;
+          bit_mask <= CODE_MID;
+          trial    <= CODE_MID;
+          code     <= CODE_MID;
+        end else begin
+          // Load the rounded mean of both passes
+          code_b    <= decided_last;
+          code      <= keep_bit ? mean_kept : mean_dropped;
+          {pass_b, idle} <= 2'b01;
+          trim_done <= 1'b1;
+        end
+      end
     end
   end
 

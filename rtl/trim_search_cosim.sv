@@ -20,4 +20,18 @@ module trim_search_cosim (
       .trim_range(out_bus[0])
   );
 
+  // Write both passes' codes for the testbench
+  // Pass A's code never reaches CODE, so both are read inside the search at pass B's last decision.
+  integer passes;
+
+  initial passes = $fopen("trim_passes.txt", "w");
+
+  always @(posedge in_bus[10]) begin
+    if (search.pass_b && search.decide && search.last_bit && !search.code_load) begin
+      $fdisplay(passes, "pass_a_code %0d", search.code_a);
+      $fdisplay(passes, "pass_b_code %0d", search.decided_last);
+      $fflush(passes);
+    end
+  end
+
 endmodule

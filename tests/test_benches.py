@@ -3,7 +3,7 @@ import numpy as np
 import pytest
 
 from measure import MeasurementError
-from measure.benches import both_on, rails_settled_at, supply_current
+from measure.benches import both_on, pass_codes, rails_settled_at, supply_current
 
 MN1 = "i(@n.xdut.xcore.xoutput.xmn1.nsg13_lv_nmos[ids])"
 MP4 = "i(@n.xdut.xcore.xoutput.xmp4.nsg13_lv_pmos[ids])"
@@ -142,3 +142,25 @@ def test_retimed_delays_need_an_answering_edge():
         retimed_delays(time, (clock, 0.5), (retimed, 0.5), [(high, 0.5), (np.ones_like(low), 0.5)])
     with pytest.raises(MeasurementError):
         retimed_delays(time, (clock, 0.5), (np.zeros_like(retimed), 0.5), [(high, 0.5), (low, 0.5)])
+
+
+def test_pass_codes_are_read_by_name_in_either_order(tmp_path):
+    path = tmp_path / "trim_passes.txt"
+    path.write_text("pass_a_code 18\npass_b_code 13\n")
+    assert pass_codes(path) == (18, 13)
+    path.write_text("pass_b_code 13\npass_a_code 18\n")
+    assert pass_codes(path) == (18, 13)
+
+
+@pytest.mark.parametrize("text", ["", "pass_a_code 18\n", "pass_a_code 18\npass_b_code x\n",
+                                  "pass_a_code 18\npass_b_code 40\n", "pass_a_code 18 pass_b_code 13\n"])
+def test_pass_codes_need_both_readable_codes(tmp_path, text):
+    path = tmp_path / "trim_passes.txt"
+    path.write_text(text)
+    with pytest.raises(MeasurementError):
+        pass_codes(path)
+
+
+def test_pass_codes_need_the_file(tmp_path):
+    with pytest.raises(MeasurementError):
+        pass_codes(tmp_path / "trim_passes.txt")
