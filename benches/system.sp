@@ -62,6 +62,9 @@ xload out load 0 bench_load
 
 .control
 set filetype=binary
+* Keep the default truncation tolerance, which ngspice lowers from 7 to 1 for any circuit with
+* XSPICE devices; the logic is event-driven and needs no tighter analog steps.
+set xtrtol=7
 run
 write system.raw
 .endc
