@@ -222,6 +222,15 @@ Release delay with one RC path
    One RC path gave a rise of 205 ps and a fall of 2.78 ns, because the capacitor had to be emptied before
    the output could rise. The output is now the OR of EN and an RC-held copy.
 
+Release delay kicked past its rails
+   In the system testbench at fast_cold (2026-12-20) the release delay's NOR output rose to 1.405 V as
+   EN rose, 145 mV over VMID, through the gate-drain capacitance of its 4 um pull-up, and the EN pin
+   itself swung 80 mV past either rail for about 20 ps at each edge of its driver, so the NOR's input
+   NMOS saw 1.34 V from gate to drain. The pull-up stack is now 1 um (it only sets the delayed edge),
+   6 fF holds the NOR output, and EN reaches the gates through a 2.6 kohm and 5 fF filter. In a testbench
+   of the block alone the worst gate voltage at fast_cold fell from 1.405 V to 1.298 V. The EN rise now
+   reaches en_late in 111 to 192 ps instead of 64 to 117 ps, and the fall delay is 1.91 ns at fast_cold.
+
 Retiming flip-flop clock-to-q of 143 ps
    A pass-gate slave behind a NAND stack passed a high level poorly. The slave was replaced by a clocked
    output stage driven directly by the clock.
@@ -325,12 +334,6 @@ Setup slack of -0.52 ns at 600 MHz
    in registers, and the mean is added in two halves over two cycles. The slow corner now closes with
    0.08 ns to spare after routing (`make flow`, 2026-12-20), and a trim takes one CLK cycle longer.
 
-CLK at 800 MHz out of reach
-   At 1.25 ns the same flow left -0.61 ns on the restructured logic. A flip-flop of the kit's slow library
-   takes 0.35 ns from clock to output and 0.2 ns of setup, so with the clock uncertainty about 0.6 ns is
-   left for logic, which is three cells. The decision path alone needs a synchroniser select, a candidate
-   select and the CODE_LOAD select behind a buffer, so CLK stays at 600 MHz (the carrier divided by 4).
-
 Drain-source stress of the cascodes
 -----------------------------------
 
@@ -428,10 +431,21 @@ System run over its CPU budget
 
 Trim clock at 800 MHz
    A CLK of 800 MHz would shorten the search by a quarter. The stock flow (``make flow``, sg13g2 cells,
-   slow and fast libraries, 5% derate) gives a worst setup slack of -0.88 ns at 1.25 ns and -0.52 ns at
-   1.667 ns at the slow corner, on a path from the search state through the bit decision into CODE.
-   So the clock stays at 600 MHz, and the logic does not close at 600 MHz either until that path is
-   shortened.
+   slow and fast libraries, 5% derate) gave a worst setup slack of -0.88 ns at 1.25 ns on the first
+   search logic, and -0.61 ns after it was restructured for timing (entry under Trim logic). A flip-flop
+   of the slow library takes 0.35 ns from clock to output and 0.2 ns of setup, so with the clock
+   uncertainty about 0.6 ns is left for logic, which is three cells. The decision path alone needs a
+   synchroniser select, a candidate select and the CODE_LOAD select behind a buffer, so CLK stays at
+   600 MHz (the carrier divided by 4).
+
+Truncation tolerance lowered by the co-simulation
+   ngspice lowers the truncation tolerance (trtol) from 7 to 1 for a whole circuit once it holds an
+   XSPICE device, and the d_cosim instance of the trim logic is one. Over the first 12 ns of the system
+   testbench that gave 3,567 accepted and 657 rejected time points against 2,877 and 52 with trtol at 7.
+   The system, mode and start-up testbenches now set ``xtrtol`` to 7, as every block testbench without the
+   logic runs, and the system run at tt fell from 5.3 to 3.7 CPU-minutes. Code, power and skew stayed
+   within 0.15 ps and 0.01 dB. The stress figures read up to 23 mV lower (startup at tt 1.376 V against
+   1.399 V), because the coarser steps catch less of the sharpest overshoots.
 
 Start-up run over its CPU budget
    The start-up testbench took 14.5 CPU-minutes at tt over 150 ns, most of it in the 100 ns supply ramp,
