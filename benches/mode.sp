@@ -66,10 +66,8 @@ xload out load 0 bench_load
 .nodeset v(vddh_ip)={vdd} v(vmid_ip)={vmid} v(vddh_r)={vdd} v(vmid_r)={vmid}
 * Hold the level shifters in their EN-low state for the operating point; with seeds alone the search
 * for it failed at tt.
-.ic v(xdut.xshift_high.pa)={vdd} v(xdut.xshift_high.pb)={vmid} v(xdut.xshift_high.st)={vmid}
-.ic v(xdut.xshift_clear.pa)={vdd} v(xdut.xshift_clear.pb)={vmid} v(xdut.xshift_clear.st)={vmid}
-.ic v(xdut.xshift_low.pa)={vmid} v(xdut.xshift_low.pb)=0 v(xdut.xshift_low.st)=0
-.ic v(xdut.xshift_clear_low.pa)={vmid} v(xdut.xshift_clear_low.pb)=0 v(xdut.xshift_clear_low.st)=0
+.ic v(xdut.xshift_high.pb)={vmid} v(xdut.xshift_clear.pb)={vmid}
+.ic v(xdut.xshift_low.pb)=0 v(xdut.xshift_clear_low.pb)=0
 .tran 5p 91.24n
 
 .control

@@ -57,10 +57,12 @@ xdc_high0 0 dc_high0 dc_top dc_mid 0 level_shift_high
 xdc_high1 dc_mid dc_high1 dc_top dc_mid 0 level_shift_high
 xdc_low0 0 dc_low0 dc_mid 0 level_shift_low
 xdc_low1 dc_mid dc_low1 dc_mid 0 level_shift_low
-.ic v(xdc_high0.pa)={vmid} v(xdc_high0.pb)={vdd} v(xdc_high0.st)={vdd} v(dc_high0)={vmid}
-.ic v(xdc_high1.pa)={vdd} v(xdc_high1.pb)={vmid} v(xdc_high1.st)={vmid} v(dc_high1)={vdd}
-.ic v(xdc_low0.pa)=0 v(xdc_low0.pb)={vmid} v(xdc_low0.st)={vmid} v(dc_low0)=0
-.ic v(xdc_low1.pa)={vmid} v(xdc_low1.pb)=0 v(xdc_low1.st)=0 v(dc_low1)={vmid}
+* Each held shifter starts in the whole opposite state, its stack middle nodes included, because the
+* stack that turns on first pulls its cascode gate down through the falling middle node.
+.ic v(dc_high0)={vmid} v(xdc_high0.pb)={vdd} v(xdc_high0.ma)=0 v(xdc_high0.mb)={vdd}
+.ic v(dc_high1)={vdd} v(xdc_high1.pb)={vmid} v(xdc_high1.ma)={vdd} v(xdc_high1.mb)=0
+.ic v(dc_low0)=0 v(xdc_low0.pb)={vmid} v(xdc_low0.ma)=0 v(xdc_low0.mb)={vmid}
+.ic v(dc_low1)={vmid} v(xdc_low1.pb)=0 v(xdc_low1.ma)={vmid} v(xdc_low1.mb)=0
 
 .save all
 .save @n.xdut.xshift_high.xnca.nsg13_lv_nmos[ids] @n.xdut.xshift_high.xpca.nsg13_lv_pmos[ids]

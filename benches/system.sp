@@ -54,10 +54,8 @@ xload out load 0 bench_load
 * Seed the operating point at the rails; without it the mode testbench diverged at slow_cold.
 .nodeset v(vddh_ip)={vdd} v(vmid_ip)={vmid} v(vddh_r)={vdd} v(vmid_r)={vmid}
 * Hold the level shifters in their EN-low state for the operating point, as the mode testbench does
-.ic v(xdut.xshift_high.pa)={vdd} v(xdut.xshift_high.pb)={vmid} v(xdut.xshift_high.st)={vmid}
-.ic v(xdut.xshift_clear.pa)={vdd} v(xdut.xshift_clear.pb)={vmid} v(xdut.xshift_clear.st)={vmid}
-.ic v(xdut.xshift_low.pa)={vmid} v(xdut.xshift_low.pb)=0 v(xdut.xshift_low.st)=0
-.ic v(xdut.xshift_clear_low.pa)={vmid} v(xdut.xshift_clear_low.pb)=0 v(xdut.xshift_clear_low.st)=0
+.ic v(xdut.xshift_high.pb)={vmid} v(xdut.xshift_clear.pb)={vmid}
+.ic v(xdut.xshift_low.pb)=0 v(xdut.xshift_clear_low.pb)=0
 .tran 5p 68n
 
 .control
