@@ -522,3 +522,83 @@ Extracted core testbench over its CPU budget
    ng, summed junction areas). That takes 15 CPU-seconds, and the output power stays within 0.1 dB of the
    unmerged netlist at every corner (supply power reads 2 to 5 mW higher). A first merge that wrote the
    fingers as m copies of one finger gave wrong figures (-7.4 dBm at slow_hot), so m is not used.
+
+Level shifter redesign
+----------------------
+
+Figures in this section come from the level shifter testbench or a block testbench of the two copies
+alone (schematic, 2026-12-20).
+
+One weak PMOS stage at slow_cold
+   A pulled node that stops one PMOS threshold above VMID leaves a PMOS reader about 0.6 V of gate drive
+   at slow_cold. With an ideal input edge, a 3u reader took 184 ps at slow_cold to reach mid-rail (74 ps
+   at tt), and completing the node with an NMOS from the reader's output made it slower. No design with
+   such a stage on its path fits the 250 ps budget. Each cascode gate now rests at VMID through a
+   resistor, so the fall of its middle node pulls the gate down through the cascode's own gate-drain
+   capacitance, and the cascode takes its node close to VMID.
+
+Cross-coupled latch that never flipped
+   A full cross-coupled inverter pair behind cascodes with their gates held at VMID did not flip at tt,
+   slow_cold or fast_cold, because a pull that ends one threshold above VMID is weaker than any pull-up
+   that is still on. The bootstrapped cascode gates of the previous entry give the pull the strength it
+   lacked.
+
+Cascode gate dip past its floor
+   In the block testbench the middle node's 2.4 V fall took the cascode gate down to 0.02 V at tt with a
+   3.4 fF capacitor from the pulled node to the gate, and even without it the pulled node went 0.36 V
+   below VMID at fast_cold (1.62 V gate-source on the other pull-up). A PMOS diode from each gate to
+   VMID now floors the gate one PMOS threshold below VMID, which tracks the cascode's own threshold. In
+   the level shifter testbench the low outputs stay within 50 mV of VMID, and the shifters' devices see
+   at most 1.24 V at tt, 1.21 V at slow_cold and 1.33 V at fast_cold.
+
+Restore time of the cascode gate
+   A 58 kohm restore kept the gate away from VMID for about 600 ps. At the next edge the cascode of the
+   lifted node still conducted into its middle node, and the slowest delay reached 455 ps at slow_cold.
+   At 7 kohm and below the dip ended before the latch had settled, and the block testbench showed
+   glitches at slow_cold. The gate rests through 11 kohm.
+
+Pulled output held only by its cascode
+   Once the gate dip ended, only a cascode with no gate drive held the low output. Kicks from the next
+   stage raised it: the clear shifter's output crept to 0.38 V above VMID at slow_cold and opened the
+   high latch's 3u clear device partly, so the latch never captured EN. A 0.3u NMOS from out to VMID,
+   gated by pb, now holds the low output. A second one on pb made the next pull on pb fight a fully
+   driven pull-up and slowed the falling input's edge from 108 to 195 ps at slow_cold, so pb has none.
+
+Low copy a threshold above vss
+   A low copy with a PMOS at vss in place of each cascode left its output 0.31 V above vss at
+   slow_cold, the low latch did not capture EN and the copy failed its DC state. The low copy now pulls
+   through an NMOS at vdd and reaches vss. The two copies stay within 11 ps of each other.
+
+Held shifter stuck without the gate dip
+   With its middle node already low, a stack cannot bootstrap its gate, and a cascode at VMID cannot
+   overcome a pull-up that is fully on. A held high shifter started with out high, pb low and the
+   middle nodes low stayed at 1.88 V for the whole 111 ns at slow_cold. That start is not a state of the
+   circuit, because a middle node stays high while its node is high and its stack is off. The DC states
+   of the testbench therefore start from the whole opposite state, middle nodes included.
+
+Retiming flip-flop falling clock-to-q
+   With the retimed EN falling, s rose through the slave's PMOS, which opened one loaded inverter after
+   the clock, and clock-to-q was 121 ps at tt and 181 ps at slow_cold against 65 and 86 ps for the
+   rising edge. The slave PMOS now takes its own clock inverter, the slave NMOS is 6u and the output
+   inverter is 7u NMOS against 5u PMOS, so both edges take 81 ps at tt, and 106 to 112 ps rising and
+   120 ps falling at slow_cold. A master inverter pull-up of 8u is too much, because it loaded the master
+   node so that it did not settle within the low half of the carrier at slow_cold.
+
+Enable latch nodes kicked past the rails
+   The carrier's rising edge kicked car_n 0.2 V above VDDH at slow_cold, and the shifter's faster
+   falling output kicked d 0.1 V below VMID, which put 1.33 to 1.36 V on the input gate. car_n and d
+   now carry 3.6 fF each and hold_n 1.7 fF. At slow_cold the worst figure of the enable path fell to
+   1.313 V. At tt and fast_cold the release delay's output stage (1.333 and 1.396 V) and the testbench's
+   carrier and EN drivers, which overshoot their rails by 70 to 90 mV, keep gate_stress_shifter over
+   1.32 V. This is still open.
+
+Slow high enable latch
+   With the faster shifters in place, the mode testbench at tt showed the high latch's output 150 to
+   265 ps after the low latch's, and both_on rose from 107 to 144 ps. hold charged through a 1u input
+   inverter into 6 fF and reached the keeper's threshold, raised by the body effect, late in the open
+   half, and the 1.5u/1u first output stage drove 12u of gate. The input inverter is now 2u/2u, hold
+   carries 3.6 fF, the keeper's inverter has a 1u NMOS and the first output stage is 3u/2u. In the level
+   shifter testbench at tt the two latch outputs now change within 25 ps of each other. At slow_cold and
+   slow_hot the high latch still takes a falling EN one carrier cycle after the low latch, because the
+   falling shifter edge reaches it about 220 ps after the retiming edge and its output settles only
+   after the gate closes. This is still open.
