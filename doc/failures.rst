@@ -270,6 +270,7 @@ Detector flip-flop nodes kicked past the rails
    the flip-flop's clock buffer drive nodes that carry only a pass gate or two small gates. Inverters of
    half the size still left 1.30 V and -0.06 V in the detector testbench, so they were kept at the tap's
    output size. This is still open.
+
 Level shifter read by PMOS at slow_cold
    Without kick capacitors, a pulled latch node stops one PMOS threshold above VMID, which leaves any
    PMOS that reads it about 0.54 V of gate drive at slow_cold. The first redesign, a full cross-coupled
