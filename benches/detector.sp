@@ -34,7 +34,7 @@ xpd_b b_d b_clk pd_b vmid 0 detector_ff
 xsync_a pd_a sync_a vmid 0 bench_inverter
 xsync_b pd_b sync_b vmid 0 bench_inverter
 
-.tran 5p 12.8n
+.tran 5p 8.8n
 .save v(pd_a) v(pd_b)
 .csparam rail_mid={vmid}
 
@@ -42,17 +42,15 @@ xsync_b pd_b sync_b vmid 0 bench_inverter
 let threshold = rail_mid/2
 let period = 416.667p
 
-* Bisect both offsets, one step every three cycles
-* A decision within a few ps of the offset takes over 300 ps to resolve and leans toward the one before,
-* so each skew is held for three decisions and the output is read before the next step, when the second
-* one has settled. Both searches run together from -40 to 40 ps; a wider search moved each flip-flop's
-* own master phase through the other skew and shifted the offsets by up to 20 ps. A skew below the
-* offset returns 1.
+* Bisect both offsets, one step every two cycles
+* Each skew is held for two decisions and the output is read 367 ps after the second, because the
+* flip-flop takes up to 250 ps from its clock to a settled output at slow_cold. Both searches run together
+* from -40 to 40 ps. A skew below the offset returns 1.
 let steps = 9
 let k = 1
 while k le steps + 1
-  let at_a = 3*k*period + 50p
-  let at_b = 3*k*period + 258p
+  let at_a = 2*k*period + 50p
+  let at_b = 2*k*period + 258p
   stop when time = $&at_a
   stop when time = $&at_b
   let k = k + 1

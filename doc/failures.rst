@@ -261,6 +261,26 @@ Detector flip-flop nodes kicked past the rails
    the flip-flop's clock buffer drive nodes that carry only a pass gate or two small gates. Inverters of
    half the size still left 1.30 V and -0.06 V in the detector testbench, so they were kept at the tap's
    output size. This is still open.
+
+Sense-stage flip-flop with a tail device
+   The pass-gate flip-flop was replaced by a sense stage and a NAND output latch. A StrongARM stage with
+   a clocked tail, d against its inverted copy, kicked its inner nodes 0.37 V above VMID and its tail
+   0.25 V below ground in the detector testbench at tt, because d and the clock switch together and the
+   tail node floats until the tail device conducts. A static six-NAND edge-triggered flip-flop was tried
+   next, and its stack nodes fell to -0.5 V while a 1 um stack took 100 ps per gate. The sense stage now
+   has no tail: d and the clock each drive one input of a cross-coupled pair that is precharged while the
+   clock is low, so the first input to rise wins and the precharge clears every decision.
+
+Detector decision spread set by the edge inverters
+   With the sense-stage flip-flop the offsets of pd_a and pd_b agree within 0.08 ps at every corner, but
+   over eight mismatch samples at tt the difference still has a sigma of 3.9 ps. Runs with mismatch on
+   part of the testbench (schematic, tt, eight samples) split it as follows: the flip-flops alone give
+   0.7 ps, and the edge inverters with the two testbench drivers give 3.0 ps. Each 2/4 um inverter adds
+   0.6 to 0.9 ps of delay sigma at its 25 ps stage delay, half from threshold and mobility and half from
+   the channel length draw of the kit, which does not shrink with width. The drivers alone give about
+   1 ps. With ten inverters between the taps and the flip-flops the 1 ps budget at three sigma is out of
+   reach, so this is still open.
+
 Level shifter read by PMOS at slow_cold
    Without kick capacitors, a pulled latch node stops one PMOS threshold above VMID, which leaves any
    PMOS that reads it about 0.54 V of gate drive at slow_cold. The first redesign, a full cross-coupled
