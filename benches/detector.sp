@@ -44,7 +44,7 @@ let period = 416.667p
 
 * Bisect both offsets, one step every two cycles
 * Each skew is held for two decisions and the output is read 367 ps after the second, because the
-* flip-flop takes up to 250 ps from its clock to a settled output at slow_cold. Both searches run together
+* flip-flop takes about 300 ps from its clock to a settled output at slow_cold. Both searches run together
 * from -40 to 40 ps. A skew below the offset returns 1.
 let steps = 9
 let k = 1

@@ -263,21 +263,36 @@ Detector flip-flop nodes kicked past the rails
    output size. This is still open.
 
 Sense-stage flip-flop with a tail device
-   The pass-gate flip-flop was replaced by a sense stage and a NAND output latch. A StrongARM stage with
-   a clocked tail, d against its inverted copy, kicked its inner nodes 0.37 V above VMID and its tail
+   The pass-gate flip-flop was replaced by a sense stage and an output latch. A StrongARM stage with a
+   clocked tail, d against its inverted copy, kicked its inner nodes 0.37 V above VMID and its tail
    0.25 V below ground in the detector testbench at tt, because d and the clock switch together and the
    tail node floats until the tail device conducts. A static six-NAND edge-triggered flip-flop was tried
    next, and its stack nodes fell to -0.5 V while a 1 um stack took 100 ps per gate. The sense stage now
    has no tail: d and the clock each drive one input of a cross-coupled pair that is precharged while the
-   clock is low, so the first input to rise wins and the precharge clears every decision.
+   clock is low, so the first input to rise wins.
+
+Sense-stage decisions leaning toward the last one
+   The first tail-less stage still moved its decision by 0.5 to 1 ps toward the previous one at tt. Its
+   inner nodes x_s and x_r started each decision 30 mV apart, depending on the last one, and the NAND
+   output latch loaded s_n and r_n differently in its two states. An equaliser between s_n and r_n and a
+   pair of inverters ahead of the output latch bring the lean under 0.2 ps at tt and under 0.5 ps (the test
+   step) at slow_hot and fast_cold, with x_s and x_r still 16 mV apart at tt. At slow_cold a lean of about
+   1.5 ps is left. The sense stage regenerates a tie with a time constant of 100 ps there (41 ps at tt),
+   and even an unloaded pair of 3 um inverters needs 60 ps at a VMID of 1.14 V. A lead under about 0.7 ps
+   is therefore not resolved within the 208 ps clock-high phase, and the output latch keeps its state.
+
+Detector offsets of 5 to 10 ps with the sense stage
+   The clock drives the precharge devices as well as its input, so it loaded its edge inverter more than
+   d did and arrived later, which set both offsets to 5 to 10 ps. A dummy gate on d of the precharge
+   devices' size brought them to within 0.04 ps of zero at every corner.
 
 Detector decision spread set by the edge inverters
    With the sense-stage flip-flop the offsets of pd_a and pd_b agree within 0.08 ps at every corner, but
-   over eight mismatch samples at tt the difference still has a sigma of 3.9 ps. Runs with mismatch on
+   over eight mismatch samples at tt the difference still has a sigma of 3.8 ps. Runs with mismatch on
    part of the testbench (schematic, tt, eight samples) split it as follows: the flip-flops alone give
-   0.7 ps, and the edge inverters with the two testbench drivers give 3.0 ps. Each 2/4 um inverter adds
-   0.6 to 0.9 ps of delay sigma at its 25 ps stage delay, half from threshold and mobility and half from
-   the channel length draw of the kit, which does not shrink with width. The drivers alone give about
+   0.7 ps, and the edge inverters with the two testbench drivers give 3.4 ps. Each 2/4 um inverter adds
+   0.7 to 1 ps of delay sigma at its 20 to 30 ps stage delay, half from threshold and mobility and half
+   from the channel length draw of the kit, which does not shrink with width. The drivers alone give about
    1 ps. With ten inverters between the taps and the flip-flops the 1 ps budget at three sigma is out of
    reach, so this is still open.
 
