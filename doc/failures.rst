@@ -286,6 +286,14 @@ Detector offsets of 5 to 10 ps with the sense stage
    d did and arrived later, which set both offsets to 5 to 10 ps. A dummy gate on d of the precharge
    devices' size brought them to within 0.04 ps of zero at every corner.
 
+Detector gate stress with the sense stage
+   In the system testbench at fast_cold the worst detector device is now the reset inverter of pd_b
+   (xmn10) at 1.382 V gate-source, against 1.432 V on the old input pass gate. Its gate r_n is kicked
+   about 120 mV above VMID by the rising clock through the precharge devices, as far as the edge inverter
+   outputs go past their own rails. The taps' output inverters reach 1.392 V and the edge inverters
+   1.354 V, and the worst device of the whole circuit is in the retiming flip-flop (1.410 V), so the
+   detectors no longer set gate_stress_system. This is still open.
+
 Detector decision spread set by the edge inverters
    With the sense-stage flip-flop the offsets of pd_a and pd_b agree within 0.08 ps at every corner, but
    over eight mismatch samples at tt the difference still has a sigma of 3.8 ps. Runs with mismatch on
