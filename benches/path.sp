@@ -11,13 +11,15 @@ vcarrier carrier 0 pwl(0 {vmid/2} 0.1n {vmid/2} 0.13n {vmid} 0.30833n {vmid} 0.3
 xdrive_rf carrier rfin vmid 0 bench_drive
 
 * Code schedule
-* Two carrier cycles each of 00000, 00001, 00010, 00100, 01000 and 11111 from 0.5 ns, then 10000 from
-* 5.5 ns on. Each source gives the inverted level, because a kit inverter drives the code input.
-vcode4 code4_inverted 0 pwl(0 0 0.5n 0 0.53n {vmid} 4.6667n {vmid} 4.6967n 0)
-vcode3 code3_inverted 0 pwl(0 {vmid} 3.8333n {vmid} 3.8633n 0 5.5n 0 5.53n {vmid})
-vcode2 code2_inverted 0 pwl(0 {vmid} 3n {vmid} 3.03n 0 3.8333n 0 3.8633n {vmid} 4.6667n {vmid} 4.6967n 0 5.5n 0 5.53n {vmid})
-vcode1 code1_inverted 0 pwl(0 {vmid} 2.1667n {vmid} 2.1967n 0 3n 0 3.03n {vmid} 4.6667n {vmid} 4.6967n 0 5.5n 0 5.53n {vmid})
-vcode0 code0_inverted 0 pwl(0 {vmid} 1.3333n {vmid} 1.3633n 0 2.1667n 0 2.1967n {vmid} 4.6667n {vmid} 4.6967n 0 5.5n 0 5.53n {vmid})
+* Two carrier cycles each of 00000, 00001, 00010, 00100, 01000 and 11111 from 1.5 ns, then 10000 from
+* 6.5 ns on. Each source gives the inverted level, because a kit inverter drives the code input.
+* The receivers settle from the carrier's start within about 1 ns. A code-00000 window inside that time
+* put 0.16 ps of their settling into every step as a rising-falling difference.
+vcode4 code4_inverted 0 pwl(0 0 1.5n 0 1.53n {vmid} 5.6667n {vmid} 5.6967n 0)
+vcode3 code3_inverted 0 pwl(0 {vmid} 4.8333n {vmid} 4.8633n 0 6.5n 0 6.53n {vmid})
+vcode2 code2_inverted 0 pwl(0 {vmid} 4n {vmid} 4.03n 0 4.8333n 0 4.8633n {vmid} 5.6667n {vmid} 5.6967n 0 6.5n 0 6.53n {vmid})
+vcode1 code1_inverted 0 pwl(0 {vmid} 3.1667n {vmid} 3.1967n 0 4n 0 4.03n {vmid} 5.6667n {vmid} 5.6967n 0 6.5n 0 6.53n {vmid})
+vcode0 code0_inverted 0 pwl(0 {vmid} 2.3333n {vmid} 2.3633n 0 3.1667n 0 3.1967n {vmid} 5.6667n {vmid} 5.6967n 0 6.5n 0 6.53n {vmid})
 xdrive_c4 code4_inverted code4 vmid 0 bench_inverter
 xdrive_c3 code3_inverted code3 vmid 0 bench_inverter
 xdrive_c2 code2_inverted code2 vmid 0 bench_inverter
@@ -50,7 +52,7 @@ xload out load 0 bench_load
 
 * A print step of 5 ps moves a single edge by under 0.3 ps against 2 ps, and skews by under 0.05 ps, at a
 * third less CPU.
-.tran 5p 9.3n
+.tran 5p 10.3n
 .save v(rfin) v(buffered) v(delay_out) v(fixed_out) v(rx_low_out) v(rx_high_out) v(car_low) v(car_high)
 + v(gn) v(gp) v(xrx_low.x) v(xrx_high.x)
 .csparam rail_mid={vmid}
@@ -66,7 +68,7 @@ let high = (rail_top + rail_mid)/2
 * Six code windows, each 0.2 ns after its code change, when the switch gates have settled, then three at
 * code 10000, 0.5, 1.5 and 2.4 ns after the last change. Each window follows one falling and one rising
 * RFIN edge through both paths stage by stage, so no edge is paired with the wrong cycle.
-compose starts values 0.7n 1.5333n 2.3667n 3.2n 4.0333n 4.8667n 6n 7n 7.9n
+compose starts values 1.7n 2.5333n 3.3667n 4.2n 5.0333n 5.8667n 7n 8n 8.9n
 let windows = length(starts)
 let line_rise = vector(windows)
 let line_fall = vector(windows)
@@ -102,26 +104,27 @@ while i < windows
   let gp_fall = -1
 
   * Follow the falling RFIN edge
+  * The buffer and each chain have two stages, so buffered follows RFIN and car_low follows rx_low_out.
   meas tran rf_fall when v(rfin)=$&low fall=1 from=$&start
-  meas tran buf_rise when v(buffered)=$&low rise=1 from=$&rf_fall
-  meas tran dl_fall when v(delay_out)=$&low fall=1 from=$&buf_rise
-  meas tran df_fall when v(fixed_out)=$&low fall=1 from=$&buf_rise
-  meas tran rxl_rise when v(rx_low_out)=$&low rise=1 from=$&dl_fall
-  meas tran rxh_rise when v(rx_high_out)=$&high rise=1 from=$&df_fall
-  meas tran cl_fall when v(car_low)=$&low fall=1 from=$&rxl_rise
-  meas tran ch_fall when v(car_high)=$&high fall=1 from=$&rxh_rise
+  meas tran buf_fall when v(buffered)=$&low fall=1 from=$&rf_fall
+  meas tran dl_rise when v(delay_out)=$&low rise=1 from=$&buf_fall
+  meas tran df_rise when v(fixed_out)=$&low rise=1 from=$&buf_fall
+  meas tran rxl_fall when v(rx_low_out)=$&low fall=1 from=$&dl_rise
+  meas tran rxh_fall when v(rx_high_out)=$&high fall=1 from=$&df_rise
+  meas tran cl_fall when v(car_low)=$&low fall=1 from=$&rxl_fall
+  meas tran ch_fall when v(car_high)=$&high fall=1 from=$&rxh_fall
   meas tran gn_rise when v(gn)=$&low rise=1 from=$&cl_fall
   meas tran gp_rise when v(gp)=$&high rise=1 from=$&ch_fall
 
   * Follow the rising RFIN edge
   meas tran rf_rise when v(rfin)=$&low rise=1 from=$&start
-  meas tran buf_fall when v(buffered)=$&low fall=1 from=$&rf_rise
-  meas tran dl_rise when v(delay_out)=$&low rise=1 from=$&buf_fall
-  meas tran df_rise when v(fixed_out)=$&low rise=1 from=$&buf_fall
-  meas tran rxl_fall when v(rx_low_out)=$&low fall=1 from=$&dl_rise
-  meas tran rxh_fall when v(rx_high_out)=$&high fall=1 from=$&df_rise
-  meas tran cl_rise when v(car_low)=$&low rise=1 from=$&rxl_fall
-  meas tran ch_rise when v(car_high)=$&high rise=1 from=$&rxh_fall
+  meas tran buf_rise when v(buffered)=$&low rise=1 from=$&rf_rise
+  meas tran dl_fall when v(delay_out)=$&low fall=1 from=$&buf_rise
+  meas tran df_fall when v(fixed_out)=$&low fall=1 from=$&buf_rise
+  meas tran rxl_rise when v(rx_low_out)=$&low rise=1 from=$&dl_fall
+  meas tran rxh_rise when v(rx_high_out)=$&high rise=1 from=$&df_fall
+  meas tran cl_rise when v(car_low)=$&low rise=1 from=$&rxl_rise
+  meas tran ch_rise when v(car_high)=$&high rise=1 from=$&rxh_rise
   meas tran gn_fall when v(gn)=$&low fall=1 from=$&cl_rise
   meas tran gp_fall when v(gp)=$&high fall=1 from=$&ch_rise
 
@@ -206,8 +209,8 @@ echo "car_skew_ps = $&car_skew_ps"
 echo "car_duty_difference_ps = $&car_duty_difference_ps"
 
 * Gate swing over the last two cycles, in percent of each domain
-let swing_from = 7.9n
-let swing_to = 7.9n + 2*period
+let swing_from = 8.9n
+let swing_to = 8.9n + 2*period
 meas tran gn_top max v(gn) from=$&swing_from to=$&swing_to
 meas tran gn_bottom min v(gn) from=$&swing_from to=$&swing_to
 meas tran gp_top max v(gp) from=$&swing_from to=$&swing_to
@@ -216,7 +219,7 @@ let swing_pct = min((gn_top - gn_bottom)/rail_mid, (gp_top - gp_bottom)/(rail_to
 echo "swing_pct = $&swing_pct"
 
 * Receiver input slope over 40 mV around its mean, the receiver's trip point
-let cycle_to = 7.9n + period
+let cycle_to = 8.9n + period
 meas tran low_mean avg v(xrx_low.x) from=$&swing_from to=$&cycle_to
 meas tran high_mean avg v(xrx_high.x) from=$&swing_from to=$&cycle_to
 let low_below = low_mean - 20m

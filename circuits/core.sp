@@ -32,84 +32,75 @@ xmp4 midp gp vddh vddh sg13_lv_pmos w=600u l=0.13u ng=120 as=115.5p ad=114p ps=6
 xrl late latef vss rppd w=0.5e-6 l=10e-6
 
 * hold term m = NOR(late, mode)
-* static term, drives two small gates
 xnl m latef vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xnm m mode vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* series pair, twice the NMOS width
 xpl hold latef vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xpm m mode hold vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * AOI21, y = NOT(a AND e OR m)
-* carrier input next to the output, load seen by car_low
-xna y a stack vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* same width as the carrier input
-xne stack e vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* holds y low while m is high
-xnh y m vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* carrier input, 3 um as seen by car_low
-xpa y a up vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-* same width as the carrier input
-xpe y e up vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-* series with the carrier pull-up, wider
-xph up m vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+* The enable NMOS and the hold PMOS stay on while the carrier runs. They are three and two times the
+* carrier devices, so the series node stays near its rail and y switches like an inverter at every corner.
+xna y a stack vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xne stack e vss vss sg13_lv_nmos w=12u l=0.13u ng=3 as=2.88p ad=2.88p ps=17.44u pd=17.44u
+xnh y m vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xpa y a up vdd sg13_lv_pmos w=8.8u l=0.13u ng=2 as=2.992p ad=1.672p ps=18.96u pd=9.56u
+xpe y e up vdd sg13_lv_pmos w=8.8u l=0.13u ng=2 as=2.992p ad=1.672p ps=18.96u pd=9.56u
+xph up m vdd vdd sg13_lv_pmos w=17.6u l=0.13u ng=4 as=4.664p ad=3.344p ps=28.52u pd=19.12u
 .ends gate_nor
 
 .subckt gate_nand b e z vtop vbot vsub
 
-* carrier input next to the output, 3 um against the body effect
-xnb z b stack vsub sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-* enable input off the carrier path, wider to speed the stack
-xne stack e vbot vsub sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* carrier input, load seen by car_high
-xpb z b vtop vtop sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-* holds z high while EN is low
+* carrier pair
+* L = 0.18 um as in the whole high path: with the body effect at a source of VMID, the high NMOS then
+* keep their strength against the low-domain NMOS at every corner.
+xnb z b stack vsub sg13_lv_nmos w=24u l=0.18u ng=5 as=5.28p ad=5.28p ps=31u pd=31u
+xpb z b vtop vtop sg13_lv_pmos w=18u l=0.13u ng=4 as=4.77p ad=3.42p ps=29.12u pd=19.52u
+
+* enable
+* The enable NMOS is twice the carrier NMOS, so the series node stays near VMID.
+xne stack e vbot vsub sg13_lv_nmos w=48u l=0.13u ng=10 as=10.56p ad=9.12p ps=62u pd=51.8u
 xpe z e vtop vtop sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 .ends gate_nand
 
 .subckt final_low in out vdd vss
 
-* stage 1, small input to spare the gate_nor output
-xn1 n1 in vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-* PMOS twice the NMOS, two fingers to fit the 5 um row
-xp1 n1 in vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
+* stage 1
+* Every stage has a fanout of about 2.5 and the last stage a PMOS ratio near 1.6, tuned with the high
+* chain so that GN and GP keep equal duty cycles with their edges aligned.
+xn1 n1 in vss vss sg13_lv_nmos w=6.5u l=0.13u ng=2 as=2.21p ad=1.235p ps=14.36u pd=7.26u
+xp1 n1 in vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
 
-* stage 2, taper of about three
-xn2 n2 n1 vss vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
-* PMOS twice the NMOS
-xp2 n2 n1 vdd vdd sg13_lv_pmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+* stage 2
+xn2 n2 n1 vss vss sg13_lv_nmos w=15u l=0.13u ng=3 as=3.6p ad=3.6p ps=21.44u pd=21.44u
+xp2 n2 n1 vdd vdd sg13_lv_pmos w=43.2u l=0.13u ng=9 as=8.928p ad=8.928p ps=51.72u pd=51.72u
 
-* stage 3, taper of about three
-xn3 n3 n2 vss vss sg13_lv_nmos w=34u l=0.13u ng=8 as=7.735p ad=6.46p ps=46.14u pd=37.04u
-* PMOS twice the NMOS
-xp3 n3 n2 vdd vdd sg13_lv_pmos w=68u l=0.13u ng=14 as=14.38p ad=12.92p ps=83.63u pd=73.32u
+* stage 3
+xn3 n3 n2 vss vss sg13_lv_nmos w=34.3u l=0.13u ng=7 as=7.252p ad=7.252p ps=42.16u pd=42.16u
+xp3 n3 n2 vdd vdd sg13_lv_pmos w=93.1u l=0.13u ng=19 as=18.424p ad=18.424p ps=105.52u pd=105.52u
 
-* stage 4, drives the MN1 gate with 20 to 30 ps edges
-xn4 out n3 vss vss sg13_lv_nmos w=86u l=0.13u ng=18 as=17.77p ad=16.34p ps=103u pd=92.84u
-* PMOS ratio 2.2, sets GN duty to 50 % at tt
-xp4 out n3 vdd vdd sg13_lv_pmos w=190u l=0.13u ng=38 as=37.6p ad=36.1p ps=215u pd=204.4u
+* stage 4, MN1 gate
+xn4 out n3 vss vss sg13_lv_nmos w=86.4u l=0.13u ng=18 as=17.856p ad=16.416p ps=103.44u pd=93.24u
+xp4 out n3 vdd vdd sg13_lv_pmos w=135.8u l=0.13u ng=28 as=27.257p ad=25.802p ps=156.74u pd=146.44u
 
 .ends final_low
 
 .subckt final_high in out vtop vbot vsub
 
-* stage 1, small input to spare the gate_nand output
-xn1 n1 in vbot vsub sg13_lv_nmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
-* NMOS weakened by body effect, so PMOS only 1.8 times wider
-xp1 n1 in vtop vtop sg13_lv_pmos w=9u l=0.13u ng=2 as=3.06p ad=1.71p ps=19.36u pd=9.76u
+* stage 1
+* The NMOS are L = 0.18 um and about as wide as the PMOS, which balances them against the body effect.
+xn1 n1 in vbot vsub sg13_lv_nmos w=39u l=0.18u ng=8 as=8.8725p ad=7.41p ps=52.39u pd=42.04u
+xp1 n1 in vtop vtop sg13_lv_pmos w=45u l=0.13u ng=9 as=9.3p ad=9.3p ps=53.72u pd=53.72u
 
-* stage 2, taper of about three
-xn2 n2 n1 vbot vsub sg13_lv_nmos w=17u l=0.13u ng=4 as=4.505p ad=3.23p ps=27.62u pd=18.52u
-* PMOS 1.8 times the NMOS
-xp2 n2 n1 vtop vtop sg13_lv_pmos w=30u l=0.13u ng=6 as=7.2p ad=5.7p ps=42.88u pd=32.28u
+* stage 2
+xn2 n2 n1 vbot vsub sg13_lv_nmos w=70u l=0.18u ng=14 as=14.8p ad=13.3p ps=85.92u pd=75.32u
+xp2 n2 n1 vtop vtop sg13_lv_pmos w=81.6u l=0.13u ng=17 as=16.224p ad=16.224p ps=93.16u pd=93.16u
 
-* stage 3, taper of about three
-xn3 n3 n2 vbot vsub sg13_lv_nmos w=67u l=0.13u ng=14 as=14.17p ad=12.73p ps=82.49u pd=72.32u
-* PMOS ratio 1.4, sets GP duty equal to GN duty at tt
-xp3 n3 n2 vtop vtop sg13_lv_pmos w=96u l=0.13u ng=20 as=19.68p ad=18.24p ps=113.8u pd=103.6u
+* stage 3
+xn3 n3 n2 vbot vsub sg13_lv_nmos w=125u l=0.18u ng=25 as=24.5p ad=24.5p ps=139.8u pd=139.8u
+xp3 n3 n2 vtop vtop sg13_lv_pmos w=145u l=0.13u ng=29 as=28.3p ad=28.3p ps=161.32u pd=161.32u
 
-* stage 4, drives the MP4 gate with 20 to 30 ps edges
-xn4 out n3 vbot vsub sg13_lv_nmos w=220u l=0.13u ng=44 as=43.3p ad=41.8p ps=247.3u pd=236.7u
-* PMOS ratio 1.4 for equal GP edges
-xp4 out n3 vtop vtop sg13_lv_pmos w=312u l=0.13u ng=62 as=60.79p ad=59.28p ps=346.2u pd=335.6u
+* stage 4, MP4 gate
+xn4 out n3 vbot vsub sg13_lv_nmos w=198u l=0.18u ng=40 as=39.105p ad=37.62p ps=223.7u pd=213.2u
+xp4 out n3 vtop vtop sg13_lv_pmos w=300u l=0.13u ng=60 as=58.5p ad=57p ps=333.4u pd=322.8u
 
 .ends final_high

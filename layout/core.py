@@ -25,7 +25,6 @@ VIAS = [("via1", 0.19, 0.29, 0.05, 0.05), ("via2", 0.19, 0.29, 0.05, 0.05), ("vi
         ("topvia2", 0.90, 1.06, 0.50, 0.50)]
 TEXT_DATATYPE = 25
 
-PITCH = 0.51
 CHANNEL = 3.0
 STACK_FINGER = 5.0
 
@@ -87,9 +86,11 @@ def contacts(x0, y0, x1, y1):
 class Device:
     """One kit MOS PCell; x, y is the lower left corner of its active area."""
 
-    def __init__(self, kind, width, fingers, x, y):
+    def __init__(self, kind, width, fingers, x, y, length=0.13):
         self.fingers = fingers
-        cell = layout.create_cell(kind, "SG13_dev", {"w": f"{width:g}u", "l": "0.13u", "ng": str(fingers)})
+        self.length = length
+        self.pitch = 0.38 + length
+        cell = layout.create_cell(kind, "SG13_dev", {"w": f"{width:g}u", "l": f"{length:g}u", "ng": str(fingers)})
         active = cell.dbbox_per_layer(layer_index["activ"])
         self.height = active.height()
         self.width = active.width()
@@ -99,10 +100,10 @@ class Device:
         self.top = self.y + self.height
 
     def column(self, k):
-        return self.x + 0.15 + PITCH * k
+        return self.x + 0.15 + self.pitch * k
 
     def gate(self, k):
-        return self.x + 0.34 + PITCH * k, self.x + 0.47 + PITCH * k
+        return self.x + 0.34 + self.pitch * k, self.x + 0.34 + self.length + self.pitch * k
 
     def columns(self):
         return range(self.fingers + 1)
@@ -171,13 +172,19 @@ def band(channel):
 
 
 # Inverter chains
-def inverter(n_width, n_fingers, p_width, p_fingers, right, bottom_channel, n_rail, p_rail):
+def span(fingers, length=0.13):
+    """Width of a device's active area."""
+    return (0.38 + length) * fingers + 0.30
+
+
+def inverter(n_width, n_fingers, p_width, p_fingers, right, bottom_channel, n_rail, p_rail, n_length=0.13):
     """One inverter stage: NMOS below the channel, PMOS above, right-aligned; returns its devices."""
-    n_probe = layout.create_cell("nmos", "SG13_dev", {"w": f"{n_width:g}u", "l": "0.13u", "ng": str(n_fingers)})
+    n_probe = layout.create_cell("nmos", "SG13_dev", {"w": f"{n_width:g}u", "l": f"{n_length:g}u",
+                                                      "ng": str(n_fingers)})
     n_height = n_probe.dbbox_per_layer(layer_index["activ"]).height()
-    n_span = PITCH * n_fingers + 0.30
-    p_span = PITCH * p_fingers + 0.30
-    nmos = Device("nmos", n_width, n_fingers, right - n_span, bottom_channel - n_height)
+    n_span = span(n_fingers, n_length)
+    p_span = span(p_fingers)
+    nmos = Device("nmos", n_width, n_fingers, right - n_span, bottom_channel - n_height, n_length)
     pmos = Device("pmos", p_width, p_fingers, right - p_span, bottom_channel + CHANNEL)
 
     # Gate strap in the channel
@@ -211,7 +218,7 @@ def chain(stages, right, bottom_channel, n_rail, p_rail):
     placed = []
     x = right
     for stage in reversed(stages):
-        placed.insert(0, inverter(*stage, x, bottom_channel, n_rail, p_rail))
+        placed.insert(0, inverter(*stage[:4], x, bottom_channel, n_rail, p_rail, *stage[4:]))
         x = min(placed[0]["n"].x, placed[0]["p"].x) - 1.6
     for driver, load in zip(placed, placed[1:]):
         stub(driver["link"][0], load["left"] + 0.6, load["strap"])
@@ -225,8 +232,9 @@ def stub(x0, x1, strap, cuts=True):
         via_grid("via1", 0.19, 0.22, x1 - 0.4, strap[0] + 0.05, x1 - 0.05, strap[1] - 0.05)
 
 
-FINAL_LOW = [(3, 1, 6, 2), (10, 2, 20, 4), (34, 8, 68, 14), (86, 18, 190, 38)]
-FINAL_HIGH = [(5, 1, 9, 2), (17, 4, 30, 6), (67, 14, 96, 20), (220, 44, 312, 62)]
+# NMOS width, fingers, PMOS width, fingers and NMOS length of each stage, as in the schematic
+FINAL_LOW = [(6.5, 2, 16, 4), (15, 3, 43.2, 9), (34.3, 7, 93.1, 19), (86.4, 18, 135.8, 28)]
+FINAL_HIGH = [(39, 8, 45, 9, 0.18), (70, 14, 81.6, 17, 0.18), (125, 25, 145, 29, 0.18), (198, 40, 300, 60, 0.18)]
 DRIVER_RIGHT = STACK_X - 6.0
 print("core: placing the final drivers")
 low_chain = chain(FINAL_LOW, DRIVER_RIGHT, CHANNEL_AB, VSS_RAIL, VMID_RAIL)
@@ -297,35 +305,99 @@ plate(2, 5, STACK_X, ROW_D + 3.15, STACK_RIGHT["p"], VDDH_RAIL[1])
 
 
 # Enable gates
+def gate_pair(x, n_spec, p_spec, channel):
+    """NMOS below the channel and PMOS above it, left-aligned at x, their gates joined by one strap."""
+    n_width, n_fingers, n_length = n_spec
+    p_width, p_fingers = p_spec
+    n_height = n_width / n_fingers
+    nmos = Device("nmos", n_width, n_fingers, x, channel - n_height, n_length)
+    pmos = Device("pmos", p_width, p_fingers, x, channel + CHANNEL)
+    strap_y = band(channel)
+    nmos.extend_gates(range(n_fingers), nmos.top, strap_y[1])
+    pmos.extend_gates(range(p_fingers), strap_y[0], pmos.y)
+    left = min(nmos.gate(0)[0], pmos.gate(0)[0])
+    right = max(nmos.gate(n_fingers - 1)[1], pmos.gate(p_fingers - 1)[1])
+    poly_strap(left, right, *strap_y)
+    return {"n": nmos, "p": pmos, "left": left, "right": x + max(span(n_fingers, n_length), span(p_fingers)),
+            "pad": (left + right) / 2}
+
+
+def pair_width(n_spec, p_spec):
+    return max(span(n_spec[1], n_spec[2]), span(p_spec[1]))
+
+
+def down_to_rail(device, columns, rail):
+    """Columns of a device below the channel down to a Metal2 rail."""
+    for k in columns:
+        device.pads([k], device.y + 0.05, device.y + 0.34)
+        rect("metal2", device.column(k) - 0.145, rail[0], device.column(k) + 0.145, device.y + 0.34)
+
+
+def up_to_rail(device, columns, rail):
+    """Columns of a device above the channel up to a Metal2 rail."""
+    for k in columns:
+        device.pads([k], device.top - 0.39, device.top - 0.05)
+        rect("metal2", device.column(k) - 0.145, device.top - 0.39, device.column(k) + 0.145, rail[1])
+
+
+def into_channel(device, columns, track, above):
+    """Columns of a device to a Metal2 track in the channel; above is true for the PMOS over the channel."""
+    for k in columns:
+        if above:
+            device.pads([k], device.y + 0.05, device.y + 0.34)
+            rect("metal2", device.column(k) - 0.145, track[0], device.column(k) + 0.145, device.y + 0.34)
+        else:
+            device.pads([k], device.top - 0.39, device.top - 0.05)
+            rect("metal2", device.column(k) - 0.145, device.top - 0.39, device.column(k) + 0.145, track[1])
+
+
+def to_metal3(device, columns, track):
+    """Columns of a device to a Metal3 track that crosses the device."""
+    for k in columns:
+        x = device.column(k)
+        device.pads([k], track[0] - 0.1, track[1] + 0.1)
+        rect("metal2", x - 0.145, track[0] - 0.1, x + 0.145, track[1] + 0.1)
+        via_grid("via2", 0.19, 0.29, x - 0.095, track[0] + 0.05, x + 0.095, track[1] - 0.05)
+
+
+def sources(device):
+    return [k for k in device.columns() if k % 2 == 0]
+
+
+def drains(device):
+    return [k for k in device.columns() if k % 2 == 1]
+
+
+NOR_HOLD = ((4, 1, 0.13), (17.6, 4))
+NOR_CARRIER = ((4, 1, 0.13), (8.8, 2))
+NOR_ENABLE = ((12, 3, 0.13), (8.8, 2))
+NAND_CARRIER = ((24, 5, 0.18), (18, 4))
+NAND_ENABLE = ((48, 10, 0.13), (2, 1))
+GAP = 1.2
+NOR_WIDTH = span(2) + 3 * GAP + sum(pair_width(*spec) for spec in (NOR_HOLD, NOR_CARRIER, NOR_ENABLE)) + 0.8
+NAND_WIDTH = GAP + sum(pair_width(*spec) for spec in (NAND_CARRIER, NAND_ENABLE)) + 0.8
+
+
 def gate_nor(x):
-    """AOI21 with its hold term; poly runs straight from each NMOS gate to the PMOS gate above."""
+    """AOI21 with its hold term; each AOI device pair shares one gate strap in the channel."""
     a_top = CHANNEL_AB
     b_bottom = CHANNEL_AB + CHANNEL
+    strap_y = band(CHANNEL_AB)
     hold_n = Device("nmos", 2, 2, x, a_top - 1.0)
     hold_p = Device("pmos", 4, 2, x, b_bottom)
-    x2 = x + hold_n.width + 1.2
-    aoi_n = Device("nmos", 6, 3, x2, a_top - 2.0)
-    aoi_p = Device("pmos", 12, 4, x2, b_bottom)
-    strap_y = band(CHANNEL_AB)
 
-    # Gate lines and their pads
+    # Hold gate lines run straight from each NMOS gate to the PMOS gate above
     pads = {}
-    for lower, upper, finger, name in ((hold_n, hold_p, 0, "en_late"), (hold_n, hold_p, 1, "mode"),
-                                       (aoi_n, aoi_p, 0, "m"), (aoi_n, aoi_p, 1, "car_low"),
-                                       (aoi_n, aoi_p, 2, "en_low")):
-        left, right = lower.gate(finger)
-        rect("poly", left, lower.top, right, upper.y)
+    for finger, name in ((0, "en_late"), (1, "mode")):
+        left, right = hold_n.gate(finger)
+        rect("poly", left, hold_n.top, right, hold_p.y)
         centre = (left + right) / 2
         rect("poly", centre - 0.15, strap_y[0], centre + 0.15, strap_y[1])
         contacts(centre - 0.08, strap_y[0] + 0.12, centre + 0.08, strap_y[1] - 0.12)
         rect("metal1", centre - 0.13, strap_y[0] - 0.05, centre + 0.13, strap_y[1] + 0.05)
         pads[name] = centre
-    # second hold finger of the AOI pull-up joins the first above the device
-    hold_bar = (aoi_p.top + 0.45, aoi_p.top + 0.75)
-    aoi_p.extend_gates([0, 3], aoi_p.top, hold_bar[1])
-    rect("poly", aoi_p.gate(0)[0], hold_bar[0], aoi_p.gate(3)[1], hold_bar[1])
 
-    # Hold term m: NMOS drains, PMOS drain and the m gate line
+    # Hold term m: NMOS drains, PMOS drain and a Metal2 riser into the strap band
     hold_n.bar([0, 2], hold_n.top - 0.39, hold_n.top - 0.05)
     hold_n.pads([1], hold_n.y + 0.05, hold_n.y + 0.34)
     rect("metal2", hold_n.column(1) - 0.145, VSS_RAIL[0], hold_n.column(1) + 0.145, hold_n.y + 0.34)
@@ -334,30 +406,45 @@ def gate_nor(x):
     rect("metal2", column_m - 0.145, hold_n.top - 0.39, column_m + 0.145, hold_p.y + 0.34)
     rect("metal2", column_m - 0.145, strap_y[0] - 0.05, column_m + 0.45, strap_y[1] + 0.05)
     via_grid("via1", 0.19, 0.22, column_m + 0.16, strap_y[0] + 0.05, column_m + 0.35, strap_y[1] - 0.05)
-    rect("metal1", column_m + 0.11, strap_y[0] - 0.05, pads["m"], strap_y[1] + 0.05)
     hold_p.pads([0], hold_p.top - 0.39, hold_p.top - 0.05)
     rect("metal2", hold_p.column(0) - 0.145, hold_p.top - 0.39, hold_p.column(0) + 0.145, VMID_RAIL[1])
 
-    # AOI pull-down: sources to VSS, output y up to the low track
-    for k in (0, 3):
-        aoi_n.pads([k], aoi_n.y + 0.05, aoi_n.y + 0.34)
-        rect("metal2", aoi_n.column(k) - 0.145, VSS_RAIL[0], aoi_n.column(k) + 0.145, aoi_n.y + 0.34)
-    low_track = (a_top + 0.4, a_top + 0.8)
-    high_track = (b_bottom - 0.8, b_bottom - 0.4)
-    link = (aoi_p.x + aoi_p.width + 0.3, aoi_p.x + aoi_p.width + 0.8)
-    aoi_n.pads([1], aoi_n.top - 0.39, aoi_n.top - 0.05)
-    rect("metal2", aoi_n.column(1) - 0.145, aoi_n.top - 0.39, aoi_n.column(1) + 0.145, low_track[1])
-    rect("metal2", aoi_n.column(1) - 0.145, low_track[0], link[1], low_track[1])
+    # AOI device pairs: hold (m), carrier and enable
+    x2 = x + span(2) + GAP
+    hold = gate_pair(x2, *NOR_HOLD, CHANNEL_AB)
+    carrier = gate_pair(hold["right"] + GAP, *NOR_CARRIER, CHANNEL_AB)
+    enable = gate_pair(carrier["right"] + GAP, *NOR_ENABLE, CHANNEL_AB)
+    rect("metal1", column_m + 0.11, strap_y[0] - 0.05, hold["left"] + 0.2, strap_y[1] + 0.05)
+    pads["car_low"] = carrier["pad"]
+    pads["en_low"] = enable["pad"]
 
-    # AOI pull-up: y down to the high track, the shared node up, sources to VMID
-    aoi_p.pads([2], aoi_p.y + 0.05, aoi_p.y + 0.34)
-    rect("metal2", aoi_p.column(2) - 0.145, high_track[0], aoi_p.column(2) + 0.145, aoi_p.y + 0.34)
-    rect("metal2", aoi_p.column(2) - 0.145, high_track[0], link[1], high_track[1])
-    rect("metal2", link[0], low_track[0], link[1], high_track[1])
-    aoi_p.bar([1, 3], aoi_p.y + 1.3, aoi_p.y + 1.7)
-    for k in (0, 4):
-        aoi_p.pads([k], aoi_p.top - 0.39, aoi_p.top - 0.05)
-        rect("metal2", aoi_p.column(k) - 0.145, aoi_p.top - 0.39, aoi_p.column(k) + 0.145, VMID_RAIL[1])
+    # Output y on a Metal2 track in the channel, then a link to the right for the next stage's stub
+    y_track = (b_bottom - 0.8, b_bottom - 0.4)
+    link = (enable["right"] + 0.3, enable["right"] + 0.8)
+    into_channel(hold["n"], drains(hold["n"]), y_track, above=False)
+    into_channel(carrier["n"], drains(carrier["n"]), y_track, above=False)
+    into_channel(carrier["p"], drains(carrier["p"]), y_track, above=True)
+    into_channel(enable["p"], drains(enable["p"]), y_track, above=True)
+    rect("metal2", hold["n"].column(1) - 0.145, y_track[0], link[1], y_track[1])
+    rect("metal2", link[0], strap_y[0] - 0.05, link[1], y_track[1])
+
+    # Series nodes on Metal3 across the devices: stack below, up above
+    stack_track = (carrier["n"].y + 0.6, carrier["n"].y + 1.0)
+    to_metal3(carrier["n"], sources(carrier["n"]), stack_track)
+    to_metal3(enable["n"], drains(enable["n"]), stack_track)
+    rect("metal3", carrier["n"].column(0) - 0.145, stack_track[0], enable["n"].column(drains(enable["n"])[-1]) + 0.145,
+         stack_track[1])
+    up_track = (b_bottom + 1.0, b_bottom + 1.4)
+    to_metal3(hold["p"], drains(hold["p"]), up_track)
+    to_metal3(carrier["p"], sources(carrier["p"]), up_track)
+    to_metal3(enable["p"], sources(enable["p"]), up_track)
+    rect("metal3", hold["p"].column(1) - 0.145, up_track[0], enable["p"].column(enable["p"].fingers) + 0.145,
+         up_track[1])
+
+    # Rails
+    down_to_rail(hold["n"], sources(hold["n"]), VSS_RAIL)
+    down_to_rail(enable["n"], sources(enable["n"]), VSS_RAIL)
+    up_to_rail(hold["p"], sources(hold["p"]), VMID_RAIL)
     for name in ("mode", "car_low", "en_low"):
         label("metal1", name, pads[name], sum(strap_y) / 2)
     return {"link": link, "left": x, "right": link[1], "pads": pads, "strap": strap_y}
@@ -365,52 +452,32 @@ def gate_nor(x):
 
 def gate_nand(x):
     """NAND of the high domain; sources at VMID, bulks in the substrate."""
-    c_top = CHANNEL_CD
     d_bottom = CHANNEL_CD + CHANNEL
-    carrier_n = Device("nmos", 3, 1, x, c_top - 3.0)
-    carrier_p = Device("pmos", 3, 1, x, d_bottom)
-    x2 = x + carrier_n.width + 1.2
-    enable_n = Device("nmos", 4, 1, x2, c_top - 4.0)
-    enable_p = Device("pmos", 2, 1, x2, d_bottom)
     strap_y = band(CHANNEL_CD)
+    carrier = gate_pair(x, *NAND_CARRIER, CHANNEL_CD)
+    enable = gate_pair(carrier["right"] + GAP, *NAND_ENABLE, CHANNEL_CD)
+    pads = {"car_high": carrier["pad"], "en_high": enable["pad"]}
 
-    pads = {}
-    for lower, upper, name in ((carrier_n, carrier_p, "car_high"), (enable_n, enable_p, "en_high")):
-        left, right = lower.gate(0)
-        rect("poly", left, lower.top, right, upper.y)
-        centre = (left + right) / 2
-        rect("poly", centre - 0.15, strap_y[0], centre + 0.15, strap_y[1])
-        contacts(centre - 0.08, strap_y[0] + 0.12, centre + 0.08, strap_y[1] - 0.12)
-        rect("metal1", centre - 0.13, strap_y[0] - 0.05, centre + 0.13, strap_y[1] + 0.05)
-        pads[name] = centre
+    # Output z on a Metal2 track in the channel, then a link to the right
+    z_track = (d_bottom - 0.8, d_bottom - 0.4)
+    link = (enable["right"] + 0.3, enable["right"] + 0.8)
+    into_channel(carrier["n"], drains(carrier["n"]), z_track, above=False)
+    into_channel(carrier["p"], drains(carrier["p"]), z_track, above=True)
+    into_channel(enable["p"], drains(enable["p"]), z_track, above=True)
+    rect("metal2", carrier["n"].column(1) - 0.145, z_track[0], link[1], z_track[1])
+    rect("metal2", link[0], strap_y[0] - 0.05, link[1], z_track[1])
 
-    # Series node between the carrier and enable NMOS
-    middle = (carrier_n.y + 1.0, carrier_n.y + 1.4)
-    carrier_n.pads([1], *middle)
-    enable_n.pads([0], *middle)
-    rect("metal2", carrier_n.column(1) - 0.145, middle[0], enable_n.column(0) + 0.145, middle[1])
+    # Series node on Metal3 across the NMOS
+    stack_track = (carrier["n"].y + 1.6, carrier["n"].y + 2.0)
+    to_metal3(carrier["n"], sources(carrier["n"]), stack_track)
+    to_metal3(enable["n"], drains(enable["n"]), stack_track)
+    rect("metal3", carrier["n"].column(0) - 0.145, stack_track[0], enable["n"].column(drains(enable["n"])[-1]) + 0.145,
+         stack_track[1])
 
-    # Enable NMOS source to VMID, PMOS sources to VDDH
-    enable_n.pads([1], enable_n.y + 0.05, enable_n.y + 0.34)
-    rect("metal2", enable_n.column(1) - 0.145, VMID_RAIL[0], enable_n.column(1) + 0.145, enable_n.y + 0.34)
-    carrier_p.pads([0], carrier_p.top - 0.39, carrier_p.top - 0.05)
-    rect("metal2", carrier_p.column(0) - 0.145, carrier_p.top - 0.39, carrier_p.column(0) + 0.145, VDDH_RAIL[1])
-    enable_p.pads([1], enable_p.top - 0.39, enable_p.top - 0.05)
-    rect("metal2", enable_p.column(1) - 0.145, enable_p.top - 0.39, enable_p.column(1) + 0.145, VDDH_RAIL[1])
-
-    # Output z through both tracks
-    low_track = (c_top + 0.4, c_top + 0.8)
-    high_track = (d_bottom - 0.8, d_bottom - 0.4)
-    link = (enable_n.x + enable_n.width + 0.3, enable_n.x + enable_n.width + 0.8)
-    carrier_n.pads([0], carrier_n.top - 0.39, carrier_n.top - 0.05)
-    rect("metal2", carrier_n.column(0) - 0.145, carrier_n.top - 0.39, carrier_n.column(0) + 0.145, low_track[1])
-    rect("metal2", carrier_n.column(0) - 0.145, low_track[0], link[1], low_track[1])
-    carrier_p.pads([1], carrier_p.y + 0.05, carrier_p.y + 0.34)
-    enable_p.pads([0], enable_p.y + 0.05, enable_p.y + 0.34)
-    for column in (carrier_p.column(1), enable_p.column(0)):
-        rect("metal2", column - 0.145, high_track[0], column + 0.145, d_bottom + 0.34)
-    rect("metal2", carrier_p.column(1) - 0.145, high_track[0], link[1], high_track[1])
-    rect("metal2", link[0], low_track[0], link[1], high_track[1])
+    # Rails: enable NMOS sources to VMID, PMOS sources to VDDH
+    down_to_rail(enable["n"], sources(enable["n"]), VMID_RAIL)
+    up_to_rail(carrier["p"], sources(carrier["p"]), VDDH_RAIL)
+    up_to_rail(enable["p"], sources(enable["p"]), VDDH_RAIL)
     for name in ("car_high", "en_high"):
         label("metal1", name, pads[name], sum(strap_y) / 2)
     return {"link": link, "left": x, "right": link[1], "pads": pads, "strap": strap_y}
@@ -421,9 +488,9 @@ def left_of(placed_chain, width):
 
 
 print("core: placing the enable gates")
-nor = gate_nor(left_of(low_chain, 5.0))
+nor = gate_nor(left_of(low_chain, NOR_WIDTH))
 stub(nor["link"][0], low_chain[0]["left"] + 0.6, low_chain[0]["strap"])
-nand = gate_nand(left_of(high_chain, 3.6))
+nand = gate_nand(left_of(high_chain, NAND_WIDTH))
 stub(nand["link"][0], high_chain[0]["left"] + 0.6, high_chain[0]["strap"])
 
 # Input resistor
