@@ -2,13 +2,13 @@
 .subckt chain_high in out vtop vbot vsub
 
 * first stage
-* Its trip point lies below the receiver's, as in chain_low. NMOS at L = 0.18 um, as in the whole high path.
-xn1 mid in vbot vsub sg13_lv_nmos w=30.7u l=0.18u ng=7 as=6.4909p ad=6.4909p ps=38.0457u pd=38.0457u
-xp1 mid in vtop vtop sg13_lv_pmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+* Its trip point lies below the receiver's, as in chain_low. NMOS at L = 0.18 um, as in rx_high.
+xn1 mid in vbot vsub sg13_lv_nmos w=23.9u l=0.18u ng=5 as=5.258p ad=5.258p ps=30.88u pd=30.88u
+xp1 mid in vtop vtop sg13_lv_pmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
 
 * second stage, drives gate_nand
-xn2 out mid vbot vsub sg13_lv_nmos w=38.5u l=0.18u ng=8 as=8.7588p ad=7.315p ps=51.765u pd=41.54u
-xp2 out mid vtop vtop sg13_lv_pmos w=42u l=0.13u ng=9 as=8.68p ad=8.68p ps=50.3867u pd=50.3867u
+xn2 out mid vbot vsub sg13_lv_nmos w=20.9u l=0.18u ng=5 as=4.598p ad=4.598p ps=27.28u pd=27.28u
+xp2 out mid vtop vtop sg13_lv_pmos w=24u l=0.13u ng=5 as=5.28p ad=5.28p ps=31u pd=31u
 
 * load matching car_low's
 * car_low also clocks en_retime, so car_high carries kit gates of the same widths at its own rails.

@@ -51,14 +51,14 @@ xph up m vdd vdd sg13_lv_pmos w=17.6u l=0.13u ng=4 as=4.664p ad=3.344p ps=28.52u
 .subckt gate_nand b e z vtop vbot vsub
 
 * carrier pair
-* L = 0.18 um as in the whole high path: with the body effect at a source of VMID, the high NMOS then
-* keep their strength against the low-domain NMOS at every corner.
-xnb z b stack vsub sg13_lv_nmos w=24u l=0.18u ng=5 as=5.28p ad=5.28p ps=31u pd=31u
-xpb z b vtop vtop sg13_lv_pmos w=18u l=0.13u ng=4 as=4.77p ad=3.42p ps=29.12u pd=19.52u
+* NMOS at L = 0.18 um, whose strength with the body effect at a source of VMID tracks the low-domain
+* NMOS at L = 0.13 um within 2% over the four corners, against 7% at equal lengths
+xnb z b stack vsub sg13_lv_nmos w=14.4u l=0.18u ng=3 as=3.456p ad=3.456p ps=20.64u pd=20.64u
+xpb z b vtop vtop sg13_lv_pmos w=10.8u l=0.13u ng=3 as=2.592p ad=2.592p ps=15.84u pd=15.84u
 
 * enable
 * The enable NMOS is twice the carrier NMOS, so the series node stays near VMID.
-xne stack e vbot vsub sg13_lv_nmos w=48u l=0.13u ng=10 as=10.56p ad=9.12p ps=62u pd=51.8u
+xne stack e vbot vsub sg13_lv_nmos w=28.8u l=0.13u ng=6 as=6.912p ad=5.472p ps=41.28u pd=31.08u
 xpe z e vtop vtop sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 .ends gate_nand
 
@@ -87,20 +87,22 @@ xp4 out n3 vdd vdd sg13_lv_pmos w=135.8u l=0.13u ng=28 as=27.257p ad=25.802p ps=
 .subckt final_high in out vtop vbot vsub
 
 * stage 1
-* The NMOS are L = 0.18 um and about as wide as the PMOS, which balances them against the body effect.
-xn1 n1 in vbot vsub sg13_lv_nmos w=39u l=0.18u ng=8 as=8.8725p ad=7.41p ps=52.39u pd=42.04u
-xp1 n1 in vtop vtop sg13_lv_pmos w=45u l=0.13u ng=9 as=9.3p ad=9.3p ps=53.72u pd=53.72u
+* The NMOS of stages 1 and 2 are L = 0.18 um and about as wide as the PMOS, which balances them against
+* the body effect. Stages 3 and 4 keep L = 0.13 um to spare gate charge paid at VDDH. They form a pair whose
+* imbalance cancels, so their body effect moves both edges alike.
+xn1 n1 in vbot vsub sg13_lv_nmos w=23.4u l=0.18u ng=5 as=5.148p ad=5.148p ps=30.28u pd=30.28u
+xp1 n1 in vtop vtop sg13_lv_pmos w=27u l=0.13u ng=6 as=6.48p ad=5.13p ps=38.88u pd=29.28u
 
 * stage 2
-xn2 n2 n1 vbot vsub sg13_lv_nmos w=70u l=0.18u ng=14 as=14.8p ad=13.3p ps=85.92u pd=75.32u
-xp2 n2 n1 vtop vtop sg13_lv_pmos w=81.6u l=0.13u ng=17 as=16.224p ad=16.224p ps=93.16u pd=93.16u
+xn2 n2 n1 vbot vsub sg13_lv_nmos w=42.3u l=0.18u ng=9 as=8.742p ad=8.742p ps=50.72u pd=50.72u
+xp2 n2 n1 vtop vtop sg13_lv_pmos w=49u l=0.13u ng=10 as=10.78p ad=9.31p ps=63.2u pd=52.8u
 
 * stage 3
-xn3 n3 n2 vbot vsub sg13_lv_nmos w=125u l=0.18u ng=25 as=24.5p ad=24.5p ps=139.8u pd=139.8u
-xp3 n3 n2 vtop vtop sg13_lv_pmos w=145u l=0.13u ng=29 as=28.3p ad=28.3p ps=161.32u pd=161.32u
+xn3 n3 n2 vbot vsub sg13_lv_nmos w=91.2u l=0.13u ng=19 as=18.048p ad=18.048p ps=103.52u pd=103.52u
+xp3 n3 n2 vtop vtop sg13_lv_pmos w=108.9u l=0.13u ng=22 as=22.176p ad=20.691p ps=127.76u pd=117.26u
 
 * stage 4, MP4 gate
-xn4 out n3 vbot vsub sg13_lv_nmos w=198u l=0.18u ng=40 as=39.105p ad=37.62p ps=223.7u pd=213.2u
+xn4 out n3 vbot vsub sg13_lv_nmos w=191.1u l=0.13u ng=39 as=37.044p ad=37.044p ps=211.12u pd=211.12u
 xp4 out n3 vtop vtop sg13_lv_pmos w=300u l=0.13u ng=60 as=58.5p ad=57p ps=333.4u pd=322.8u
 
 .ends final_high

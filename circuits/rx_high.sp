@@ -7,8 +7,8 @@ xcc in x cap_cmim w=5u l=5u
 xcs x vbot cap_cmim w=3.2u l=3.2u
 
 * receiver
-* NMOS at L = 0.18 um, sized for the duty cycle of rx_low at tt
-xmn out x vbot vsub sg13_lv_nmos w=13.5u l=0.18u ng=2 as=4.59p ad=2.565p ps=28.36u pd=14.26u
+* NMOS at L = 0.18 um, as in gate_nand, sized for the duty cycle of rx_low at tt
+xmn out x vbot vsub sg13_lv_nmos w=12.6u l=0.18u ng=2 as=4.284p ad=2.394p ps=26.56u pd=13.36u
 xmp out x vtop vtop sg13_lv_pmos w=12.8u l=0.13u ng=2 as=4.352p ad=2.432p ps=26.96u pd=13.56u
 
 * bias from its own output
