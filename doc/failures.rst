@@ -215,6 +215,69 @@ High side 24 ps late at code 10000
    now the delay line held at code 00000, 16 steps shorter, which leaves 3.5 ps at tt and 3.0 ps at
    fast_cold but 15 to 35 ps the other way at the slow corners, where the steps are longer.
 
+Duty cycles apart at the slow corners
+   The high-domain NMOS sit at a source of VMID, and their body effect changes their strength against the
+   low-domain NMOS with the corner: at equal lengths of 0.13 um the ratio of their saturation currents is
+   0.705 at tt, 0.653 at slow_cold, 0.713 at slow_hot and 0.705 at fast_cold, so any ratio set at tt moves
+   at slow_cold. gate_nand added more, because its carrier NMOS sits on the series node above VMID: with
+   the enable NMOS one to two times the carrier NMOS, the GN and GP duty difference moved by up to 15 ps
+   between corners. And the path had an odd number of stages from each receiver input to its gate, so one
+   stage's imbalance was never cancelled. The high NMOS of rx_high, chain_high, gate_nand and the first two
+   stages of final_high now use L = 0.18 um, whose ratio is 0.685, 0.683, 0.677 and 0.705. The series
+   devices of both gates are two to three times the carrier devices. The input buffer and both chains
+   have two stages each, so eight stages lie between each receiver input and its gate. The low side was
+   sized to match the high side stage by stage at tt, with GN and GP edges aligned, because the output
+   stage's coupling moves the last stages by a picosecond or two when the edges are 30 ps apart. The path
+   testbench gives 1.80 ps at tt, 2.72 ps at slow_cold, 1.24 ps at slow_hot and 0.86 ps at fast_cold
+   (schematic, 2026-12-20). The rest at the slow corners comes from rx_high and the first stage of
+   chain_high, whose carrier duty difference is 3.1 ps at slow_cold. Over eight mismatch samples at tt the
+   sigma is 2.2 ps, against 6.0 ps before, and car_low and car_high alone differ by up to 5.3 ps in one
+   sample. This is still open.
+
+High-domain drive power
+   A first version with every high NMOS at L = 0.18 um and the high stages sized for equal rise and fall
+   times drew 62.0 mW at tt against 54.3 mW, because the high domain's charge is paid at VDDH. Efficiency
+   fell from 27.2% to 23.2% at tt and to 20.8% at slow_hot, under the 22% row (system testbench,
+   schematic). The last two stages of final_high went back to 0.13 um, where they form a pair whose
+   imbalances cancel, and the first stages, gate_nand and chain_high were made about 0.6 times as large.
+   The system testbench now gives 56.8 mW and 25.4% at tt, 46.2 mW and 25.7% at slow_cold and 45.8 mW and
+   24.1% at slow_hot.
+
+Receivers still settling at the search
+   The bench drivers amplify the carrier source's VMID/2 level, so RFIN sits at a rail in the operating
+   point, and each coupling MIM starts half a swing away from its running charge. With the 4 ns bias, the
+   skew at code 10000 still moved by 0.60 ps at tt and 48 ps at slow_cold late in the path testbench. The
+   bias resistors are now about 10 kohm in rx_low and 16 kohm in rx_high, near 1 ns. The long time
+   constant had kept a stopped carrier from reaching the trip point before the clear. Now the first stage of
+   each chain trips about 40 mV below its receiver, so a receiver resting at its own trip point still
+   gives a definite level, and both carriers end high, with MN1 off and MP4 on. With RFIN stopped low,
+   car_low turns high 1.5 ns after the stop at tt and car_high 1 ns later (3.0 and 5 ns at slow_cold, 1.0
+   and 2.0 ns at fast_cold), so both output devices are off in between. With RFIN stopped high, neither
+   carrier changes. Neither case had MN1 and MP4 on together in the path testbench with the carrier
+   stopped (schematic, every corner). rx_high's longer resistor keeps that order, because the low side
+   must turn first. The drift is now 0.09 ps at tt, 0.19 ps at slow_cold, 0.30 ps at slow_hot and 0.09 ps
+   at fast_cold.
+
+Fixed delay overcorrecting at the slow corners
+   With the gates and final drivers matched, the high path lags by about 25 ps, most of it in rx_high and
+   the first stage of chain_high. The fixed delay now holds code 00011, 13 steps short of code 10000, and
+   the skew at code 10000 is 6.4, 4.2, 2.0 and 6.4 ps at tt, slow_cold, slow_hot and fast_cold (path
+   testbench, schematic). It is drawn as the line's three stages with each node's on and off units as one
+   instance each. The code buffers and their MIMs are left out, which takes 40 MOS and 18 MIMs out of
+   every whole-circuit run.
+
+Step asymmetry from the receivers' start-up
+   With the faster receivers the path testbench's first code window, 0.6 ns after the carrier starts,
+   fell in the receivers' settling, which added about 0.16 ps to every bit's rising step. Bit 0 showed 11%
+   at tt and 19.5% at slow_cold against 10%. The code schedule now starts 1 ns later, and the worst bit is
+   1.4% at tt and 6.7% at slow_cold.
+
+Path testbench edges of the wrong cycle
+   The path testbench follows each RFIN edge node by node with the polarity of a one-stage buffer and
+   chain. With two stages each, every measure waited for the next edge of the other polarity, half a
+   period later, and at slow_cold the last window's GN edge fell past the end of the run. The measures
+   now follow the new polarities.
+
 Enable logic, taps and detectors
 --------------------------------
 
