@@ -1,8 +1,14 @@
 * High carrier chain
 .subckt chain_high in out vtop vbot vsub
-* one stage, 1.45 times chain_low and its NMOS scaled as in rx_high
-xn1 out in vbot vsub sg13_lv_nmos w=17.8u l=0.2u ng=4 as=4.717p ad=3.382p ps=28.82u pd=19.32u
-xp1 out in vtop vtop sg13_lv_pmos w=19.1u l=0.13u ng=4 as=5.062p ad=3.629p ps=30.77u pd=20.62u
+
+* first stage
+* Its trip point lies below the receiver's, as in chain_low. NMOS at L = 0.18 um, as in rx_high.
+xn1 mid in vbot vsub sg13_lv_nmos w=23.9u l=0.18u ng=5 as=5.258p ad=5.258p ps=30.88u pd=30.88u
+xp1 mid in vtop vtop sg13_lv_pmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+
+* second stage, drives gate_nand
+xn2 out mid vbot vsub sg13_lv_nmos w=20.9u l=0.18u ng=5 as=4.598p ad=4.598p ps=27.28u pd=27.28u
+xp2 out mid vtop vtop sg13_lv_pmos w=24u l=0.13u ng=5 as=5.28p ad=5.28p ps=31u pd=31u
 
 * load matching car_low's
 * car_low also clocks en_retime, so car_high carries kit gates of the same widths at its own rails.
