@@ -14,8 +14,8 @@ rvmid vmid_r vmid_ip 0.1
 vdrive drive 0 {vmid}
 
 * Carrier, 2.4 GHz
-* The carrier sits at VMID/2 in the operating point, its mean once running, so the AC-coupled
-* receivers start at their running bias instead of settling for several of their 2 to 5 ns time constants.
+* The source sits at VMID/2 in the operating point, but the bench driver takes RFIN to a rail there, so
+* the AC-coupled receivers settle from the operating point over their 1 ns bias time constants.
 vcarrier carrier 0 pwl(0 {vmid/2} 0.1n {vmid/2} 0.13n {vmid} 0.30833n {vmid} 0.33833n 0
 + 0.51667n 0 0.54667n {vmid} 0.725n {vmid} 0.755n 0 0.93333n 0) r=0.51667n
 xdrive_rf carrier rfin drive 0 bench_drive
