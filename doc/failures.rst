@@ -278,6 +278,20 @@ Path testbench edges of the wrong cycle
    period later, and at slow_cold the last window's GN edge fell past the end of the run. The measures
    now follow the new polarities.
 
+Efficiency under 22% at slow_hot
+   With the gates and final drivers resized for equal GN and GP duty cycles and the core simulated from
+   its extraction, the full run of 2026-12-20 gave 21.81% at slow_hot (24.04% at tt). The extraction
+   costs about 2 points against the schematic (wire capacitance on GN, GP and OUT), and the larger gates
+   draw more drive power at VDDH. The high-side drivers were shrunk once, from 20.8% to 24.1% at slow_hot
+   on the schematic core. This is still open.
+
+High side enabled 5.5 ns after EN at slow_cold
+   In the mode testbench at slow_cold GP first changes 5.5 ns after the first EN rise, against 0.8 ns for
+   GN, and in the system testbench GP does not switch in the six cycles before the search starts at
+   6.5 ns, so no skew before trim is printed at slow_cold. The search itself decides its first bit at
+   14 ns, when both gates switch. The high level shifter leaves its operating point in a state from which
+   its first pull is slow at slow_cold. This is still open.
+
 Enable logic, taps and detectors
 --------------------------------
 
@@ -289,10 +303,16 @@ Release delay kicked past its rails
    In the system testbench at fast_cold (2026-12-20) the release delay's NOR output rose to 1.405 V as
    EN rose, 145 mV over VMID, through the gate-drain capacitance of its 4 um pull-up, and the EN pin
    itself swung 80 mV past either rail for about 20 ps at each edge of its driver, so the NOR's input
-   NMOS saw 1.34 V from gate to drain. The pull-up stack is now 1 um (it only sets the delayed edge),
-   6 fF holds the NOR output, and EN reaches the gates through a 2.6 kohm and 5 fF filter. In a testbench
-   of the block alone the worst gate voltage at fast_cold fell from 1.405 V to 1.298 V. The EN rise now
-   reaches en_late in 111 to 192 ps instead of 64 to 117 ps, and the fall delay is 1.91 ns at fast_cold.
+   NMOS saw 1.34 V from gate to drain. EN now reaches the gates through a 2.6 kohm and 5 fF filter and
+   6 fF holds the NOR output. In the shifter testbench at fast_cold (signoff sim, 2026-12-20) the worst
+   device is no longer in the release delay but in the retiming flip-flop (1.364 V).
+
+High clear 5 ns late at slow_cold
+   A first fix of the kick above also cut the NOR's pull-up to 1 um. That slowed the fall of en_late to
+   121 ps (20 to 80%) at slow_cold, and the new level shifters, which pull their cascodes from their input
+   edge, then took the high clear 5.3 ns late: the full run of 2026-12-20 gave a clear order of -5267 ps
+   and an off_mode0 of 35.2 dB at slow_cold. The pull-up is back at 4 um, which keeps the fall at about
+   50 ps, and the shifter testbench gives a clear order of 199 ps and the mode testbench 41.9 dB there.
 
 Retiming flip-flop clock-to-q of 143 ps
    A pass-gate slave behind a NAND stack passed a high level poorly. The slave was replaced by a clocked
