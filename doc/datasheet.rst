@@ -5,9 +5,10 @@ Yerlin is a class-D power amplifier unit for 2.4 GHz on IHP SG13G2. It switches 
 between VSS and VDDH with two stacked sg13_lv transistors on each side, whose cascode gates sit at VMID,
 and it aligns the edges of its two gate drives with a trimmed delay line.
 
-Figures in this datasheet come from schematic simulations of the whole circuit at the corner named, in
-the runs that the results table of the README names. No figure comes from an extracted layout or from a
-model yet.
+Figures in this datasheet come from simulations of the whole circuit at the corner named, in the full
+sign-off run of 2026-12-20 that the results table of the README names. Every block is simulated from its
+schematic except the drawn core (gates, final drivers and output stage), which is simulated from its
+extracted layout. No figure comes from a model yet.
 
 Ports
 -----
@@ -137,8 +138,8 @@ part at its operating supply, and store the code.
 
 1. Power up VDDH and VMID, start the carrier and CLK, and raise EN.
 2. Hold RST_N low for at least one CLK cycle, then release it. CODE is 10000.
-3. Wait at least 6 ns after EN rises, so the edge taps reach their bias. At the slow corners the carrier
-   paths settle more slowly, and a longer wait is needed (see the open items).
+3. Wait at least 6 ns after EN rises, so the edge taps and the receivers reach their bias. The search
+   decides its first bit about 8 ns after TRIM_START.
 4. Raise TRIM_START. The logic runs two passes of five steps, three CLK cycles a step: the first pass
    on detector pd_a (rising edges), the second on pd_b (falling edges) with the opposite decision sign. It then loads the rounded mean of
    the two codes and sets TRIM_DONE, about 55 ns after TRIM_START at 600 MHz.
@@ -150,9 +151,9 @@ part at its operating supply, and store the code.
 Characteristics
 ---------------
 
-The table gives the schematic figures of the ``signoff sim`` runs of 2026-12-20 at tt (2.40 V, 27 C),
-nominal devices (system, mode and startup testbenches). The README lists every corner and the rows that
-are still open.
+The table gives the figures of the full sign-off run of 2026-12-20 at tt (2.40 V, 27 C), nominal
+devices, with the drawn core extracted (system, mode and startup testbenches). The README lists every
+corner, the mismatch figures and the rows that are still open.
 
 .. list-table::
    :header-rows: 1
@@ -161,43 +162,43 @@ are still open.
      - Value at tt
      - Limit
    * - Output power at 2.4 GHz into 50 ohm
-     - 11.69 dBm
+     - 11.53 dBm
      - at least 10 dBm
    * - Efficiency, fundamental output over power from VDDH and VMID
-     - 27.2%
+     - 24.0%
      - at least 22%
    * - Power from VDDH
-     - 53.9 mW
+     - 59.2 mW
      - at most 90 mW in total
-   * - Power drawn from VMID, net
-     - 0.41 mW
+   * - Power returned into VMID, net
+     - 0.67 mW
      -
    * - Gate-edge skew at code 10000
-     - 4.8 ps
+     - 3.1 ps
      - reported
-   * - Gate-edge skew after trim (code 16)
-     - 2.8 ps
+   * - Gate-edge skew after trim (code 17, passes 15 and 18)
+     - 0.67 ps
      - at most 5 ps
    * - Off-state attenuation, MODE 0 / MODE 1
-     - 90.8 / 114.3 dB
+     - 83.5 / 104.3 dB
      - at least 40 dB
    * - Cycles from EN to within 0.5 dB of final, from MODE 0 / MODE 1
-     - 6 / 6
+     - 5 / 5
      - at most 6
    * - Delay from EN to the first change of GN / GP, from MODE 0
-     - 0.45 / 1.53 ns
+     - 0.58 / 1.15 ns
      -
    * - Start-up, rails at 90% to settled bias and full gate swing
-     - 15.4 ns
+     - 15.0 ns
      - at most 50 ns
    * - Trim duration, TRIM_START to TRIM_DONE
      - 54.0 ns
      -
    * - Largest gate-source or gate-drain voltage, system testbench
-     - 1.396 V
+     - 1.443 V
      - at most 1.32 V, not met
-   * - Largest drain-source voltage above 1 mA (MP3)
-     - 2.00 V
+   * - Largest drain-source voltage above 1 mA (MP3 and MN2)
+     - 1.98 V
      - at most 1.32 V, not met
 
 Note that the rows the datasheet marks "not met", and the slow corners, are open items and are listed in ``signoff/pending``. The carrier at the first EN edge of MODE 0 turns MN1 on at

@@ -172,5 +172,7 @@ covers the case. Where a case still fails, ``signoff/pending`` lists it with its
        not finish CI in time.
      - CI cannot land on a small machine
      - Shorter runs (the search starts once the paths settle), fewer devices (each delay-line bit one
-       instance), trap integration. CLK at the carrier divided by 3 only where the flow closes.
+       instance, a fixed delay without code buffers, level shifters of 11 to 13 MOS), trap integration
+       and ngspice's default truncation tolerance. CLK stays at the carrier divided by 4, because the
+       stock flow misses the carrier divided by 3 by 0.61 ns.
      - CPU-minutes of each testbench, recorded in the README

@@ -29,44 +29,53 @@ drivers and the output stage. `circuits/yerlin.sp` is the top level. The trim lo
 
 ## Results
 
-The figures below come from `signoff sim` runs of 2026-12-20 on the schematic of the whole circuit (kit
-devices with junction areas, the core without wire loads, trim logic in the loop), one nominal run a
-corner. The mismatch figures come from the first clean-clone CI run of the same day (eight samples a
-corner, fixed seeds), in which TRIM_RANGE was set in 3 of the 8 slow_cold samples. The drawn core's own
-row is judged on its extracted netlist (section Drawn core). No figure comes from the model, which is
-not built yet.
+The figures below come from the full `signoff run signoff/yerlin.toml` of 2026-12-20 (second run of the
+day, SIGNOFF OPEN). Every block is simulated from its schematic (kit devices with junction areas) except
+the drawn core, which is simulated from its extracted layout, and the trim logic runs in the loop. Each
+corner has one nominal run, and the sampled rows add eight mismatch samples with fixed seeds. No figure
+comes from the model, which is not built yet.
 
 | Row (limit) | tt | slow_cold | slow_hot | fast_cold | Status |
 |---|---|---|---|---|---|
-| function_typical, pout (at least 10 dBm) | 11.69 | 10.76 | 10.72 | 12.40 | met |
-| efficiency (at least 22%) | 27.16 | 27.98 | 27.24 | 26.65 | met |
-| efficiency_stretch (at least 30% at tt) | 27.16 | | | | stretch, missed |
-| power (at most 90 mW at tt) | 54.3 | | | | met |
-| code loaded by the search | 16 | 8 | 9 | 20 | reported |
-| skew_before_trim (ps), at code 10000 | 4.8 | no value | 13.5 | 8.0 | reported |
-| skew_after_trim (at most 5 ps), nominal | 2.8 | 23.1 | 14.0 | 1.7 | open |
-| skew_after_trim, worst of 8 mismatch samples | 6.6 | 28.8 | 21.9 | 7.8 | open |
-| trim_in_range (TRIM_RANGE 0), nominal | 0 | 1 | 0 | 0 | open |
-| off_mode0 (at least 40 dB) | 90.8 | 80.4 | 86.5 | 84.7 | met |
-| off_mode1 (at least 40 dB) | 114.3 | 127.3 | 124.2 | 108.1 | met |
-| enable_mode0 (at most 6 cycles) | 6 | no value | 7 | 5 | open |
-| enable_mode1 (at most 6 cycles) | 6 | 8 | 7 | 5 | open |
+| function_typical, pout (at least 10 dBm) | 11.53 | 10.38 | 10.12 | 12.35 | met |
+| efficiency (at least 22%) | 24.04 | 23.04 | 21.81 | 24.29 | open at slow_hot |
+| efficiency_stretch (at least 30% at tt) | 24.04 | | | | stretch, missed |
+| power (at most 90 mW at tt) | 59.2 | | | | met |
+| code loaded by the search (pass A, pass B) | 17 (15, 18) | 14 (11, 16) | 12 (11, 12) | 18 (17, 19) | reported |
+| skew_before_trim (ps), at code 10000 | 3.1 | no value | 7.1 | 6.6 | reported |
+| skew_after_trim (at most 5 ps), nominal | 0.67 | 2.30 | 2.69 | 3.57 | met |
+| skew_after_trim, worst of 8 mismatch samples | 5.05 | 6.85 | 8.08 | 5.99 | open |
+| trim_in_range (TRIM_RANGE 0) | 0 | 0 | 0 | 0 | met |
+| off_mode0 (at least 40 dB) | 83.5 | 41.9 | 72.1 | 82.2 | met |
+| off_mode1 (at least 40 dB) | 104.3 | 76.6 | 101.0 | 105.9 | met |
+| enable_mode0 (at most 6 cycles) | 5 | 5 | 7 | 5 | open at slow_hot |
+| enable_mode1 (at most 6 cycles) | 5 | 7 | 6 | 4 | open at slow_cold |
 | off_states_right (wrong off states) | 0 | 0 | 0 | 0 | met |
-| both_on_mode (at most 100 ps) | 107 | 176 | 187 | 0 | open |
-| gate_stress_system (at most 1.32 V) | 1.396 | 1.392 | 1.311 | 1.432 | open |
-| gate_stress_mode (at most 1.32 V) | 1.398 | 1.397 | 1.319 | 1.449 | open |
-| gate_stress_startup (at most 1.32 V) | 1.399 | 1.395 | 1.321 | 1.440 | open |
-| drain_stress_system (at most 1.32 V) | 2.00 | 1.97 | 1.91 | 2.07 | out of reach, three attempts recorded |
-| drain_stress_mode (at most 1.32 V) | 1.98 | 1.97 | 1.91 | 2.09 | out of reach, three attempts recorded |
-| startup (at most 50 ns) | 15.4 | 17.1 | 17.1 | 13.8 | met |
+| both_on_mode (at most 100 ps) | 133 | 239 | 243 | 100 | open |
+| gate_stress_system (at most 1.32 V) | 1.443 | 1.303 | 1.290 | 1.400 | open |
+| gate_stress_mode (at most 1.32 V) | 1.376 | 1.331 | 1.314 | 1.434 | open |
+| gate_stress_startup (at most 1.32 V) | 1.361 | 1.302 | 1.290 | 1.397 | open |
+| drain_stress_system (at most 1.32 V) | 1.98 | 1.92 | 1.89 | 2.10 | out of reach, three attempts recorded |
+| drain_stress_mode (at most 1.32 V) | 1.97 | 1.94 | 1.89 | 2.06 | out of reach, three attempts recorded |
+| startup (at most 50 ns) | 15.0 | 17.1 | 16.7 | 13.8 | met |
+| path_duty_difference (at most 1 ps) | 3.02 | 0.74 | 0.40 | 1.49 | open at tt and fast_cold |
+| path_skew_code16 (at most 8 ps) | 5.58 | 5.39 | 4.03 | 5.51 | met |
+| path_drift (at most 0.5 ps) | 0.09 | 0.21 | 0.40 | 0.05 | met |
+| path_duty_spread (at most 0.5 ps sigma, tt) | 5.06 | | | | open |
+| detector_mismatch (at most 1 ps) | 0.08 | 0 | 0.08 | 0 | met |
+| detector_mismatch_spread (at most 1 ps at 3 sigma, tt) | 12.6 | | | | open |
+| shift_delay_max (at most 250 ps) | 170 | 237 | 215 | 114 | met |
+| shift_mismatch (at most 50 ps) | 11.4 | 30.3 | 16.7 | 9.0 | met |
+| gate_stress_shifter (at most 1.32 V) | 1.324 | 1.324 | 1.280 | 1.364 | open |
 | model_agreement, logic and flow rows | | | | | not built |
 
-The search, the power and the off states now work at all four corners. At slow_cold the paths are still
-settling when the search starts, and the search ends at a code limit. The worst gate stress in every
-testbench is the detector flip-flop's input pass gate, whose inverted clock overshoots VMID. The skew
-after trim is held back by the gates and final drivers, which turn under 1 ps of carrier duty difference
-into up to 36 ps between GN and GP. Every row that is not met and every part not built yet is listed, with its
-reason, in `signoff/pending`.
+The search now lands within 4 ps of aligned edges at every corner, and both passes end inside the code
+range. With mismatch the skew after trim reaches 8 ps, because the GN and GP duty difference spreads by
+5 ps sigma and the ten edge inverters in front of the detectors add their own spread. The gate-stress
+rows are held back by nodes across the enable path, the taps and the drivers that are kicked 100 to
+140 mV past their rails by the edges driving them, and by the pins' drivers, which overshoot by up to
+80 mV. At the slow corners the high enable latch takes an EN edge one carrier cycle after the low one.
+Every row that is not met and every part not built yet is listed, with its reason, in `signoff/pending`.
 
 ## Getting started
 
@@ -96,24 +105,25 @@ series inductor (Q 15), 0.663 pF and 50 ohm. The stress figures give the largest
 gate-drain voltage of any device, the largest drain-source voltage while it conducts over 1 mA, and the
 largest drain-source voltage otherwise, each with the device and the instant in the testbench log.
 
-| Testbench | Deck | What it runs | CPU-minutes a run |
-|---|---|---|---|
-| system | `benches/system.sp` | EN at 0.5 ns, trim from reset at 6.5 ns, 12 settled cycles after TRIM_DONE, 68 ns | 8.1 to 11.7 |
-| mode | `benches/mode.sp` | EN rises from each MODE, falls at the end of a high and a low half, in MODE 1, at six phases of a carrier cycle, and with the carrier stopped low and high in both MODE values, 91 ns | 8.6 to 11.2 |
-| startup | `benches/startup.sp` | rails ramp together in 100 ns, carrier from 90%, EN 10 ns later, run to 35 ns after the rails reach 90% | 4.8 to 6.3 |
-| path | `benches/path.sp` | both carrier paths into the drawn core, a code sweep, then code 10000 | 0.35 |
-| detector | `benches/detector.sp` | two taps and both detector flip-flops, bisection of each decision offset | 0.18 |
-| shifter | `benches/shifter.sp` | retiming flip-flop, level shifters, latches and clears through a power-up ramp and five EN edges | 0.9 |
-| core | `benches/core.sp` | drawn core alone (extracted), 5 ns, gate inputs from kit inverters | 0.25 |
+| Testbench | Deck | What it runs | Runs in a full run | CPU-minutes a run |
+|---|---|---|---|---|
+| system | `benches/system.sp` | EN at 0.5 ns, trim from reset at 6.5 ns, 12 settled cycles after TRIM_DONE, 68 ns | 36 | 1.6 to 2.2 |
+| mode | `benches/mode.sp` | EN rises from each MODE, falls at the end of a high and a low half, in MODE 1, at six phases of a carrier cycle, and with the carrier stopped low and high in both MODE values, 91 ns | 4 | 2.2 to 2.5 |
+| startup | `benches/startup.sp` | rails ramp together in 100 ns, carrier from 90%, EN 10 ns later, run to 35 ns after the rails reach 90% | 4 | 0.7 to 1.0 |
+| path | `benches/path.sp` | both carrier paths into the drawn core, a code sweep, then code 10000 | 12 | 0.10 to 0.12 |
+| detector | `benches/detector.sp` | two taps and both detector flip-flops, bisection of each decision offset | 12 | 0.04 to 0.05 |
+| shifter | `benches/shifter.sp` | retiming flip-flop, level shifters, latches and clears through a power-up ramp and five EN edges | 4 | 0.15 to 0.17 |
+| core | `benches/core.sp` | drawn core alone (extracted), 5 ns, gate inputs from kit inverters | 4 | 0.07 to 0.09 |
 
-The CPU-minutes are user time of one ngspice thread, measured with 8 to 12 runs sharing the 8 cores, as
-in a full run (`signoff sim` runs of 2026-12-20, schematic). A full `signoff run` of `signoff/yerlin.toml`
-runs the system testbench 36 times (four corners and eight mismatch samples at each), the path and
-detector testbenches 36 times each, and the others four times. That adds up to about 430
-CPU-minutes, over the 200 CPU-minutes that CI is allowed; see `signoff/pending`. The clean-clone CI run
-of 2026-12-20 took 3,093 s (52 minutes) of wall time on 8 cores and exited 0: `signoff/yerlin.toml`
-ended SIGNOFF OPEN with every failure in `signoff/pending`, and `signoff/yerlin_core.toml` ended SIGNOFF
-PASS.
+Each run is one ngspice thread, and its CPU-minutes are the wall time of its run folder in the full
+`signoff run` of 2026-12-20, with up to eight runs sharing the 8 cores. The path and detector
+testbenches run at the four corners and eight mismatch samples at tt. The whole `signoff run
+signoff/yerlin.toml` took 12.6 minutes of wall time and 85.5 CPU-minutes (user time of every process,
+the layout checks and the planted fault included), and `signoff run signoff/yerlin_core.toml` took 0.8
+CPU-minutes, well inside the 200 CPU-minutes that CI is allowed. The system, mode and startup
+testbenches keep ngspice's default truncation tolerance (`set xtrtol=7`), which the d_cosim instance
+would otherwise lower to 1; at tt that cut a system run from 5.3 to 3.7 CPU-minutes and moved its
+stress figures down by up to 23 mV (doc/failures.rst, section Testbench traps).
 
 The measurements (`measure/`) are Python: the fundamental power over whole carrier cycles on a uniform
 grid, power from each rail, gate-edge skew, per-cycle settling, level-shifter delays and device stress.
@@ -141,18 +151,18 @@ signoff sim signoff/yerlin_core.toml core --corner tt
 
 The core testbench (`benches/core.sp`) drives the core's gate inputs from kit inverters at 2.4 GHz with
 EN high, into the bench load, and prints the output power over the last four of twelve carrier cycles.
-Magic writes each of the 647 fingers as a device, so `layout/extract.py` extracts the core again and
-merges parallel fingers into one device each, which the testbench simulates in about 15 CPU-seconds
-instead of 91. The configuration `signoff/yerlin_core.toml` names that netlist.
+Magic writes each of the 682 fingers as a device, so `layout/extract.py` extracts the core again, merges
+parallel fingers into one device each and gives every device and inner net its schematic name (for
+example `xoutput.xmn1` and `xoutput.midn`), so the stress measurement and the output-device currents
+find them. `signoff/yerlin_core.toml` and `signoff/yerlin.toml` both name that netlist, so every
+testbench of the whole circuit runs the drawn core from its extraction.
 
-| Output power (dBm) | tt | slow_cold | slow_hot | fast_cold |
+| Output power of the drawn core alone (dBm) | tt | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|
-| extracted, fingers merged (signed off) | 11.68 | 10.92 | 10.64 | 12.40 |
-| extracted, Magic's netlist | 11.69 | 10.89 | 10.73 | 12.40 |
-| schematic | 11.73 | | | |
+| extracted, fingers merged (signed off, `signoff run` of 2026-12-20) | 11.61 | 10.85 | 10.61 | 12.32 |
 
-The row (at least 10 dBm at every corner) is met. DRC and LVS are clean, and the planted fault
-`tests/faults/missing_gp_via.patch` (a missing Via1 row on the GP strap) fails LVS.
+The row (at least 10 dBm at every corner) is met. DRC and LVS are clean, the core measures 7,368 um2,
+and the planted fault `tests/faults/missing_gp_via.patch` (a missing Via1 row on the GP strap) fails LVS.
 
 The core testbench also takes a series capacitor `cs`, a dead time `dead` and, with `stress=1` on the
 schematic, the inner nodes and device currents that the drain-stress attempts need. `make
@@ -161,26 +171,26 @@ which doc/failures.rst keeps.
 
 ## Deviations from the plan
 
-- The fixed delay of the high path is the delay line held at code 00000, not 10000. The high side's gate
-  and final driver lag the low side's by about 24 ps at tt (16 steps), so code 10000 then meets aligned
-  edges at tt and fast_cold. At the slow corners the steps are longer and the low path ends up 15 to 35
-  ps late at code 10000, still inside the trim range.
+- The fixed delay of the high path is the delay line's three stages with the load of its units at code
+  00011 and no code buffers, not a copy at code 10000. The high side's gates and final drivers lag the low
+  side's, so code 10000 then meets edges within 6 ps at every corner.
 - pd_a also takes its inputs through edge inverters (two a side, three for pd_b), so both flip-flops see
   alike edges and each tap carries the same load.
-- The level shifters are not purely static. Each pulled-down node is read by an NMOS into a ratioed node,
-  and a small C-element lifts only the node pulled first, because at slow_cold a node pulled through the
-  PMOS cascode stops about 0.55 V above VMID, too little to drive a cross-coupled PMOS. The ratioed nodes
-  draw about 0.2 mA a shifter with EN high at tt.
+- The detector flip-flops are a sense stage without a tail device: d and the clock each drive one input
+  of a cross-coupled pair that is precharged while the clock is low, and a NAND latch holds the result.
+- The level shifters' regenerative PMOS are driven from the pulled nodes themselves, not from restored
+  outputs. Each PMOS cascode gate rests at VMID through about 11 kohm and is taken down by the cascode's
+  own gate-drain capacitance when its stack pulls, so the pulled node reaches VMID. They draw no
+  standing current.
 - The low latch clears through a second low level shifter and `clear_delay`, so it clears after the high
   latch.
 - The system testbench raises EN at 0.5 ns instead of starting with EN high in the operating point, and
-  the system and mode testbenches hold the level shifters in their EN-low state for the operating point,
-  which failed at tt without it.
+  the system and mode testbenches hold the high level shifters in their EN-low state for the operating
+  point.
 - MODE acts only in the low domain, because with EN low the high side is off for both values. Only EN
   and its release-delayed copy cross into the high domain.
-- The system rows are judged on the schematic of the whole circuit, the core included. The drawn core is
-  judged on its extracted netlist in its own configuration (`signoff/yerlin_core.toml`), because the
-  stress measurement needs the schematic's device names.
+- CLK runs at 600 MHz (the carrier divided by 4). The stock flow closes the trim search there with
+  0.03 ns of setup slack at the slow corner (`make flow`, 2026-12-20) and misses 800 MHz by 0.61 ns.
 
 ## Repository
 
