@@ -177,6 +177,17 @@ def span(fingers, length=0.13):
     return (0.38 + length) * fingers + 0.30
 
 
+def join_gates(nmos, pmos, channel):
+    """Extend every gate of an NMOS below the channel and a PMOS above it onto one poly strap."""
+    strap_y = band(channel)
+    nmos.extend_gates(range(nmos.fingers), nmos.top, strap_y[1])
+    pmos.extend_gates(range(pmos.fingers), strap_y[0], pmos.y)
+    left = min(nmos.gate(0)[0], pmos.gate(0)[0])
+    right = max(nmos.gate(nmos.fingers - 1)[1], pmos.gate(pmos.fingers - 1)[1])
+    poly_strap(left, right, *strap_y)
+    return strap_y, left, right
+
+
 def inverter(n_width, n_fingers, p_width, p_fingers, right, bottom_channel, n_rail, p_rail, n_length=0.13):
     """One inverter stage: NMOS below the channel, PMOS above, right-aligned; returns its devices."""
     n_probe = layout.create_cell("nmos", "SG13_dev", {"w": f"{n_width:g}u", "l": f"{n_length:g}u",
@@ -188,12 +199,7 @@ def inverter(n_width, n_fingers, p_width, p_fingers, right, bottom_channel, n_ra
     pmos = Device("pmos", p_width, p_fingers, right - p_span, bottom_channel + CHANNEL)
 
     # Gate strap in the channel
-    strap_y = band(bottom_channel)
-    nmos.extend_gates(range(n_fingers), nmos.top, strap_y[1])
-    pmos.extend_gates(range(p_fingers), strap_y[0], pmos.y)
-    left = min(nmos.gate(0)[0], pmos.gate(0)[0])
-    right_gate = max(nmos.gate(n_fingers - 1)[1], pmos.gate(p_fingers - 1)[1])
-    poly_strap(left, right_gate, *strap_y)
+    strap_y, left, _ = join_gates(nmos, pmos, bottom_channel)
 
     # Sources to the rails, drains to the output link
     bar = min(1.0, (nmos.height - 0.5) / 2)
@@ -312,12 +318,7 @@ def gate_pair(x, n_spec, p_spec, channel):
     n_height = n_width / n_fingers
     nmos = Device("nmos", n_width, n_fingers, x, channel - n_height, n_length)
     pmos = Device("pmos", p_width, p_fingers, x, channel + CHANNEL)
-    strap_y = band(channel)
-    nmos.extend_gates(range(n_fingers), nmos.top, strap_y[1])
-    pmos.extend_gates(range(p_fingers), strap_y[0], pmos.y)
-    left = min(nmos.gate(0)[0], pmos.gate(0)[0])
-    right = max(nmos.gate(n_fingers - 1)[1], pmos.gate(p_fingers - 1)[1])
-    poly_strap(left, right, *strap_y)
+    _, left, right = join_gates(nmos, pmos, channel)
     return {"n": nmos, "p": pmos, "left": left, "right": x + max(span(n_fingers, n_length), span(p_fingers)),
             "pad": (left + right) / 2}
 
@@ -378,6 +379,20 @@ NOR_WIDTH = span(2) + 3 * GAP + sum(pair_width(*spec) for spec in (NOR_HOLD, NOR
 NAND_WIDTH = GAP + sum(pair_width(*spec) for spec in (NAND_CARRIER, NAND_ENABLE)) + 0.8
 
 
+def output_track(start, track, link, strap_y):
+    """Metal2 output track along the channel from start, and its link up to the next stage's strap."""
+    rect("metal2", start, track[0], link[1], track[1])
+    rect("metal2", link[0], strap_y[0] - 0.05, link[1], track[1])
+
+
+def stack_node(carrier, enable, track):
+    """Metal3 strap joining the carrier NMOS sources and the enable NMOS drains of a gate's stack."""
+    to_metal3(carrier["n"], sources(carrier["n"]), track)
+    to_metal3(enable["n"], drains(enable["n"]), track)
+    rect("metal3", carrier["n"].column(0) - 0.145, track[0], enable["n"].column(drains(enable["n"])[-1]) + 0.145,
+         track[1])
+
+
 def gate_nor(x):
     """AOI21 with its hold term; each AOI device pair shares one gate strap in the channel."""
     a_top = CHANNEL_AB
@@ -425,15 +440,10 @@ def gate_nor(x):
     into_channel(carrier["n"], drains(carrier["n"]), y_track, above=False)
     into_channel(carrier["p"], drains(carrier["p"]), y_track, above=True)
     into_channel(enable["p"], drains(enable["p"]), y_track, above=True)
-    rect("metal2", hold["n"].column(1) - 0.145, y_track[0], link[1], y_track[1])
-    rect("metal2", link[0], strap_y[0] - 0.05, link[1], y_track[1])
+    output_track(hold["n"].column(1) - 0.145, y_track, link, strap_y)
 
     # Series nodes on Metal3 across the devices: stack below, up above
-    stack_track = (carrier["n"].y + 0.6, carrier["n"].y + 1.0)
-    to_metal3(carrier["n"], sources(carrier["n"]), stack_track)
-    to_metal3(enable["n"], drains(enable["n"]), stack_track)
-    rect("metal3", carrier["n"].column(0) - 0.145, stack_track[0], enable["n"].column(drains(enable["n"])[-1]) + 0.145,
-         stack_track[1])
+    stack_node(carrier, enable, (carrier["n"].y + 0.6, carrier["n"].y + 1.0))
     up_track = (b_bottom + 1.0, b_bottom + 1.4)
     to_metal3(hold["p"], drains(hold["p"]), up_track)
     to_metal3(carrier["p"], sources(carrier["p"]), up_track)
@@ -464,15 +474,10 @@ def gate_nand(x):
     into_channel(carrier["n"], drains(carrier["n"]), z_track, above=False)
     into_channel(carrier["p"], drains(carrier["p"]), z_track, above=True)
     into_channel(enable["p"], drains(enable["p"]), z_track, above=True)
-    rect("metal2", carrier["n"].column(1) - 0.145, z_track[0], link[1], z_track[1])
-    rect("metal2", link[0], strap_y[0] - 0.05, link[1], z_track[1])
+    output_track(carrier["n"].column(1) - 0.145, z_track, link, strap_y)
 
     # Series node on Metal3 across the NMOS
-    stack_track = (carrier["n"].y + 1.6, carrier["n"].y + 2.0)
-    to_metal3(carrier["n"], sources(carrier["n"]), stack_track)
-    to_metal3(enable["n"], drains(enable["n"]), stack_track)
-    rect("metal3", carrier["n"].column(0) - 0.145, stack_track[0], enable["n"].column(drains(enable["n"])[-1]) + 0.145,
-         stack_track[1])
+    stack_node(carrier, enable, (carrier["n"].y + 1.6, carrier["n"].y + 2.0))
 
     # Rails: enable NMOS sources to VMID, PMOS sources to VDDH
     down_to_rail(enable["n"], sources(enable["n"]), VMID_RAIL)
