@@ -51,9 +51,9 @@ xph up m vdd vdd sg13_lv_pmos w=17.6u l=0.13u ng=4 as=4.664p ad=3.344p ps=28.52u
 .subckt gate_nand b e z vtop vbot vsub
 
 * carrier pair
-* NMOS at L = 0.18 um, whose strength with the body effect at a source of VMID tracks the low-domain
-* NMOS at L = 0.13 um within 2% over the four corners, against 7% at equal lengths
-xnb z b stack vsub sg13_lv_nmos w=14.4u l=0.18u ng=3 as=3.456p ad=3.456p ps=20.64u pd=20.64u
+* The carrier NMOS is L = 0.16 um. Its falling z edge then loses less against the low path at the slow
+* corners than at tt, which offsets the carrier paths' own duty difference (about 3 ps at slow_cold).
+xnb z b stack vsub sg13_lv_nmos w=12.8u l=0.16u ng=3 as=3.072p ad=3.072p ps=18.507u pd=18.507u
 xpb z b vtop vtop sg13_lv_pmos w=10.8u l=0.13u ng=3 as=2.592p ad=2.592p ps=15.84u pd=15.84u
 
 * enable
@@ -65,7 +65,7 @@ xpe z e vtop vtop sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4
 .subckt final_low in out vdd vss
 
 * stage 1
-* Every stage has a fanout of about 2.5 and the last stage a PMOS ratio near 1.6, tuned with the high
+* Every stage has a fanout of about 2.5 and the last stage a PMOS ratio near 2, tuned with the high
 * chain so that GN and GP keep equal duty cycles with their edges aligned.
 xn1 n1 in vss vss sg13_lv_nmos w=6.5u l=0.13u ng=2 as=2.21p ad=1.235p ps=14.36u pd=7.26u
 xp1 n1 in vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
@@ -79,7 +79,8 @@ xn3 n3 n2 vss vss sg13_lv_nmos w=34.3u l=0.13u ng=7 as=7.252p ad=7.252p ps=42.16
 xp3 n3 n2 vdd vdd sg13_lv_pmos w=93.1u l=0.13u ng=19 as=18.424p ad=18.424p ps=105.52u pd=105.52u
 
 * stage 4, MN1 gate
-xn4 out n3 vss vss sg13_lv_nmos w=86.4u l=0.13u ng=18 as=17.856p ad=16.416p ps=103.44u pd=93.24u
+* The drawn GN rises slower than it falls, so the pull-down is trimmed to 67u.
+xn4 out n3 vss vss sg13_lv_nmos w=67u l=0.13u ng=14 as=14.166p ad=12.731p ps=82.496u pd=72.324u
 xp4 out n3 vdd vdd sg13_lv_pmos w=135.8u l=0.13u ng=28 as=27.257p ad=25.802p ps=156.74u pd=146.44u
 
 .ends final_low

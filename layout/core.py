@@ -239,7 +239,7 @@ def stub(x0, x1, strap, cuts=True):
 
 
 # NMOS width, fingers, PMOS width, fingers and NMOS length of each stage, as in the schematic
-FINAL_LOW = [(6.5, 2, 16, 4), (15, 3, 43.2, 9), (34.3, 7, 93.1, 19), (86.4, 18, 135.8, 28)]
+FINAL_LOW = [(6.5, 2, 16, 4), (15, 3, 43.2, 9), (34.3, 7, 93.1, 19), (67, 14, 135.8, 28)]
 FINAL_HIGH = [(23.4, 5, 27, 6, 0.18), (42.3, 9, 49, 10, 0.18), (91.2, 19, 108.9, 22), (191.1, 39, 300, 60)]
 DRIVER_RIGHT = STACK_X - 6.0
 print("core: placing the final drivers")
@@ -372,7 +372,7 @@ def drains(device):
 NOR_HOLD = ((4, 1, 0.13), (17.6, 4))
 NOR_CARRIER = ((4, 1, 0.13), (8.8, 2))
 NOR_ENABLE = ((12, 3, 0.13), (8.8, 2))
-NAND_CARRIER = ((14.4, 3, 0.18), (10.8, 3))
+NAND_CARRIER = ((12.8, 3, 0.16), (10.8, 3))
 NAND_ENABLE = ((28.8, 6, 0.13), (2, 1))
 GAP = 1.2
 NOR_WIDTH = span(2) + 3 * GAP + sum(pair_width(*spec) for spec in (NOR_HOLD, NOR_CARRIER, NOR_ENABLE)) + 0.8
