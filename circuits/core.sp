@@ -57,7 +57,7 @@ xnb z b stack vsub sg13_lv_nmos w=12.8u l=0.16u ng=3 as=3.072p ad=3.072p ps=18.5
 xpb z b vtop vtop sg13_lv_pmos w=10.8u l=0.13u ng=3 as=2.592p ad=2.592p ps=15.84u pd=15.84u
 
 * enable
-* The enable NMOS is twice the carrier NMOS, so the series node stays near VMID.
+* The enable NMOS is over twice the carrier NMOS, so the series node stays near VMID.
 xne stack e vbot vsub sg13_lv_nmos w=28.8u l=0.13u ng=6 as=6.912p ad=5.472p ps=41.28u pd=31.08u
 xpe z e vtop vtop sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 .ends gate_nand
@@ -65,8 +65,8 @@ xpe z e vtop vtop sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4
 .subckt final_low in out vdd vss
 
 * stage 1
-* Every stage has a fanout of about 2.5 and the last stage a PMOS ratio near 2, tuned with the high
-* chain so that GN and GP keep equal duty cycles with their edges aligned.
+* Every stage has a fanout of about 2.5, tuned with the high chain so that GN and GP keep equal duty
+* cycles with their edges aligned.
 xn1 n1 in vss vss sg13_lv_nmos w=6.5u l=0.13u ng=2 as=2.21p ad=1.235p ps=14.36u pd=7.26u
 xp1 n1 in vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
 
@@ -79,9 +79,10 @@ xn3 n3 n2 vss vss sg13_lv_nmos w=34.3u l=0.13u ng=7 as=7.252p ad=7.252p ps=42.16
 xp3 n3 n2 vdd vdd sg13_lv_pmos w=93.1u l=0.13u ng=19 as=18.424p ad=18.424p ps=105.52u pd=105.52u
 
 * stage 4, MN1 gate
-* The drawn GN rises slower than it falls, so the pull-down is trimmed to 67u.
-xn4 out n3 vss vss sg13_lv_nmos w=67u l=0.13u ng=14 as=14.166p ad=12.731p ps=82.496u pd=72.324u
-xp4 out n3 vdd vdd sg13_lv_pmos w=135.8u l=0.13u ng=28 as=27.257p ad=25.802p ps=156.74u pd=146.44u
+* PMOS ratio near 2.2, because the drawn GN wiring slows the rise more than the fall. The NMOS sets the
+* duty difference at every corner, about 0.25 ps for each percent of its width at tt.
+xn4 out n3 vss vss sg13_lv_nmos w=75u l=0.13u ng=15 as=15p ad=15p ps=86u pd=86u
+xp4 out n3 vdd vdd sg13_lv_pmos w=163u l=0.13u ng=33 as=31.711p ad=31.711p ps=180.78u pd=180.78u
 
 .ends final_low
 

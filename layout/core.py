@@ -239,7 +239,7 @@ def stub(x0, x1, strap, cuts=True):
 
 
 # NMOS width, fingers, PMOS width, fingers and NMOS length of each stage, as in the schematic
-FINAL_LOW = [(6.5, 2, 16, 4), (15, 3, 43.2, 9), (34.3, 7, 93.1, 19), (67, 14, 135.8, 28)]
+FINAL_LOW = [(6.5, 2, 16, 4), (15, 3, 43.2, 9), (34.3, 7, 93.1, 19), (75, 15, 163, 33)]
 FINAL_HIGH = [(23.4, 5, 27, 6, 0.18), (42.3, 9, 49, 10, 0.18), (91.2, 19, 108.9, 22), (191.1, 39, 300, 60)]
 DRIVER_RIGHT = STACK_X - 6.0
 print("core: placing the final drivers")
