@@ -760,14 +760,14 @@ Slow high enable latch
    after the gate closes. This is still open.
 
 Duty difference of the extracted core
-   The final drivers were balanced on the schematic core. Extracted, the core alone made GP's duty cycle
-   3.1 ps shorter than GN's at tt and 1.2 to 2.2 ps shorter at the other corners, because GN rose through
+   The final drivers were balanced on the schematic core. Extracted, the core alone put the rising GN-to-GP skew
+   3.1 ps below the falling one at tt and 1.2 to 2.2 ps below at the other corners, because GN rose through
    135.8u of PMOS into MN1 and its drawn wiring in 34 ps (20 to 80%) against a 21 ps fall. The carrier
    paths add their own difference of 0.1 ps at tt and 1.8 to 3 ps at the slow corners, so the path
    testbench showed 3.02 ps at tt and 0.74 ps at slow_cold. Every size of the final drivers moves the four
    corners in proportion to their delays and cannot close that spread. The carrier NMOS of gate_nand at
-   L = 0.16 um (12.8u) shifts tt less than the slow corners, and the last NMOS of final_low at 67u then
-   centres the corners. The path testbench (extracted core) now gives -1.58 ps at tt, 0.34 ps at
-   slow_cold, 1.12 ps at slow_hot and -0.76 ps at fast_cold, and the smaller devices raised the
-   efficiency at slow_hot from 21.81 to 22.65%. The remaining spread between tt and slow_hot comes from
-   the carrier paths, and path_duty_difference is still open at tt and slow_hot.
+   L = 0.16 um (12.8u) shifts tt less than the slow corners, and the last stage of final_low at 75u and
+   163u then centres the corners and brings the GN rise to 31 ps. The path testbench (extracted core)
+   now gives -1.17 ps at tt, 0.56 ps at slow_cold, 1.36 ps at slow_hot and -0.42 ps at fast_cold, and the
+   efficiency at slow_hot rose from 21.81 to 22.89%. The spread that is left between tt and slow_hot
+   comes from the carrier paths, so path_duty_difference is still open at those two corners.
