@@ -283,7 +283,8 @@ Efficiency under 22% at slow_hot
    its extraction, the full run of 2026-12-20 gave 21.81% at slow_hot (24.04% at tt). The extraction
    costs about 2 points against the schematic (wire capacitance on GN, GP and OUT), and the larger gates
    draw more drive power at VDDH. The high-side drivers were shrunk once, from 20.8% to 24.1% at slow_hot
-   on the schematic core. This is still open.
+   on the schematic core, and the gate_nand carrier NMOS and the last final_low stage were then resized
+   on the extracted core (entry Duty difference of the extracted core), which gives 22.89% at slow_hot.
 
 High side enabled 5.5 ns after EN at slow_cold
    In the mode testbench at slow_cold GP first changes 5.5 ns after the first EN rise, against 0.8 ns for
