@@ -9,18 +9,20 @@ XMN0 car_n car vbot vsub sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd
 XCC car_n vbot cap_cmim w=1.5u l=1.5u
 
 * input inverter
-* d_n is the shifter's latch node, so it sees only these two gates. 2u each, so d drives hold through
-* the input gate within the open half of the carrier at slow_cold.
-XMP1 d d_n vtop vtop sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMN1 d d_n vbot vsub sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* d_n is the shifter's latch node, so it sees only these two gates. 3u/4u, so d settles early in the
+* open half of the carrier at slow_cold, the NMOS wider against the body effect of the high domain.
+* Wider input devices load the shifter past its 250 ps budget at slow_cold.
+XMP1 d d_n vtop vtop sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XMN1 d d_n vbot vsub sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * 3.6 fF, so the shifter's fast falling edge kicks d less than 60 mV past vbot
 XCD d vbot cap_cmim w=1.5u l=1.5u
 
 * input gate, open while car is low
-* The NMOS is the narrow side, and hold carries 3.6 fF of its own, because car_n lags car by one stage
-* and its falling edge alone would otherwise kick hold past vbot as the gate closes.
-XMP2 d car hold vtop sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMN2 d car_n hold vsub sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* The 3u PMOS passes a rising d and the 2u NMOS a falling one. hold carries 3.6 fF of its own, because
+* car_n lags car by one stage and its falling edge alone would otherwise kick hold past vbot as the
+* gate closes.
+XMP2 d car hold vtop sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XMN2 d car_n hold vsub sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XCH hold vbot cap_cmim w=1.5u l=1.5u
 
 * inverter, kept light so the loop closes early and the setup time stays short

@@ -14,14 +14,18 @@ xpca out ga ma out sg13_lv_pmos w=3.5u l=0.13u as=1.19p ad=1.19p ps=7.68u pd=7.6
 xncb mb vbot in vsub sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xpcb pb gb mb pb sg13_lv_pmos w=3.5u l=0.13u as=1.19p ad=1.19p ps=7.68u pd=7.68u
 
-* rest the cascode gates at vbot
-* Each gate rests at vbot through about 11 kohm. When its m node falls by VDDH, the cascode's own
-* gate-drain capacitance takes the gate down for about 150 ps, so the cascode pulls its node close to
-* vbot instead of stopping one PMOS threshold above it. The 5u diode floors the gate one PMOS threshold
-* below vbot, so a pulled node stops near vbot.
-xrga ga vbot vsub rppd w=0.5e-6 l=30e-6
+* hold the cascode gates below vbot while their stack pulls
+* The gate-drain kick alone left a pulled node one PMOS threshold above vbot at slow_cold, so a narrow
+* diode to the stack's driving input holds the gate down for the whole pull. The stack's other input
+* resets the gate to vbot before the other side lifts the node, because a gate still held low would
+* put VDDH minus one threshold across the cascode. The 2u reset on ga holds it when ma rises. The 1u
+* reset on gb stays light, so it gives way to the kick during the inverter delay by which inb lags in.
+* The 5u diodes floor each gate one PMOS threshold below vbot.
+xpra ga in vbot vbot sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xpha inb inb ga vbot sg13_lv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xpda ga ga vbot vbot sg13_lv_pmos w=5u l=0.13u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-xrgb gb vbot vsub rppd w=0.5e-6 l=30e-6
+xprb gb inb vbot vbot sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xphb in in gb vbot sg13_lv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xpdb gb gb vbot vbot sg13_lv_pmos w=5u l=0.13u as=1.7p ad=1.7p ps=10.68u pd=10.68u
 
 * cross-couple the pull-ups
@@ -29,8 +33,10 @@ xpdb gb gb vbot vbot sg13_lv_pmos w=5u l=0.13u as=1.7p ad=1.7p ps=10.68u pd=10.6
 xpla out pb vtop vtop sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
 xplb pb out vtop vtop sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* keep out low
-* Holds out at vbot once pb is high, against the kicks of the next stage. There is none on pb, because
-* one there would make the next pull on pb fight a fully driven pull-up.
-xnla out pb vbot vsub sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* keep each pulled node at vbot
+* A held gate leaves its cascode just at threshold, and without these the pulled node leaks down past
+* vbot. The 0.5u on out also takes the kicks of the latch's input gates, and the 0.3u on pb lets pb
+* rise early in the pull on out.
+xnla out pb vbot vsub sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xnlb pb out vbot vsub sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 .ends level_shift_high

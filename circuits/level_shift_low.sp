@@ -1,8 +1,8 @@
 * Low-side level shifter
 .subckt level_shift_low in out vdd vss
 
-* Same devices as level_shift_high for a matched delay, with an NMOS at vdd in place of each PMOS
-* cascode, so each node is pulled to vss.
+* Same inverter, stacks and pull-ups as level_shift_high for a matched delay, with an NMOS at vdd in
+* place of each PMOS cascode, so each node is pulled to vss and no cascode gate needs holding.
 
 * invert the input
 xni inb in vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u

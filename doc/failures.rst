@@ -758,3 +758,36 @@ Slow high enable latch
    slow_hot the high latch still takes a falling EN one carrier cycle after the low latch, because the
    falling shifter edge reaches it about 220 ps after the retiming edge and its output settles only
    after the gate closes. This is still open.
+
+High shifter stalled above VMID at slow_cold
+   Each cascode gate rested at VMID through 11 kohm and went below it only by the kick of its own
+   stack's middle node. At slow_cold the PMOS threshold is about 0.52 V and a PMOS with 0.6 V of gate
+   drive carries about 4 uA/um, so the kick ended while the pulled node still sat near 1.55 V. The
+   regenerative PMOS on the other side then had about 0.6 V of drive, and the node crept back to 1.7 V.
+   In the mode testbench GP first changed 5.5 ns after the first EN rise (GN 0.8 ns), and off_mode0 fell
+   to 41.9 dB. Each cascode gate is now held below vbot for the whole pull by a narrow diode to its
+   stack's driving input, and reset to vbot by a PMOS on the other input before the other side lifts the
+   node. A held gate leaves its cascode at threshold, and at fast_cold the pulled node leaked 50 mV below
+   vbot with a strong hold diode, so both nodes carry an NMOS keeper to vbot. The reset on gb must stay
+   light, because inb lags in by one inverter and a 2u reset held gb at vbot through the kick (the
+   falling EN took 313 ps at slow_cold). A 1u regenerative PMOS on pb or a 0.5u keeper on pb slowed the
+   tail of the pull on out, and a 0.8u pull-up on out slowed the other edge. The shifter testbench now
+   gives 222 to 249 ps at slow_cold and 117 to 128 ps at fast_cold with the copies within 27 ps, GP
+   first changes 1.72 ns after EN at slow_cold and off_mode0 is 71.3 dB (mode testbench).
+
+Enable latches a carrier cycle late at slow corners
+   With full-swing shifter outputs the mode testbench still settled in 7 cycles at slow_cold and
+   slow_hot, because neither latch captured EN in the first open half. d rose through a 2u PMOS into
+   about 25 fF, in the high latch a falling d passed a 2u NMOS weakened by the body effect, and hold
+   reached the threshold of its inverter only as the gate closed. The input inverter is now 3u/4u and the
+   input gate 3u/2u, so both latches pass EN in the first open half and settle_mode0 and settle_mode1
+   are 6 cycles at both slow corners. A 4u PMOS in the input inverter loaded the shifter to 255 ps at
+   slow_cold. An RC filter of about 3 kohm on the latch's carrier input was tried against the driver
+   overshoot, but at slow_cold its tail held the input gate half open, and it was removed.
+
+Both output devices on as EN falls
+   At slow_cold and slow_hot both latches now take a falling EN in the same open half, but their outputs
+   change only after the carrier has risen again, and the low one changes first. GN is
+   then forced high while GP still conducts, and both_on_mode stays at 238 to 240 ps. The shifter and
+   latch delays together exceed the open half at the slow corners, so the fix needs a faster latch or an
+   earlier retiming edge. This is still open.
