@@ -787,7 +787,14 @@ Enable latches a carrier cycle late at slow corners
 
 Both output devices on as EN falls
    At slow_cold and slow_hot both latches now take a falling EN in the same open half, but their outputs
-   change only after the carrier has risen again, and the low one changes first. GN is
-   then forced high while GP still conducts, and both_on_mode stays at 238 to 240 ps. The shifter and
-   latch delays together exceed the open half at the slow corners, so the fix needs a faster latch or an
-   earlier retiming edge. This is still open.
+   change only after the carrier has risen again, and the low one changes first. GN is then forced high
+   while GP still conducts, and both_on_mode stays at 238 to 240 ps (153 ps at tt and 115 ps at fast_cold,
+   against 133 and 100 ps before). The shifter and latch delays together exceed the open half at the slow
+   corners, so the fix needs a faster latch or an earlier retiming edge. This is still open.
+
+Enable path stress with the wider latch input
+   The held cascode gates took the shifters off the list of worst devices, and gate_stress_shifter is
+   met at slow_cold (1.310 V) and slow_hot (1.267 V). The wider input gate and inverter of the enable
+   latches put larger kicks on hold, so the figure rose to 1.348 V at tt (xlatch_high.xmp2) and 1.387 V at
+   fast_cold (xlatch_high.xmn3). A 2u PMOS in the input gate gave 1.353 V at tt, so the NMOS sizes carry
+   the kick. Loading hold more would cost the open half that the slow corners need, so this is still open.
