@@ -62,6 +62,9 @@ xload out load 0 bench_load
 
 .save v(load) v(out) v(vddh_ip) v(vmid_ip) i(vvddh) i(vvmid) v(rfin) v(en) v(mode)
 .option method=trap
+* Give every node 1 Tohm to ground. The level shifters' cascode gates are held only by diodes and a
+* reset PMOS, all off in one state, and one slow_cold mismatch sample found no operating point without it.
+.option rshunt=1e12
 * Seed the operating point at the rails; without it the mode testbench diverged at slow_cold.
 .nodeset v(vddh_ip)={vdd} v(vmid_ip)={vmid} v(vddh_r)={vdd} v(vmid_r)={vmid}
 * Hold the level shifters in their EN-low state for the operating point; with seeds alone the search

@@ -51,6 +51,9 @@ xload out load 0 bench_load
 .save v(load) v(out) v(vddh_ip) v(vmid_ip) i(vvddh) i(vvmid) v(rfin) v(en) v(trim_start)
 .save v(trim_done) v(trim_range) v(code0) v(code1) v(code2) v(code3) v(code4)
 .option method=trap
+* Give every node 1 Tohm to ground. The level shifters' cascode gates are held only by diodes and a
+* reset PMOS, all off in one state, and one slow_cold mismatch sample found no operating point without it.
+.option rshunt=1e12
 * Seed the operating point at the rails; without it the mode testbench diverged at slow_cold.
 .nodeset v(vddh_ip)={vdd} v(vmid_ip)={vmid} v(vddh_r)={vdd} v(vmid_r)={vmid}
 * Hold the level shifters in their EN-low state for the operating point, as the mode testbench does

@@ -151,7 +151,7 @@ part at its operating supply, and store the code.
 Characteristics
 ---------------
 
-The table gives the figures of the full sign-off run of 2026-12-20 at tt (2.40 V, 27 C), nominal
+The table gives the figures of the third full sign-off run of 2026-12-20 at tt (2.40 V, 27 C), nominal
 devices, with the drawn core extracted (system, mode and startup testbenches). The README lists every
 corner, the mismatch figures and the rows that are still open.
 
@@ -162,31 +162,31 @@ corner, the mismatch figures and the rows that are still open.
      - Value at tt
      - Limit
    * - Output power at 2.4 GHz into 50 ohm
-     - 11.53 dBm
+     - 11.62 dBm
      - at least 10 dBm
    * - Efficiency, fundamental output over power from VDDH and VMID
-     - 24.0%
+     - 24.3%
      - at least 22%
    * - Power from VDDH
-     - 59.2 mW
+     - 59.7 mW
      - at most 90 mW in total
    * - Power returned into VMID, net
-     - 0.67 mW
+     - 0.49 mW
      -
    * - Gate-edge skew at code 10000
-     - 3.1 ps
+     - 2.6 ps
      - reported
-   * - Gate-edge skew after trim (code 17, passes 15 and 18)
-     - 0.67 ps
+   * - Gate-edge skew after trim (code 16, passes 15 and 16)
+     - 1.91 ps
      - at most 5 ps
    * - Off-state attenuation, MODE 0 / MODE 1
-     - 83.5 / 104.3 dB
+     - 83.4 / 104.2 dB
      - at least 40 dB
    * - Cycles from EN to within 0.5 dB of final, from MODE 0 / MODE 1
      - 5 / 5
      - at most 6
    * - Delay from EN to the first change of GN / GP, from MODE 0
-     - 0.58 / 1.15 ns
+     - 0.58 / 1.11 ns
      -
    * - Start-up, rails at 90% to settled bias and full gate swing
      - 15.0 ns
@@ -195,10 +195,10 @@ corner, the mismatch figures and the rows that are still open.
      - 54.0 ns
      -
    * - Largest gate-source or gate-drain voltage, system testbench
-     - 1.443 V
+     - 1.427 V
      - at most 1.32 V, not met
    * - Largest drain-source voltage above 1 mA (MP3 and MN2)
-     - 1.98 V
+     - 2.12 V
      - at most 1.32 V, not met
 
 Note that the rows the datasheet marks "not met", and the slow corners, are open items and are listed in ``signoff/pending``. The carrier at the first EN edge of MODE 0 turns MN1 on at

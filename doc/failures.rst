@@ -516,6 +516,62 @@ Aligned gate edges keep the drain-stress rows out of reach. The best figure that
 with the nominal load. The best figure found at all is 1.72 V with 40 ps of dead time, which fails the skew
 row. ``make drain-attempts`` reruns every case (about 5 CPU-minutes) and prints the whole table.
 
+Rows still open after three attempts
+------------------------------------
+
+Each row below was attempted at least three times in turn, and each attempt is recorded above under its
+own entry. The figures are nominal unless they name samples, and the last attempt's come from the full
+runs of 2026-12-20 (blocks from their schematics, the core extracted). The rows stay in
+``signoff/pending`` with their best figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Attempts and their figures
+     - What keeps it open
+   * - skew_after_trim, 8 samples
+     - one pass on rising edges with replica-biased receivers, 19.5 ps in a sample at tt; two passes
+       with feedback-biased receivers and pass-gate detectors, worst samples 6.6 to 28.8 ps; balanced
+       paths and sense-stage detectors, worst samples 5.1 to 8.1 ps and every corner met nominally
+     - the GN and GP duty spread over samples and the delay spread of the ten edge inverters in front of
+       the detectors
+   * - path_duty_difference
+     - replica-biased receivers (entry Receiver bias from a replica), 21 ps in a sample; feedback-biased
+       receivers and one path order, 36 ps at slow_cold; 0.18 um high-domain NMOS and rebalanced drivers
+       (entry Duty cycles apart at the slow corners), 3.0 ps on the extracted core; drivers centred on
+       the extracted core (entry Duty difference of the extracted core), 1.17 ps at tt and 1.36 ps at
+       slow_hot
+     - the carrier chains' own duty difference moves by 1.8 to 3 ps between tt and the slow corners,
+       and every driver size moves all corners alike
+   * - path_duty_spread, 8 samples at tt
+     - 3.3 ps sigma with the first balanced paths, 2.2 ps with the 0.18 um high-domain NMOS on the
+       schematic core, 5.1 ps on the extracted core
+     - the receivers, the first chain stages and the gates are small, and larger early stages in the high
+       domain cost efficiency
+   * - detector_mismatch_spread, 8 samples at tt
+     - pass-gate flip-flops, 16.7 ps at three sigma (entry Slow detector decisions); a tail-less sense
+       stage, 13.2 ps; the sense stage equalised with a dummy load on d, 12.6 ps (entry Detector decision
+       spread set by the edge inverters)
+     - ten edge inverters of about 0.7 to 1 ps delay sigma each between the taps and the flip-flops
+   * - both_on_mode
+     - kick-capacitor shifters, the high side 14 ns late at slow_cold; ratioed shifters, 107 to 187 ps;
+       bootstrapped cascode shifters with faster latches, 133 to 243 ps; held cascode gates and stronger
+       latch inputs (entry Enable latches a carrier cycle late at slow corners), 115 to 240 ps
+     - retiming, shifter and latch together take longer than the open half of the carrier, so the latch
+       outputs change after the carrier has risen again
+   * - gate_stress_system, gate_stress_mode, gate_stress_startup
+     - the first cut, 1.417 V at fast_cold; the pass-gate detectors, 1.39 to 1.45 V
+       (entry Detector flip-flop nodes kicked past the rails); sense-stage detectors, an EN filter in the
+       release delay and the new shifters, 1.36 to 1.44 V
+     - nodes across the enable path, the taps, the detectors and the first driver stages are kicked 60 to
+       140 mV past their rails by the edges that drive them, and the pins' drivers overshoot by 80 mV
+   * - gate_stress_shifter
+     - lift-stack shifters, 1.41 V at fast_cold; bootstrapped cascode shifters, 1.367 V; held cascode
+       gates with stronger latch inputs, 1.387 V
+     - the retiming flip-flop, the clear delay and the latches' hold nodes are kicked 60 to 110 mV past
+       their rails at fast_cold, and slowing them costs the timing that the slow corners need
+
 Testbench traps
 ---------------
 
@@ -535,6 +591,14 @@ Operating point failure with the detector chains
    slow_cold after three minutes of gmin and source stepping, because the taps rest near their trip point
    and every stage behind them has no clear level. A node set of each tap output at 0 V, placed in the tap
    subcircuit, lets it converge.
+
+Operating point failure of a slow_cold mismatch sample
+   In the full run of 2026-12-20 with the held cascode gates of the level shifters, sample 4 of the
+   system testbench at slow_cold found no operating point (gmin and source stepping failed, then the
+   transient start ended with "timestep too small"), and more .ic lines on the shifters did not help. The
+   cascode gates are held only by diodes and a reset PMOS, which are all off in one state, so those nodes
+   have no DC path there. The system and mode testbenches now give every node 1 Tohm to ground
+   (``rshunt``), which found the operating point of that sample.
 
 Operating point failure with KLU
    With the KLU solver the system testbench's operating point failed at slow_cold (singular matrix, then
@@ -583,10 +647,10 @@ Start-up run over its CPU budget
 Crossed corners
 ---------------
 
-Each block's shortest testbench ran once at four crossed corners (``make crossed``, schematic except the
-core, which is extracted): slow devices at 2.52 V and -40 C with slow passives, fast devices at 2.28 V
-and 105 C with fast passives, slow devices with fast passives (2.28 V, -40 C), and fast devices with slow
-passives (2.52 V, -40 C).
+Each block's shortest testbench ran once at four crossed corners (``make crossed``, runs of 2026-12-20,
+schematic except the core, which is extracted): slow devices at 2.52 V and -40 C with slow passives, fast
+devices at 2.28 V and 105 C with fast passives, slow devices with fast passives (2.28 V, -40 C), and fast
+devices with slow passives (2.52 V, -40 C).
 
 .. list-table::
    :header-rows: 1
@@ -597,58 +661,67 @@ passives (2.52 V, -40 C).
      - ss, fast passives
      - ff, slow passives
    * - core output power (dBm, at least 10)
-     - 12.12
+     - 12.10
      - 11.23
-     - 10.92
-     - 12.40
+     - 10.96
+     - 12.36
    * - GN and GP duty difference (ps, at most 1)
-     - 1.9
-     - 2.8
-     - 14.7
-     - 0.1
+     - 0.74
+     - 2.16
+     - 0.93
+     - 1.10
    * - skew at code 10000 (ps, at most 8)
-     - 7.3
-     - 3.6
-     - 11.4
-     - 1.6
-   * - step asymmetry (%, at most 10)
-     - 3.7
-     - 3.5
-     - 2.1
-     - 7.0
-   * - skew drift (ps, at most 0.5)
-     - 2.2
-     - 0.28
      - 2.5
-     - 0.58
+     - 5.1
+     - 5.1
+     - 2.0
+   * - step asymmetry (%, at most 10)
+     - 8.2
+     - 2.5
+     - 6.1
+     - 14.3
+   * - skew drift (ps, at most 0.5)
+     - 0.08
+     - 0.03
+     - 0.00
+     - 0.06
+   * - receiver input slope (mV/ps, at least 10)
+     - 18.3
+     - 14.7
+     - 14.1
+     - 22.6
    * - detector offsets pd_a / pd_b (ps)
-     - 0.04 / -0.04
-     - -0.59 / -1.13
-     - 20.0 / -0.04
-     - -3.2 / -3.2
+     - 0.04 / 0.04
+     - -0.04 / 0.04
+     - 0.04 / 0.04
+     - -0.04 / -0.04
    * - level shifter delay (ps, 50 to 250)
-     - 213 to 265
-     - 186 to 212
-     - 269 to 415
-     - 149 to 175
+     - 168 to 185
+     - 144 to 166
+     - 221 to 248
+     - 117 to 129
    * - level shifter copies apart (ps, at most 50)
-     - 17
-     - 12
-     - 108
-     - 11
+     - 16.7
+     - 7.4
+     - 26.8
+     - 7.0
+   * - low clear after high clear (ps, at least 0)
+     - 153
+     - 148
+     - 189
+     - 111
    * - enable path gate stress (V, at most 1.32)
-     - 1.442
-     - 1.256
-     - 1.314
-     - 1.428
+     - 1.449
+     - 1.267
+     - 1.325
+     - 1.384
 
-The core keeps its row at every crossed corner, and the delay line stays monotonic with its steps alike.
-What fails there fails at the locked corners too: the GN and GP duty difference and the skew at code
-10000 with slow devices and fast passives, the drift, pd_a's offset, which lands on a bisection trial
-with slow devices and fast passives as it does at slow_cold, the level shifters' delay and mismatch with
-slow devices, and the enable path's gate stress. One case is new: with slow devices at 2.52 V the level
-shifters take 265 ps, over the 250 ps budget, which at the locked slow corners (2.28 V) is exceeded
-already. No block stops working at a crossed corner, and each row that misses is in signoff/pending.
+No block stops working at a crossed corner. The core keeps its row, the delay line stays monotonic, the
+skew at code 10000 and its drift stay inside their rows, the detectors agree within 0.08 ps, and the
+level shifters keep their window, their matching and their clear order. What misses there misses at the
+locked corners too (the duty difference and the enable path's gate stress), with one case new: the
+delay-line steps differ by 14.3% between edges with fast devices and slow passives, against 10%. It is
+listed in ``signoff/pending``.
 
 Core layout
 -----------

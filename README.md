@@ -29,53 +29,55 @@ drivers and the output stage. `circuits/yerlin.sp` is the top level. The trim lo
 
 ## Results
 
-The figures below come from the full `signoff run signoff/yerlin.toml` of 2026-12-20 (second run of the
-day, SIGNOFF OPEN). Every block is simulated from its schematic (kit devices with junction areas) except
+The figures below come from the full `signoff run signoff/yerlin.toml` of 2026-12-20 (third run of the
+day, SIGNOFF OPEN), before the shunt that the operating point of one slow_cold sample needed. Every block is simulated from its schematic (kit devices with junction areas) except
 the drawn core, which is simulated from its extracted layout, and the trim logic runs in the loop. Each
 corner has one nominal run, and the sampled rows add eight mismatch samples with fixed seeds. No figure
 comes from the model, which is not built yet.
 
 | Row (limit) | tt | slow_cold | slow_hot | fast_cold | Status |
 |---|---|---|---|---|---|
-| function_typical, pout (at least 10 dBm) | 11.53 | 10.38 | 10.12 | 12.35 | met |
-| efficiency (at least 22%) | 24.04 | 23.04 | 21.81 | 24.29 | open at slow_hot |
-| efficiency_stretch (at least 30% at tt) | 24.04 | | | | stretch, missed |
-| power (at most 90 mW at tt) | 59.2 | | | | met |
-| code loaded by the search (pass A, pass B) | 17 (15, 18) | 14 (11, 16) | 12 (11, 12) | 18 (17, 19) | reported |
-| skew_before_trim (ps), at code 10000 | 3.1 | no value | 7.1 | 6.6 | reported |
-| skew_after_trim (at most 5 ps), nominal | 0.67 | 2.30 | 2.69 | 3.57 | met |
-| skew_after_trim, worst of 8 mismatch samples | 5.05 | 6.85 | 8.08 | 5.99 | open |
+| function_typical, pout (at least 10 dBm) | 11.62 | 10.70 | 10.41 | 12.38 | met |
+| efficiency (at least 22%) | 24.32 | 24.35 | 22.89 | 24.36 | met |
+| efficiency_stretch (at least 30% at tt) | 24.32 | | | | stretch, missed |
+| power (at most 90 mW at tt) | 59.7 | | | | met |
+| code loaded by the search (pass A, pass B) | 16 (15, 16) | 12 (11, 12) | 11 (10, 11) | 18 (17, 18) | reported |
+| skew_before_trim (ps), at code 10000 | 2.6 | 10.1 | 10.3 | 6.1 | reported |
+| skew_after_trim (at most 5 ps), nominal | 1.91 | 1.67 | 3.80 | 3.07 | met |
+| skew_after_trim, worst of 8 mismatch samples | 8.2 | 9.8 | 10.8 | 6.9 | open |
 | trim_in_range (TRIM_RANGE 0) | 0 | 0 | 0 | 0 | met |
-| off_mode0 (at least 40 dB) | 83.5 | 41.9 | 72.1 | 82.2 | met |
-| off_mode1 (at least 40 dB) | 104.3 | 76.6 | 101.0 | 105.9 | met |
-| enable_mode0 (at most 6 cycles) | 5 | 5 | 7 | 5 | open at slow_hot |
-| enable_mode1 (at most 6 cycles) | 5 | 7 | 6 | 4 | open at slow_cold |
+| off_mode0 (at least 40 dB) | 83.4 | 72.0 | 72.1 | 82.4 | met |
+| off_mode1 (at least 40 dB) | 104.2 | 105.8 | 101.0 | 106.1 | met |
+| enable_mode0 (at most 6 cycles) | 5 | 6 | 6 | 5 | met |
+| enable_mode1 (at most 6 cycles) | 5 | 6 | 6 | 4 | met |
 | off_states_right (wrong off states) | 0 | 0 | 0 | 0 | met |
-| both_on_mode (at most 100 ps) | 133 | 239 | 243 | 100 | open |
-| gate_stress_system (at most 1.32 V) | 1.443 | 1.303 | 1.290 | 1.400 | open |
-| gate_stress_mode (at most 1.32 V) | 1.376 | 1.331 | 1.314 | 1.434 | open |
-| gate_stress_startup (at most 1.32 V) | 1.361 | 1.302 | 1.290 | 1.397 | open |
-| drain_stress_system (at most 1.32 V) | 1.98 | 1.92 | 1.89 | 2.10 | out of reach, three attempts recorded |
-| drain_stress_mode (at most 1.32 V) | 1.97 | 1.94 | 1.89 | 2.06 | out of reach, three attempts recorded |
-| startup (at most 50 ns) | 15.0 | 17.1 | 16.7 | 13.8 | met |
-| path_duty_difference (at most 1 ps) | 3.02 | 0.74 | 0.40 | 1.49 | open at tt and fast_cold |
-| path_skew_code16 (at most 8 ps) | 5.58 | 5.39 | 4.03 | 5.51 | met |
-| path_drift (at most 0.5 ps) | 0.09 | 0.21 | 0.40 | 0.05 | met |
-| path_duty_spread (at most 0.5 ps sigma, tt) | 5.06 | | | | open |
+| both_on_mode (at most 100 ps) | 143 | 239 | 228 | 110 | open |
+| gate_stress_system (at most 1.32 V) | 1.427 | 1.306 | 1.293 | 1.397 | open |
+| gate_stress_mode (at most 1.32 V) | 1.367 | 1.331 | 1.291 | 1.432 | open |
+| gate_stress_startup (at most 1.32 V) | 1.340 | 1.300 | 1.284 | 1.396 | open |
+| drain_stress_system (at most 1.32 V) | 2.12 | 1.92 | 1.89 | 2.05 | out of reach, three attempts recorded |
+| drain_stress_mode (at most 1.32 V) | 1.98 | 1.94 | 1.89 | 2.07 | out of reach, three attempts recorded |
+| startup (at most 50 ns) | 15.0 | 16.3 | 16.7 | 13.8 | met |
+| path_duty_difference (at most 1 ps) | 1.17 | 0.56 | 1.36 | 0.42 | open at tt and slow_hot |
+| path_skew_code16 (at most 8 ps) | 2.78 | 6.56 | 6.80 | 3.72 | met |
+| path_drift (at most 0.5 ps) | 0.09 | 0.22 | 0.39 | 0.05 | met |
+| path_duty_spread (at most 0.5 ps sigma, tt) | 3.21 | | | | open |
 | detector_mismatch (at most 1 ps) | 0.08 | 0 | 0.08 | 0 | met |
 | detector_mismatch_spread (at most 1 ps at 3 sigma, tt) | 12.6 | | | | open |
-| shift_delay_max (at most 250 ps) | 170 | 237 | 215 | 114 | met |
-| shift_mismatch (at most 50 ps) | 11.4 | 30.3 | 16.7 | 9.0 | met |
-| gate_stress_shifter (at most 1.32 V) | 1.324 | 1.324 | 1.280 | 1.364 | open |
+| shift_delay_max (at most 250 ps) | 195 | 249 | 243 | 128 | met |
+| shift_mismatch (at most 50 ps) | 13.2 | 26.8 | 22.0 | 6.6 | met |
+| gate_stress_shifter (at most 1.32 V) | 1.348 | 1.310 | 1.267 | 1.387 | open |
 | model_agreement, logic and flow rows | | | | | not built |
 
-The search now lands within 4 ps of aligned edges at every corner, and both passes end inside the code
-range. With mismatch the skew after trim reaches 8 ps, because the GN and GP duty difference spreads by
-5 ps sigma and the ten edge inverters in front of the detectors add their own spread. The gate-stress
-rows are held back by nodes across the enable path, the taps and the drivers that are kicked 100 to
-140 mV past their rails by the edges driving them, and by the pins' drivers, which overshoot by up to
-80 mV. At the slow corners the high enable latch takes an EN edge one carrier cycle after the low one.
-Every row that is not met and every part not built yet is listed, with its reason, in `signoff/pending`.
+The search lands within 4 ps of aligned edges at every corner, and both passes end inside the code
+range. With mismatch the skew after trim reaches 11 ps, because the GN and GP duty difference spreads by
+3 ps sigma and the ten edge inverters in front of the detectors add their own spread. The enable path
+starts both sides within six carrier cycles at every corner, but at EN's fall both output devices still
+conduct together for up to 239 ps. The gate-stress rows are held back by nodes across the enable path,
+the taps, the detectors and the first driver stages, which the edges driving them kick 60 to 140 mV past
+their rails, and by the pins' drivers, which overshoot by up to 80 mV. Every row that is not met and
+every part not built yet is listed, with its reason, in `signoff/pending`, and doc/failures.rst records
+three attempts on each.
 
 ## Getting started
 
@@ -179,9 +181,9 @@ which doc/failures.rst keeps.
 - The detector flip-flops are a sense stage without a tail device: d and the clock each drive one input
   of a cross-coupled pair that is precharged while the clock is low, and a NAND latch holds the result.
 - The level shifters' regenerative PMOS are driven from the pulled nodes themselves, not from restored
-  outputs. Each PMOS cascode gate rests at VMID through about 11 kohm and is taken down by the cascode's
-  own gate-drain capacitance when its stack pulls, so the pulled node reaches VMID. They draw no
-  standing current.
+  outputs. While its stack pulls, each PMOS cascode gate is held below VMID through a narrow diode to the
+  stack's driving input, and the other input resets it to VMID before the other side lifts the node, so
+  the pulled node reaches VMID. They draw no standing current.
 - The low latch clears through a second low level shifter and `clear_delay`, so it clears after the high
   latch.
 - The system testbench raises EN at 0.5 ns instead of starting with EN high in the operating point, and
