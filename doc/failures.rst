@@ -533,7 +533,8 @@ runs of 2026-12-20 (blocks from their schematics, the core extracted). The rows 
    * - skew_after_trim, 8 samples
      - one pass on rising edges with replica-biased receivers, 19.5 ps in a sample at tt; two passes
        with feedback-biased receivers and pass-gate detectors, worst samples 6.6 to 28.8 ps; balanced
-       paths and sense-stage detectors, worst samples 5.1 to 8.1 ps and every corner met nominally
+       paths and sense-stage detectors, worst samples 5.1 to 8.1 ps; drivers centred on the extracted
+       core, worst samples 6.9 to 10.8 ps, and every corner met nominally (clean-clone CI run)
      - the GN and GP duty spread over samples and the delay spread of the ten edge inverters in front of
        the detectors
    * - path_duty_difference
@@ -546,7 +547,7 @@ runs of 2026-12-20 (blocks from their schematics, the core extracted). The rows 
        and every driver size moves all corners alike
    * - path_duty_spread, 8 samples at tt
      - 3.3 ps sigma with the first balanced paths, 2.2 ps with the 0.18 um high-domain NMOS on the
-       schematic core, 5.1 ps on the extracted core
+       schematic core, 5.1 ps on the extracted core, 3.2 ps with the drivers centred on it
      - the receivers, the first chain stages and the gates are small, and larger early stages in the high
        domain cost efficiency
    * - detector_mismatch_spread, 8 samples at tt
@@ -563,7 +564,8 @@ runs of 2026-12-20 (blocks from their schematics, the core extracted). The rows 
    * - gate_stress_system, gate_stress_mode, gate_stress_startup
      - the first cut, 1.417 V at fast_cold; the pass-gate detectors, 1.39 to 1.45 V
        (entry Detector flip-flop nodes kicked past the rails); sense-stage detectors, an EN filter in the
-       release delay and the new shifters, 1.36 to 1.44 V
+       release delay and the new shifters, 1.29 to 1.43 V (1.427 V at tt on MN2 in the first cycles
+       after EN, 1.432 V at fast_cold on pd_b)
      - nodes across the enable path, the taps, the detectors and the first driver stages are kicked 60 to
        140 mV past their rails by the edges that drive them, and the pins' drivers overshoot by 80 mV
    * - gate_stress_shifter
