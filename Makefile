@@ -40,8 +40,8 @@ build/layout/core.gds: layout/core.py
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE) layout/core.py $@
 
 # Extract the core with its fingers merged, which the core testbench simulates
-build/layout/core_extracted.spice: build/layout/core.gds layout/extract.py circuits/core.sp
-	$(PYTHON_EXE) layout/extract.py $< circuits/core.sp $@
+build/layout/core_extracted.spice: build/layout/core.gds layout/extract.py measure/netlist.py circuits/core.sp
+	$(PYTHON_EXE) -m layout.extract $< circuits/core.sp $@
 
 # Redraw the picture of the core in the documents
 layout-image: build/layout/core.gds

@@ -5,6 +5,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+from measure.netlist import read_subcircuits, spice_number, split_instance
 
 MAGICRC = "/opt/pdk/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc"
 RESISTORS = ("rppd", "rhigh", "rsil")
@@ -70,46 +71,26 @@ def merge_fingers(lines):
     return others, devices
 
 
-def spice_number(text):
-    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
-    match = re.fullmatch(r"([-+0-9.eE]+)([fpnum]?)", text)
-    if not match:
-        sys.exit(f"extract: cannot read the number {text}")
-    return float(match.group(1)) * scale.get(match.group(2), 1.0)
-
-
-def schematic_devices(text, top="core"):
+def schematic_devices(path, top="core"):
     """Flat devices of the schematic's top cell, each with its hierarchical name, nets, model and size."""
-    cells = {}
-    current = None
-    for line in text.lower().splitlines():
-        fields = line.split()
-        if not fields or fields[0].startswith("*"):
-            continue
-        if fields[0] == ".subckt":
-            current = cells[fields[1]] = {"ports": fields[2:], "lines": []}
-        elif fields[0] == ".ends":
-            current = None
-        elif current is not None and fields[0][0] == "x":
-            current["lines"].append(fields)
+    cells = read_subcircuits([path])
     if top not in cells:
-        sys.exit(f"extract: no .subckt {top} in the schematic")
-
+        sys.exit(f"extract: no .subckt {top} in {path}")
     devices = []
 
     def walk(cell, prefix, nets):
-        for fields in cells[cell]["lines"]:
-            terminals = [field for field in fields[1:] if "=" not in field]
-            model = terminals.pop()
-            values = dict(field.split("=", 1) for field in fields[1:] if "=" in field)
+        for tokens in cells[cell][1]:
+            if not tokens[0].startswith("x"):
+                continue
+            terminals, model, values = split_instance(tokens)
             mapped = [nets.get(net, prefix + net) for net in terminals]
             if model in cells:
-                walk(model, f"{prefix}{fields[0]}.", dict(zip(cells[model]["ports"], mapped)))
+                walk(model, f"{prefix}{tokens[0]}.", dict(zip(cells[model][0], mapped)))
             else:
-                devices.append({"name": prefix + fields[0], "nets": mapped, "model": model,
+                devices.append({"name": prefix + tokens[0], "nets": mapped, "model": model,
                                 "w": spice_number(values.get("w", "0")), "l": spice_number(values.get("l", "0"))})
 
-    walk(top, "", {port: port for port in cells[top]["ports"]})
+    walk(top, "", {port: port for port in cells[top][0]})
     return devices
 
 
@@ -122,8 +103,7 @@ def layout_devices(lines):
         model = terminals.pop()
         values = dict(field.split("=", 1) for field in fields[1:] if "=" in field)
         devices.append({"name": fields[0], "nets": terminals, "model": model.lower(),
-                        "w": spice_number(values.get("w", "0")), "l": spice_number(values.get("l", "0")),
-                        "line": line})
+                        "w": spice_number(values.get("w", "0")), "l": spice_number(values.get("l", "0"))})
     return devices
 
 
@@ -270,7 +250,7 @@ def main(argv):
 
     # Give the devices and inner nets the schematic's hierarchical names, which the testbenches probe
     drawn = layout_devices(devices + resistors)
-    pairs, net_names = match_names(drawn, schematic_devices(schematic.read_text()), names)
+    pairs, net_names = match_names(drawn, schematic_devices(schematic), names)
     loose = {net for line in capacitors for net in line.split()[1:3]} - set(net_names) - {"0"}
     if loose:
         sys.exit(f"extract: capacitors on nets that no device touches: {' '.join(sorted(loose)[:8])}")

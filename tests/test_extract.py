@@ -25,19 +25,25 @@ def drawn(second_width="2e-06"):
     ])
 
 
-def test_every_device_and_inner_net_takes_its_schematic_name():
-    devices, nets = match_names(drawn(), schematic_devices(SCHEMATIC), ["a", "y", "vdd", "vss"])
+def schematic(tmp_path):
+    path = tmp_path / "core.sp"
+    path.write_text(SCHEMATIC)
+    return schematic_devices(path)
+
+
+def test_every_device_and_inner_net_takes_its_schematic_name(tmp_path):
+    devices, nets = match_names(drawn(), schematic(tmp_path), ["a", "y", "vdd", "vss"])
     assert devices == {"X0": "xfirst.xn", "X1": "xfirst.xp", "X2": "xsecond.xn", "X3": "xsecond.xp"}
     assert nets["a_10_20#"] == "mid"
     line = renamed("X2 vss a_10_20# y vss sg13_lv_nmos w=2e-06 l=0.13u", devices, nets)
     assert line == "xsecond.xn vss mid y vss sg13_lv_nmos w=2e-06 l=0.13u"
 
 
-def test_a_device_of_another_size_stops_the_naming():
+def test_a_device_of_another_size_stops_the_naming(tmp_path):
     with pytest.raises(SystemExit):
-        match_names(drawn(second_width="3e-06"), schematic_devices(SCHEMATIC), ["a", "y", "vdd", "vss"])
+        match_names(drawn(second_width="3e-06"), schematic(tmp_path), ["a", "y", "vdd", "vss"])
 
 
-def test_a_missing_device_stops_the_naming():
+def test_a_missing_device_stops_the_naming(tmp_path):
     with pytest.raises(SystemExit):
-        match_names(drawn()[:3], schematic_devices(SCHEMATIC), ["a", "y", "vdd", "vss"])
+        match_names(drawn()[:3], schematic(tmp_path), ["a", "y", "vdd", "vss"])
