@@ -48,7 +48,6 @@ module trim_search (
   logic [4:0] next_dropped;
   logic upper_zero, upper_ones;
   logic [4:0] code_a;
-  logic [4:0] code_b;
   logic [2:0] low_kept, low_dropped;
   logic [4:0] mean_kept, mean_dropped;
 
@@ -62,7 +61,6 @@ module trim_search (
   // A last decision lands on a code limit when the bits above it are all equal to it
   wire at_end = keep_bit ? upper_ones : upper_zero;
   wire [4:0] decided_last = {trial[4:1], keep_bit};
-
 
   // Prepare both candidates of the next step
   always_ff @(posedge clk or negedge rst_n) begin
@@ -97,7 +95,6 @@ module trim_search (
       trial      <= CODE_MID;
       bit_mask   <= CODE_MID;
       code_a     <= CODE_MID;
-      code_b     <= CODE_MID;
       code       <= CODE_MID;
       trim_done  <= 1'b0;
       trim_range <= 1'b0;
@@ -135,7 +132,6 @@ module trim_search (
           code     <= CODE_MID;
         end else begin
           // Load the rounded mean of both passes
-          code_b    <= decided_last;
           code      <= keep_bit ? mean_kept : mean_dropped;
           {pass_b, idle} <= 2'b01;
           trim_done <= 1'b1;
