@@ -634,9 +634,11 @@ Trim clock at 800 MHz
 Truncation tolerance lowered by the co-simulation
    ngspice lowers the truncation tolerance (trtol) from 7 to 1 for a whole circuit once it holds an
    XSPICE device, and the d_cosim instance of the trim logic is one. Over the first 12 ns of the system
-   testbench that gave 3,567 accepted and 657 rejected time points against 2,877 and 52 with trtol at 7.
+   testbench at tt (schematic, ngspice run by hand on the deck that ``signoff sim`` wrote on 2026-12-20)
+   that gave 3,567 accepted and 657 rejected time points against 2,877 and 52 with trtol at 7.
    The system, mode and start-up testbenches now set ``xtrtol`` to 7, as every block testbench without the
-   logic runs, and the system run at tt fell from 5.3 to 3.7 CPU-minutes. Code, power and skew stayed
+   logic runs, and the system run at tt (``signoff sim``, schematic) fell from 5.3 to 3.7 CPU-minutes.
+   Code, power and skew stayed
    within 0.15 ps and 0.01 dB. The stress figures read up to 23 mV lower (startup at tt 1.376 V against
    1.399 V), because the coarser steps catch less of the sharpest overshoots.
 

@@ -127,7 +127,8 @@ failure in `signoff/pending`, and `signoff/yerlin_core.toml` ended SIGNOFF PASS.
 a full `signoff run signoff/yerlin.toml` alone on the machine took 12.6 minutes and 85.5 CPU-minutes of
 user time for every process, the layout checks and the planted fault included. The system, mode and startup
 testbenches keep ngspice's default truncation tolerance (`set xtrtol=7`), which the d_cosim instance
-would otherwise lower to 1; at tt that cut a system run from 5.3 to 3.7 CPU-minutes and moved its
+would otherwise lower to 1; at tt that cut a system run from 5.3 to 3.7 CPU-minutes (`signoff sim` runs of
+2026-12-20, schematic core) and moved its
 stress figures down by up to 23 mV (doc/failures.rst, section Testbench traps).
 
 The measurements (`measure/`) are Python: the fundamental power over whole carrier cycles on a uniform
@@ -178,7 +179,8 @@ which doc/failures.rst keeps.
 
 - The fixed delay of the high path is the delay line's three stages with the load of its units at code
   00011 and no code buffers, not a copy at code 10000. The high side's gates and final drivers lag the low
-  side's, so code 10000 then meets edges within 6 ps at every corner.
+  side's, so code 10000 then meets edges within 6.8 ps at every corner (path testbench, third full run of
+  2026-12-20, schematic blocks and extracted core).
 - pd_a also takes its inputs through edge inverters (two a side, three for pd_b), so both flip-flops see
   alike edges and each tap carries the same load.
 - The detector flip-flops are a sense stage without a tail device: d and the clock each drive one input
