@@ -110,19 +110,19 @@ largest drain-source voltage otherwise, each with the device and the instant in 
 
 | Testbench | Deck | What it runs | Runs in a full run | CPU-minutes a run |
 |---|---|---|---|---|
-| system | `benches/system.sp` | EN at 0.5 ns, trim from reset at 6.5 ns, 12 settled cycles after TRIM_DONE, 68 ns | 36 | 2.7 to 3.6 |
-| mode | `benches/mode.sp` | EN rises from each MODE, falls at the end of a high and a low half, in MODE 1, at six phases of a carrier cycle, and with the carrier stopped low and high in both MODE values, 91 ns | 4 | 3.7 to 4.0 |
-| startup | `benches/startup.sp` | rails ramp together in 100 ns, carrier from 90%, EN 10 ns later, run to 35 ns after the rails reach 90% | 4 | 1.1 to 1.6 |
-| path | `benches/path.sp` | both carrier paths into the drawn core, a code sweep, then code 10000 | 12 | 0.13 to 0.18 |
+| system | `benches/system.sp` | EN at 0.5 ns, trim from reset at 6.5 ns, 12 settled cycles after TRIM_DONE, 68 ns | 36 | 2.5 to 3.3 |
+| mode | `benches/mode.sp` | EN rises from each MODE, falls at the end of a high and a low half, in MODE 1, at six phases of a carrier cycle, and with the carrier stopped low and high in both MODE values, 91 ns | 4 | 3.2 to 3.4 |
+| startup | `benches/startup.sp` | rails ramp together in 100 ns, carrier from 90%, EN 10 ns later, run to 35 ns after the rails reach 90% | 4 | 1.0 to 1.3 |
+| path | `benches/path.sp` | both carrier paths into the drawn core, a code sweep, then code 10000 | 12 | 0.12 to 0.17 |
 | detector | `benches/detector.sp` | two taps and both detector flip-flops, bisection of each decision offset | 12 | 0.05 to 0.07 |
-| shifter | `benches/shifter.sp` | retiming flip-flop, level shifters, latches and clears through a power-up ramp and five EN edges | 4 | 0.20 to 0.26 |
+| shifter | `benches/shifter.sp` | retiming flip-flop, level shifters, latches and clears through a power-up ramp and five EN edges | 4 | 0.22 to 0.27 |
 | core | `benches/core.sp` | drawn core alone (extracted), 5 ns, gate inputs from kit inverters | 4 | 0.07 to 0.09 |
 
 Each run is one ngspice thread, and its CPU-minutes are the wall time of its run folder in the
 clean-clone CI run of 2026-12-20, with up to eight runs sharing the 8 cores. The path and detector
-testbenches run at the four corners and eight mismatch samples at tt. The testbench runs add up to 136
+testbenches run at the four corners and eight mismatch samples at tt. The testbench runs add up to 124
 CPU-minutes, and the core testbench's four runs to 0.3. That CI run (HOME empty, `CI=true .ci/run`) took
-1,251 s of wall time on 8 cores and exited 0: `signoff/yerlin.toml` ended SIGNOFF OPEN with every
+1,156 s of wall time on 8 cores and exited 0: `signoff/yerlin.toml` ended SIGNOFF OPEN with every
 failure in `signoff/pending`, and `signoff/yerlin_core.toml` ended SIGNOFF PASS. Earlier the same day,
 a full `signoff run signoff/yerlin.toml` alone on the machine took 12.6 minutes and 85.5 CPU-minutes of
 user time for every process, the layout checks and the planted fault included. The system, mode and startup
