@@ -41,7 +41,7 @@ module trim_test;
   // Check bookkeeping
   int checks = 0;
   int failures = 0;
-  string label;
+  string part, case_label, label;
 
   task automatic check(input bit ok, input string what);
     checks++;
@@ -96,10 +96,10 @@ module trim_test;
   function automatic real margin_ps();
     real closest = 1.0e9, distance;
     for (int c = 0; c <= LAST_CODE; c++) begin
-      distance = -dut.skew_rise_ps(c) - dut.pd_a_offset_ps;
-      if ((distance < 0 ? -distance : distance) < closest) closest = distance < 0 ? -distance : distance;
-      distance = dut.skew_fall_ps(c) - dut.pd_b_offset_ps;
-      if ((distance < 0 ? -distance : distance) < closest) closest = distance < 0 ? -distance : distance;
+      distance = $abs(-dut.skew_rise_ps(c) - dut.pd_a_offset_ps);
+      if (distance < closest) closest = distance;
+      distance = $abs(dut.skew_fall_ps(c) - dut.pd_b_offset_ps);
+      if (distance < closest) closest = distance;
     end
     return closest;
   endfunction
@@ -116,8 +116,8 @@ module trim_test;
     dut.gp_shift_ps = shift;
     for (int tries = 0; tries < 8 && margin_ps() < MARGIN_PS; tries++) dut.gp_shift_ps += 0.31;
     if (margin_ps() < MARGIN_PS) setup_error($sformatf("no shift near %.2f ps clears the margin", shift));
-    label = $sformatf("shift %.2f ps, duty %.2f ps, offsets %.2f/%.2f ps, CLK %.0f MHz", dut.gp_shift_ps,
-                      duty, offset_a, offset_b, 1.0e6 / clock_ps);
+    case_label = $sformatf("shift %.2f ps, duty %.2f ps, offsets %.2f/%.2f ps, CLK %.0f MHz", dut.gp_shift_ps,
+                           duty, offset_a, offset_b, 1.0e6 / clock_ps);
 
     // Let edges already in the paths pass
     repeat (2) @(negedge clk);
@@ -125,10 +125,10 @@ module trim_test;
 
   // Run one search, stopped by CODE_LOAD or RST_N at edge stop_at when asked, or with TRIM_START held
   // high to edge stop_at
-  // TRIM_DONE is set when a search has finished and loaded its mean, and is cleared by reset and by
-  // the start of the next search. A search that CODE_LOAD stops never finishes, so TRIM_DONE stays low
-  // after it, while a load after TRIM_DONE leaves TRIM_DONE as it was. TRIM_RANGE follows the passes
-  // that ended before the load.
+  // TRIM_DONE is high when a search has run to its end and loaded its mean since the last reset or
+  // TRIM_START. A CODE_LOAD from the edge that starts the search to the edge that would load the mean
+  // stops the search, so TRIM_DONE stays low after it, while a load after TRIM_DONE leaves it high.
+  // TRIM_RANGE reports the passes that ended before the load.
   typedef enum {COMPLETE, HELD, LOADED, RESET} ending_t;
 
   task automatic run_search(input ending_t ending, input int stop_at, input int load_value);
@@ -142,6 +142,7 @@ module trim_test;
 
     a = pass_code(1'b1);
     b = pass_code(1'b0);
+    // Round a mean that falls halfway up
     mean = (a + b + 1) / 2;
     range_a = at_limit(a);
     range = range_a || at_limit(b);
@@ -153,14 +154,15 @@ module trim_test;
     got_a = -1;
     got_b = -1;
     stopped = 1'b0;
+    label = {part, ", ", case_label};
     if (ending == LOADED) label = $sformatf("%s, CODE_LOAD at edge %0d", label, stop_at);
     if (ending == RESET) label = $sformatf("%s, RST_N at edge %0d", label, stop_at);
     if (ending == HELD) label = $sformatf("%s, TRIM_START held to edge %0d", label, stop_at);
 
-    // Raise TRIM_START for four cycles
+    // Raise TRIM_START for two cycles
     @(negedge clk) trim_start = 1'b1;
     for (int edge_number = 0; edge_number <= last_edge; edge_number++) begin
-      if (edge_number == (ending == HELD ? stop_at : 4)) trim_start = 1'b0;
+      if (edge_number == (ending == HELD ? stop_at : 2)) trim_start = 1'b0;
       if (ending == LOADED) begin
         code_load = (edge_number == stop_at);
         code_in = load_value[4:0];
@@ -262,7 +264,7 @@ module trim_test;
     int value = (7 * index + 3) % 32;
     int a = pass_code(1'b1), b = pass_code(1'b0);
     for (int tries = 0; tries < 32; tries++) begin
-      if (value != MID_CODE && value != (a + b + 1) / 2 && value != a && value != b && value % 2 == 0) break;
+      if (value != MID_CODE && value != (a + b + 1) / 2 && value != a && value != b) break;
       value = (value + 5) % 32;
     end
     return value;
@@ -286,6 +288,7 @@ module trim_test;
 
     // Reset, then enable the carrier to the gates
     label = "power-up";
+    part = "power-up";
     #(2000.0);
     check(code === MID_CODE && trim_done === 1'b0 && trim_range === 1'b0,
           $sformatf("in reset: CODE %b TRIM_DONE %b TRIM_RANGE %b", code, trim_done, trim_range));
@@ -294,13 +297,15 @@ module trim_test;
     #(10000.0);
 
     // Sweep the skew at 600 MHz and at 800 MHz, searches back to back
-    $display("skew sweep at 600 MHz");
+    part = "skew sweep at 600 MHz";
+    $display(part);
     for (int i = 0; i < SHIFTS; i++) begin
       set_case(shift_of(i), duties[i % CASES], offsets_a[i % CASES], offsets_b[i % CASES]);
       run_search(COMPLETE, 0, 0);
     end
     clock_ps = CLOCK_800_PS;
-    $display("skew sweep at 800 MHz");
+    part = "skew sweep at 800 MHz";
+    $display(part);
     for (int i = 0; i < SHIFTS; i++) begin
       set_case(shift_of(i) + 0.45, duties[(i + 3) % CASES], offsets_a[(i + 1) % CASES],
                offsets_b[(i + 2) % CASES]);
@@ -309,6 +314,9 @@ module trim_test;
     clock_ps = CLOCK_600_PS;
 
     // Load a code at every edge of a search, each after a complete search
+    // The search before each load alternates between a skew in range and one beyond either end, so a
+    // load that leaves a stale TRIM_DONE or TRIM_RANGE shows.
+    part = "load runs";
     $display("CODE_LOAD at every edge from the start of the search to after TRIM_DONE");
     for (int stop_at = START_EDGE; stop_at <= DONE_EDGE + 4; stop_at++) begin
       set_case(shift_of(stop_at % 2 ? 20 : (stop_at % 4 ? 0 : 40)), duties[stop_at % CASES],
@@ -320,6 +328,7 @@ module trim_test;
     end
 
     // Reset a search at every step and after TRIM_DONE, then search again
+    part = "reset runs";
     $display("RST_N during and after a search");
     for (int stop_at = START_EDGE + 1; stop_at <= DONE_EDGE + 3; stop_at += 3) begin
       set_case(shift_of((stop_at * 7) % SHIFTS), duties[stop_at % CASES], offsets_a[stop_at % CASES],
@@ -329,7 +338,8 @@ module trim_test;
     end
 
     // Hold TRIM_START high well past TRIM_DONE, which must start one search only
-    $display("TRIM_START held high");
+    part = "TRIM_START held";
+    $display(part);
     set_case(shift_of(17), duties[1], offsets_a[2], offsets_b[3]);
     run_search(HELD, DONE_EDGE + 40, 0);
 
