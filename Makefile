@@ -67,9 +67,16 @@ sim: build
 signoff: build
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
-plots: build
+# Plot with matplotlib from a virtual environment of its own, because CI needs no plots
+PLOT_PYTHON := build/plotenv/bin/python
+
+$(PLOT_PYTHON):
+	$(PYTHON) -m venv --system-site-packages build/plotenv
+	build/plotenv/bin/pip install -q matplotlib
+
+plots: build $(PLOT_PYTHON)
 	-YERLIN_KEEP_RAW=1 signoff sim $(CONFIG) system --corner tt --samples 0 --out build/signoff/plots
-	$(PYTHON) scripts/plot_system.py build/signoff/plots/spec/system/tt/system.raw --output doc/img
+	$(PLOT_PYTHON) scripts/plot_system.py build/signoff/plots/spec/system/tt/system.raw --output doc/img
 
 # Run the drain-stress attempts on the core's schematic, outside CI
 drain-attempts: build

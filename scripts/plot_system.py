@@ -12,6 +12,9 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from measure.rawfile import read_raw, vector  # noqa: E402
+from measure.signal import resample  # noqa: E402
+
+CARRIER_HZ = 2.4e9
 
 
 def panel(axis, time, traces, label):
@@ -50,7 +53,8 @@ def main(argv=None):
     axes[0].set_ylim(-1, 32)
     panel(axes[1], time, [("TRIM_START", vector(waves, "trim_start")),
                           ("TRIM_DONE", vector(waves, "trim_done"))], "V")
-    save(figure, f"Trim search, system testbench, schematic, {args.corner}", output / f"trim_{args.corner}.png")
+    save(figure, f"Trim search, system testbench, blocks schematic, core extracted, {args.corner}",
+         output / f"trim_{args.corner}.png")
 
     # Plot the settled output
     window = time > time[-1] - 2.0
@@ -59,8 +63,30 @@ def main(argv=None):
                                   ("GP", vector(waves, "xdut.gp")[window])], "V")
     panel(axes[1], time[window], [("OUT", vector(waves, "out")[window]),
                                   ("50 ohm load", vector(waves, "load")[window])], "V")
-    save(figure, f"Gate drives and output after trim, schematic, {args.corner}",
+    save(figure, f"Gate drives and output after trim, blocks schematic, core extracted, {args.corner}",
          output / f"output_{args.corner}.png")
+
+    # Plot the load spectrum over the last whole cycles
+    cycles = 4
+    points = 256
+    stop = waves["time"][-1]
+    start = stop - cycles / CARRIER_HZ
+    _, load = resample(waves["time"], vector(waves, "load"), start, stop, cycles * points)
+    amplitude = 2.0 * np.abs(np.fft.rfft(load)) / load.size
+    watts = amplitude**2 / (2.0 * 50.0)
+    harmonics = np.arange(1, 11)
+    level = 10.0 * np.log10(np.maximum(watts[harmonics * cycles], 1e-15) / 1e-3)
+    figure, axis = plt.subplots(1, 1, figsize=(7, 3.2))
+    axis.bar(harmonics * CARRIER_HZ / 1e9, level - (-80.0), bottom=-80.0, width=0.8)
+    axis.set_xlabel("frequency (GHz)")
+    axis.set_ylabel("power into 50 ohm (dBm)")
+    axis.set_ylim(-80, 20)
+    axis.grid(alpha=0.3)
+    figure.suptitle(f"Load spectrum after trim, {cycles} whole cycles, blocks schematic, core extracted, "
+                    f"{args.corner}")
+    figure.tight_layout()
+    figure.savefig(output / f"spectrum_{args.corner}.png", dpi=80)
+    print(f"plot: {output / f'spectrum_{args.corner}.png'}")
     return 0
 
 
