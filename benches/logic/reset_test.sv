@@ -33,7 +33,7 @@ module reset_test;
   integer searches_done = 0;
   bit watching = 1'b0;
 
-  // Count every unknown output bit group once a cycle, while reset is released
+  // Count unknown outputs once a cycle while reset is released
   always @(negedge clk) begin
     if (watching && rst_n === 1'b1) begin
       if ($isunknown(code)) report_unknown("code");
@@ -57,18 +57,18 @@ module reset_test;
   endtask
 
   // Run one search from a TRIM_START pulse, with the detectors unknown at every sample that feeds no
-  // decision when blur is set
+  // decision when unknown_samples is set
   // The detectors are asynchronous flip-flops that can go metastable when the skew crosses their
   // threshold. The synchroniser resolves that in silicon but passes X in simulation, so X is driven
   // only where no decision reads it, and the decisive sample (two edges before each decision) is a
   // random 0 or 1.
-  task automatic search(input bit blur, input integer cycles);
+  task automatic search(input bit unknown_samples, input integer cycles);
     integer edge_count;
     @(negedge clk);
     trim_start = 1'b1;
     for (edge_count = 0; edge_count < cycles; edge_count++) begin
       if (edge_count == 4) trim_start = 1'b0;
-      if (!blur || (edge_count >= 3 && edge_count <= 30 && edge_count % 3 == 0)) random_detectors();
+      if (!unknown_samples || (edge_count >= 3 && edge_count <= 30 && edge_count % 3 == 0)) random_detectors();
       else {pd_a, pd_b} = 2'bxx;
       @(negedge clk);
     end
