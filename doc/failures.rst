@@ -461,6 +461,13 @@ Setup slack of -0.52 ns at 600 MHz
    in registers, and the mean is added in two halves over two cycles. The slow corner now closes with
    0.08 ns to spare after routing (`make flow`, 2026-12-20), and a trim takes one CLK cycle longer.
 
+Old TRIM_DONE after a load on the start edge
+   The logic testbench around the model loads a code at every CLK edge of a search. A CODE_LOAD on the
+   edge where a search starts took precedence over the start, so TRIM_DONE and TRIM_RANGE kept the result
+   of the previous search, while a load one cycle later left TRIM_DONE low. The testbench counted 2 failed
+   checks of 2,883. The load branch now clears both flags when it meets a start, so a search stopped by a
+   load never shows an earlier result, and the testbench reports no failure.
+
 Drain-source stress of the cascodes
 -----------------------------------
 

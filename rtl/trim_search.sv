@@ -102,6 +102,12 @@ module trim_search (
       {idle, pass_a, pass_b} <= 3'b100;
       phase <= 3'b001;
       code  <= code_in;
+
+      // A load on the edge that starts a search stops that search, so no earlier result stays shown
+      if (idle && start_rise) begin
+        trim_done  <= 1'b0;
+        trim_range <= 1'b0;
+      end
     end else begin
       phase <= (pass_a || pass_b) ? {phase[1:0], phase[2]} : 3'b001;
 
