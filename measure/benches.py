@@ -510,20 +510,28 @@ def startup(run_dir, root):
     return report
 
 
-def core_figures(waves, vdd, vmid):
-    """Output power of the drawn core over its last whole cycles, with its drift from the cycles before."""
-    report = Report()
+def core_power(waves):
+    """Fundamental power in the load over the core run's last whole cycles, and over as many cycles before them."""
     time = waves["time"]
     stop = float(time[-1])
     start = stop - CORE_CYCLES * PERIOD
     earlier = start - CORE_CYCLES * PERIOD
     if earlier < time[0]:
         raise MeasurementError(f"the run ends at {stop * 1e9:.2f} ns, too short for twice {CORE_CYCLES} cycles")
+    load = vector(waves, "load")
+    return (fundamental_power(time, load, FREQUENCY, start, CORE_CYCLES, LOAD_OHMS),
+            fundamental_power(time, load, FREQUENCY, earlier, CORE_CYCLES, LOAD_OHMS))
+
+
+def core_figures(waves, vdd, vmid):
+    """Output power of the drawn core over its last whole cycles, with its drift from the cycles before."""
+    report = Report()
+    time = waves["time"]
+    stop = float(time[-1])
+    start = stop - CORE_CYCLES * PERIOD
 
     # Measure power over the settled cycles
-    load = vector(waves, "load")
-    pout = fundamental_power(time, load, FREQUENCY, start, CORE_CYCLES, LOAD_OHMS)
-    before = fundamental_power(time, load, FREQUENCY, earlier, CORE_CYCLES, LOAD_OHMS)
+    pout, before = core_power(waves)
     report.figure("pout_dbm", dbm(pout), 5)
     report.figure("pout_mw", pout * 1e3, 5)
     report.figure("pout_drift_db", dbm(pout) - dbm(before), 3)
