@@ -1,4 +1,4 @@
-"""Model parameters from block runs at the corner, and the model's output power against the transistors."""
+"""Model characterisation at one corner"""
 import math
 import os
 import re
@@ -10,18 +10,18 @@ from pathlib import Path
 import numpy as np
 
 from measure import MeasurementError
-from measure.benches import CORE_CYCLES, FREQUENCY, PERIOD, core_power, rail_power, retimed_delays, supply_current
+from measure.benches import CORE_CYCLES, PERIOD, core_power, rail_power, retimed_delays, supply_current
 from measure.rawfile import read_raw, vector
 from measure.signal import crossings, dbm, edge_times, mean_power
 
 from . import decks
 
 ROOT = Path(__file__).resolve().parent.parent
-MODEL_SOURCES = ("rtl/trim_search.sv", "model/yerlin_model.sv", "model/model_bench.sv")
+MODEL_SOURCES = ("rtl/trim_search.sv", "model/yerlin_model.sv", "model/measure.sv", "model/model_bench.sv")
 STACK_VOLTS = 0.05
 # Whole cycles at the end of the path run over which delays, edges and power are averaged
 PATH_CYCLES = 2
-PATH_STOP_NS = 5.6
+PATH_STOP_NS = 6.0
 # Share of the peak current left at the end of the OUT charge, above which the charge is not settled
 CHARGE_SETTLED = 0.01
 SIMULATION_SECONDS = 900
@@ -33,9 +33,6 @@ PARAMETERS = (["vddh_v", "vmid_v", "temp_c", "ron_n_ohm", "ron_p_ohm", "i_full_n
               + [f"line_{edge}_{code:02d}_ps" for edge in ("rise", "fall") for code in range(decks.LINE_CODES)]
               + ["pd_a_offset_ps", "pd_b_offset_ps", "p_paths_mw", "p_core_open_mw",
                  "shift_low_ps", "shift_high_ps", "release_delay_ps"])
-
-# The kit's bond pad model is empty, so the pad is the bench load's 100 fF alone
-PAD_PF = 0.1
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 LOG_ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|interrupted due to error|"
@@ -96,6 +93,15 @@ def simulate(folder, name, deck):
     return log
 
 
+def waveforms(folder, name):
+    """Read a run's raw file, which is then removed unless YERLIN_KEEP_RAW is 1."""
+    path = Path(folder) / f"{name}.raw"
+    waves = read_raw(path)
+    if os.environ.get("YERLIN_KEEP_RAW") != "1":
+        path.unlink()
+    return waves
+
+
 def follow(waves, start, steps):
     """Times of a chain of edges: each step is (node, level, direction), found as the first crossing after the last."""
     time = waves["time"]
@@ -131,11 +137,20 @@ def path_figures(waves, vdd, vmid, cycles=PATH_CYCLES, period=PERIOD):
     stop = float(time[-1])
     starts = crossings(time, vector(waves, "rfin"), vmid / 2, 1)
     starts = starts[starts + 2.5 * period < stop]
-    if starts.size < cycles + 1:
-        raise MeasurementError(f"the path run holds {starts.size} complete RFIN cycles, not {cycles + 1}")
+    if starts.size < 2 * cycles:
+        raise MeasurementError(f"the path run holds {starts.size} complete RFIN cycles, not {2 * cycles}")
+    earlier = starts[-2 * cycles:-cycles]
     starts = starts[-cycles:]
     chains = path_chains(vdd, vmid)
     delays = {key: [] for key in ("gn_rise", "gp_rise", "gn_fall", "gp_fall", "car_to_gn", "line_rise", "line_fall")}
+
+    # Settling: the delays of the cycles before against the last ones
+    drift = 0.0
+    for start, before in zip(starts, earlier):
+        for chain in chains.values():
+            last, first = follow(waves, start, chain), follow(waves, before, chain)
+            drift = max(drift, abs((last[-1] - last[0]) - (first[-1] - first[0])))
+
     for start in starts:
         edges = {name: follow(waves, start, chain) for name, chain in chains.items()}
         delays["gn_rise"].append(edges["low_fall"][-1] - edges["low_fall"][0])
@@ -149,6 +164,7 @@ def path_figures(waves, vdd, vmid, cycles=PATH_CYCLES, period=PERIOD):
     result["car_to_gn_ps"] = float(np.mean(delays["car_to_gn"])) * 1e12
     result["path_line_rise_ps"] = float(np.mean(delays["line_rise"])) * 1e12
     result["path_line_fall_ps"] = float(np.mean(delays["line_fall"])) * 1e12
+    result["path_drift_ps"] = drift * 1e12
 
     # Gate edges, 20 to 80% of each domain
     window = (float(starts[0]), float(starts[0]) + cycles * period)
@@ -191,19 +207,25 @@ def stack_figures(values, waves, vdd):
                                    f"({small:.4g} A, {full:.4g} A)")
         result[f"ron_{side}_ohm"] = STACK_VOLTS / small
         result[f"i_full_{side}_ma"] = full * 1e3
+    result["cout_pf"] = charge_capacitance(waves, "out_off", "vout_off", vdd) * 1e12
+    result["pad_pf"] = charge_capacitance(waves, "pad", "vpad", vdd) * 1e12
+    return result
+
+
+def charge_capacitance(waves, node, source, vdd):
+    """Charge that a source delivers while it takes its node from 0 to VDDH, over VDDH."""
     time = waves["time"]
-    current = -vector(waves, "i(vout_off)")
-    out = vector(waves, "out_off")
-    if abs(out[-1] - vdd) > 1e-3 or abs(out[0]) > 1e-3:
-        raise MeasurementError(f"OUT runs from {out[0]:.3f} V to {out[-1]:.3f} V, not from 0 to {vdd} V")
+    current = -vector(waves, f"i({source})")
+    volts = vector(waves, node)
+    if abs(volts[-1] - vdd) > 1e-3 or abs(volts[0]) > 1e-3:
+        raise MeasurementError(f"{node} runs from {volts[0]:.3f} V to {volts[-1]:.3f} V, not from 0 to {vdd} V")
     peak = float(np.max(np.abs(current)))
     if peak <= 0 or abs(current[-1]) > CHARGE_SETTLED * peak:
-        raise MeasurementError("the OUT current has not died away by the end of the charge run")
+        raise MeasurementError(f"the current into {node} has not died away by the end of the charge run")
     charge = float(np.trapezoid(current, time))
     if charge <= 0:
-        raise MeasurementError("OUT takes no charge from 0 to VDDH")
-    result["cout_pf"] = charge / vdd * 1e12
-    return result
+        raise MeasurementError(f"{node} takes no charge from 0 to VDDH")
+    return charge / vdd
 
 
 def enable_figures(waves, vdd, vmid):
@@ -237,6 +259,19 @@ def open_power(waves):
     power = (last[0] + last[2]) * 1e3
     return {"p_core_open_mw": power, "p_core_open_vddh_mw": last[0] * 1e3, "p_core_open_vmid_mw": last[2] * 1e3,
             "p_core_open_drift_mw": power - (before[0] + before[2]) * 1e3}
+
+
+def line_summary(values, codes=decks.LINE_CODES):
+    """Step of bit 0 and whole range of the line for each edge, and its smallest step between neighbouring codes."""
+    result = {}
+    smallest = math.inf
+    for edge in ("rise", "fall"):
+        table = [values[f"line_{edge}_{code:02d}_ps"] for code in range(codes)]
+        result[f"line_lsb_{edge}_ps"] = table[1] - table[0]
+        result[f"line_range_{edge}_ps"] = table[-1] - table[0]
+        smallest = min(smallest, min(later - earlier for earlier, later in zip(table, table[1:])))
+    result["line_smallest_step_ps"] = smallest
+    return result
 
 
 def write_parameters(path, values):
@@ -294,42 +329,42 @@ def corner():
 
 
 def characterise(folder, header, netlist, vdd, vmid, temp):
-    values = {"vddh_v": vdd, "vmid_v": vmid, "temp_c": temp, "pad_pf": PAD_PF}
+    values = {"vddh_v": vdd, "vmid_v": vmid, "temp_c": temp}
     reported = {}
 
-    # Output stack
+    # Measure the output stack
     log = simulate(folder, "stack", decks.stack(header, netlist, ROOT))
     currents = figures(log, ["ron_current_n", "ron_current_p", "full_current_n", "full_current_p"])
-    values.update(stack_figures(currents, read_raw(folder / "stack.raw"), vdd))
+    values.update(stack_figures(currents, waveforms(folder, "stack"), vdd))
 
-    # Carrier paths at code 10000
+    # Follow both carrier paths at code 10000
     simulate(folder, "paths", decks.paths(header, netlist, ROOT, PATH_STOP_NS))
-    result = path_figures(read_raw(folder / "paths.raw"), vdd, vmid)
+    result = path_figures(waveforms(folder, "paths"), vdd, vmid)
     for name in ("gn_rise_delay_ps", "gn_fall_delay_ps", "gp_rise_delay_ps", "gp_fall_delay_ps", "car_to_gn_ps",
                  "gn_rise_time_ps", "gn_fall_time_ps", "gp_rise_time_ps", "gp_fall_time_ps", "p_paths_mw"):
         values[name] = result.pop(name)
     reported.update(result)
 
-    # Delay line at every code
+    # Step the delay line through every code
     simulate(folder, "line", decks.line(header, netlist, ROOT))
-    values.update(line_figures(read_raw(folder / "line.raw"), vmid, decks.code_schedule()))
+    values.update(line_figures(waveforms(folder, "line"), vmid, decks.code_schedule()))
 
-    # Detector offsets
+    # Bisect the detector offsets
     log = simulate(folder, "detector", decks.detector(header, netlist, ROOT))
     offsets = figures(log, ["pd_a_offset_ps", "pd_b_offset_ps", "offset_at_limit"])
     if offsets["offset_at_limit"] != 0:
         raise MeasurementError("a detector did not flip within its bisection range")
     values["pd_a_offset_ps"], values["pd_b_offset_ps"] = offsets["pd_a_offset_ps"], offsets["pd_b_offset_ps"]
 
-    # Core with the pad alone
+    # Drive the core with the pad alone
     simulate(folder, "core_open", decks.core_open(header, netlist, ROOT))
-    result = open_power(read_raw(folder / "core_open.raw"))
+    result = open_power(waveforms(folder, "core_open"))
     values["p_core_open_mw"] = result.pop("p_core_open_mw")
     reported.update(result)
 
-    # Enable path
+    # Time the enable path
     simulate(folder, "enable", decks.enable(header, netlist, ROOT))
-    result = enable_figures(read_raw(folder / "enable.raw"), vdd, vmid)
+    result = enable_figures(waveforms(folder, "enable"), vdd, vmid)
     for name in ("shift_low_ps", "shift_high_ps", "release_delay_ps"):
         values[name] = result.pop(name)
     reported.update(result)
@@ -339,7 +374,7 @@ def characterise(folder, header, netlist, vdd, vmid, temp):
 def transistor_power(folder, header, netlist):
     """Output power of the core testbench as it stands, by the core testbench's own measurement."""
     simulate(folder, "core", decks.core(header, netlist, ROOT))
-    pout, _ = core_power(read_raw(folder / "core.raw"))
+    pout, _ = core_power(waveforms(folder, "core"))
     return dbm(pout)
 
 
@@ -350,18 +385,15 @@ def main():
         parameters = folder / "model.params"
         write_parameters(parameters, values)
         progress(f"parameters written to {parameters}")
+
+        # Report every parameter but the line table, which the summary stands for
         for name in PARAMETERS:
             if not name.startswith("line_"):
                 print(f"{name} = {values[name]:.6g}")
-        for name, value in reported.items():
+        for name, value in {**reported, **line_summary(values)}.items():
             print(f"{name} = {value:.6g}")
-        lsb = (values["line_rise_01_ps"] - values["line_rise_00_ps"]
-               + values["line_fall_01_ps"] - values["line_fall_00_ps"]) / 2
-        span = (values["line_rise_31_ps"] - values["line_rise_00_ps"]
-                + values["line_fall_31_ps"] - values["line_fall_00_ps"]) / 2
-        print(f"line_lsb_ps = {lsb:.6g}")
-        print(f"line_range_ps = {span:.6g}")
 
+        # Compare the model with the transistors
         transistors = transistor_power(folder, header, netlist)
         print(f"pout_transistor_dbm = {transistors:.6g}", flush=True)
         model = run_model(folder, parameters)

@@ -62,10 +62,15 @@ vout_high out_high 0 {vdd-0.05}
 xoff 0 0 0 0 vmid vmid gn_off gp_off out_off vddh vmid 0 core
 vout_off out_off 0 pwl(0 0 50p 0 250p {vdd})
 
+* The bench load's pad, charged alike
+xpad pad bondpad
+xcpad pad 0 cparasitic c=100f
+vpad pad 0 pwl(0 0 50p 0 250p {vdd})
+
 .csparam rail_top={vdd}
 .option method=gear
 .tran 1p 400p
-.save v(out_off) i(vout_off) i(vout_low) i(vout_high)
+.save v(out_off) i(vout_off) v(pad) i(vpad) i(vout_low) i(vout_high)
 
 .control
 set filetype=binary
