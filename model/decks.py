@@ -178,7 +178,9 @@ vdrive drive 0 {{vmid}}
 * Carrier from a bench driver
 {CARRIER}xdrive_rf carrier rfin drive 0 bench_drive
 
-* Code schedule, one carrier cycle for each code
+* Code schedule
+* Each code holds for two carrier cycles and changes 300 ps ahead of the first, which is measured. With one
+* cycle a code the next change reached the line while the falling edge was still inside it.
 {code_sources(codes, cycles)}
 * Carrier paths
 {PATHS}
