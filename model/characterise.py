@@ -289,7 +289,7 @@ def write_parameters(path, values):
 
 
 def run_model(folder, parameters):
-    """Compile and run the model at code 10000; return its output power in dBm."""
+    """Compile and run the model at code 10000; return what it prints."""
     folder = Path(folder)
     sources = [ROOT / source for source in MODEL_SOURCES]
     absent = [str(source) for source in sources if not source.is_file()]
@@ -298,7 +298,7 @@ def run_model(folder, parameters):
     progress("compiling the model")
     steps = [(["iverilog", "-g2012", "-o", str(folder / "model.vvp")] + [str(source) for source in sources],
               "model_compile.log"),
-             (["vvp", "-n", str(folder / "model.vvp"), f"+params={parameters}", "+code=16"], "model_run.log")]
+             (["vvp", "-N", str(folder / "model.vvp"), f"+params={parameters}", "+code=16"], "model_run.log")]
     for command, log_name in steps:
         try:
             result = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=MODEL_SECONDS)
@@ -307,7 +307,7 @@ def run_model(folder, parameters):
         (folder / log_name).write_text(result.stdout + result.stderr)
         if result.returncode != 0:
             raise SimulationError(f"{command[0]} exited with {result.returncode}, see {log_name}")
-    return model_power(result.stdout)
+    return result.stdout
 
 
 def model_power(text):
@@ -396,7 +396,10 @@ def main():
         # Compare the model with the transistors
         transistors = transistor_power(folder, header, netlist)
         print(f"pout_transistor_dbm = {transistors:.6g}", flush=True)
-        model = run_model(folder, parameters)
+        printed = run_model(folder, parameters)
+        model = model_power(printed)
+        for name, value in figures(printed, ["efficiency_pct", "power_mw", "skew_ps"]).items():
+            print(f"{name.replace('_', '_model_', 1)} = {value:.6g}")
         print(f"pout_model_dbm = {model:.6g}")
         print(f"pout_error_db = {abs(model - transistors):.6g}")
     except (MeasurementError, SimulationError, decks.DeckError) as error:

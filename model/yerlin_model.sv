@@ -249,9 +249,10 @@ module yerlin_model (
   );
 
   // Output stage and load
-  // Each stack passes s * v / (ron + |v| * r_sat / VDDH), where s is its gate's overdrive from 0 to 1 and
-  // r_sat is the extra resistance at the whole VDDH. OUT (stack and pad capacitance) drives the bond wire,
-  // Ls, Rs, Cs and 50 ohm. A second OUT without load gives the stack's own share of the core's power.
+  // Each stack passes s * i_full * tanh(v / (ron * i_full)), where s is its gate's overdrive from 0 to 1:
+  // ron at a small voltage, bending to i_full with the whole VDDH across it. OUT (stack and pad
+  // capacitance) drives the bond wire, Ls, Rs, Cs and 50 ohm. A second OUT without load gives the stack's
+  // own share of the core's power.
   real gate_n = 0.0, gate_p = 0.0;
   real v_out = 0.0, v_open = 0.0, i_load = 0.0, v_cs = 0.0;
   real i_vddh = 0.0, i_vddh_open = 0.0;
@@ -260,11 +261,13 @@ module yerlin_model (
     return (gate <= THRESHOLD) ? 0.0 : (gate - THRESHOLD) / (1.0 - THRESHOLD);
   endfunction
 
+  // Current over voltage of a stack, ron at no voltage
   function automatic real conductance(input real v, input real on, input real ron, input real i_full_ma);
-    real r_sat;
-    r_sat = vddh_v / (i_full_ma * 1.0e-3) - ron;
-    if (r_sat < 0.0) r_sat = 0.0;
-    return on / (ron + ((v < 0.0) ? -v : v) * r_sat / vddh_v);
+    real i_full, x;
+    i_full = i_full_ma * 1.0e-3;
+    x = v / (ron * i_full);
+    if (x < 1.0e-6 && x > -1.0e-6) return on / ron;
+    return on * i_full * $tanh(x) / v;
   endfunction
 
   function automatic real ramp(input real gate, input logic target, input real time_2080_ps);
