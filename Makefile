@@ -9,10 +9,13 @@ CORNER ?= tt
 BENCH ?= system
 SAMPLES ?= 0
 
+# Plot with matplotlib from a virtual environment of its own, because CI needs no plots
+PLOT_PYTHON := build/plotenv/bin/python
+
 LEAVES := $(filter-out circuits/yerlin.sp,$(wildcard circuits/*.sp))
 RTL := rtl/trim_search.sv rtl/trim_search_cosim.sv
 
-.PHONY: all build layout layout-image flow test pytest signoff sim pending plots drain-attempts crossed clean
+.PHONY: all build layout layout-image flow test pytest signoff sim pending plots drain-attempts crossed model-records clean
 
 # Show the system testbench's rows at tt; rows still open make signoff sim exit 1, which is not a build error
 all: build
@@ -58,6 +61,12 @@ crossed: build
 	-signoff sim benches/crossed/core.toml core --corner $(CROSSED) --out build/signoff/crossed_core
 	-signoff sim benches/crossed/blocks.toml path detector shifter --corner $(CROSSED) --out build/signoff/crossed_blocks
 
+# Run the model records over supply, temperature, code and a long EN and MODE sequence, outside CI
+RECORDS := vddh_2v28,vddh_2v34,vddh_2v40,vddh_2v46,vddh_2v52,cold_2v40,hot_2v40
+model-records: build $(PLOT_PYTHON)
+	signoff sim benches/records/model.toml model --corner $(RECORDS) --out build/records/supply
+	$(PLOT_PYTHON) -m model.records --supply build/records/supply --out build/records
+
 pytest:
 	$(PYTHON) -m pytest -q tests
 
@@ -66,9 +75,6 @@ sim: build
 
 signoff: build
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
-
-# Plot with matplotlib from a virtual environment of its own, because CI needs no plots
-PLOT_PYTHON := build/plotenv/bin/python
 
 $(PLOT_PYTHON):
 	$(PYTHON) -m venv --system-site-packages build/plotenv

@@ -79,6 +79,20 @@ GN, GP and the driver chains 40 to 100 mV past their rails
    inner nodes and up to 66 mV on GN and 101 mV on GP at slow_cold. A stage 3 18% smaller in both chains
    gained only 2 to 3 mV, so the taper was left as it is. This is still open.
 
+OUT capacitance of 1.30 to 1.39 pF
+   The model testbench charges OUT from 0 to VDDH with both stacks off and finds 1.36 pF at tt and 1.30 to
+   1.39 pF at the other corners (`signoff sim signoff/yerlin.toml model`, 2026-12-20), against the
+   plan's 0.8 pF. The charge includes the middle nodes and the cascode channels, which OUT charges
+   through MN2 and MP3, and mid-swing OUT still shows about 1.1 pF. The stack widths are set by the
+   on-resistance budget at slow_hot, where the pull-up stack reads 9.3 ohm against 10, so they were not
+   reduced. The efficiency rows are met with it. This is still open.
+
+GN rising edge of 31 ps
+   The path testbench's run inside the model testbench finds GN rising in 31.0 ps (20 to 80%) at tt and
+   the core testbench 31.4 ps, just past the plan's 20 to 30 ps. GN falls in 23 ps. The PMOS of
+   final_low's last stage sets the rise, and a wider one shifts the duty difference that the NMOS of
+   that stage trims (section Carrier path). This is still open.
+
 Carrier path
 ------------
 
@@ -94,6 +108,16 @@ Upper bits under-weighted
 Floating off units
    Off units left floating made the operating point fail (NaN) at slow_cold. A small NMOS now holds each off
    unit at VSS.
+
+Falling-edge steps vanish above code 24 at the slow corners
+   The model testbench steps the delay line through all 32 codes. At tt and fast_cold both edges move by
+   36 to 52 ps over the range in even steps. At slow_cold and slow_hot the rising edge moves by 65 ps but
+   the falling edge by only 48 to 50 ps, because its steps shrink from about 1.7 ps below code 20 to
+   0.2 ps and less above code 26, with one step of -0.06 ps (code 29 to 30) at slow_hot. The carrier-path
+   testbench checks each bit against code 00000 and does not reach those codes. The search ends at codes
+   10 to 18 at every corner, where the steps are even, so the trim is not affected, but the plan's rule
+   that every step delays both edges alike within 10% does not hold above code 24 at the slow corners.
+   This is still open.
 
 Delay line stopped toggling at slow_cold
    With all switched load on one node, the node could not finish switching within a half period at
@@ -450,6 +474,17 @@ First EN rise before the carrier paths start
    The low carrier path starts to toggle 2.8 ns after the start of the mode testbench at tt and 7.1 ns
    after it at slow_hot (not at all at slow_cold), so an EN rise at 1.65 ns was retimed only then and
    its settling was not measured. EN now first rises at 7.9 ns.
+
+Model
+-----
+
+Model output power 0.35 to 0.73 dB low
+   The first stack law of the real-number model, s * v / (ron + |v| * r_sat / VDDH), fits ron at small
+   voltages and the current with the whole VDDH across the stack, but reads 59 mA at 0.4 V where a DC
+   sweep of the drawn NMOS stack at tt gives 77 mA. The model's output power was 0.35 dB under the
+   transistors at tt and 0.73 dB under at slow_hot. The law is now s * i_full * tanh(v / (ron * i_full)),
+   and the model agrees within 0.05 dB at tt, 0.09 dB at slow_cold, 0.20 dB at slow_hot and 0.01 dB at
+   fast_cold (`signoff sim signoff/yerlin.toml model` at each corner, 2026-12-20).
 
 Trim logic
 ----------

@@ -116,3 +116,18 @@ def test_model_refuses_bad_parameters(model, tmp_path, case):
     result = run(model, f"+params={path}", "+cycles=2")
     assert result.returncode != 0
     assert "pout_dbm" not in result.stdout
+
+
+def test_records_read_figures_and_corners(tmp_path):
+    from model import records
+
+    assert records.figures("model: loaded\npout_dbm = 11.5\ncode = 16\n") == {"pout_dbm": 11.5, "code": 16.0}
+    with pytest.raises(records.RecordError):
+        records.figures("pout_dbm = eleven\n")
+    table = tmp_path / "values.csv"
+    table.write_text("row,where,value,unit,netlist\nrecord_pout_model,vddh_2v28,11.1,dBm,schematic\n"
+                     "record_pout_model,vddh_2v52,12.0,dBm,schematic\n")
+    values = records.corner_values(table)
+    assert values["record_pout_model"] == {"vddh_2v28": 11.1, "vddh_2v52": 12.0}
+    with pytest.raises(records.RecordError):
+        records.supply_records(table)
