@@ -1,14 +1,29 @@
 Yerlin datasheet
 ================
 
-Yerlin is a class-D power amplifier unit for 2.4 GHz on IHP SG13G2. It switches a series-tuned load
-between VSS and VDDH with two stacked sg13_lv transistors on each side, whose cascode gates sit at VMID,
-and it aligns the edges of its two gate drives with a trimmed delay line.
+Yerlin is a class-D power amplifier unit for the 2.4 GHz radio of a wireless microcontroller on IHP
+SG13G2. It switches a series-tuned load between VSS and VDDH (2.4 V) with two stacked sg13_lv
+transistors on each side, whose cascode gates sit at VMID (VDDH/2), so no device carries more than half
+the supply in steady state. The low-side gate GN is driven in the 0 to VMID domain and the high-side
+gate GP in the VMID to VDDH domain, which takes the carrier through AC coupling. A 5-bit delay line in
+the low-side path aligns the edges of GN and GP. You trim it once in production with the on-chip phase
+detectors and search logic, store the code, and restore it at every power-up.
 
-Figures in this datasheet come from simulations of the whole circuit at the corner named, in the full
-sign-off run of 2026-12-20 that the results table of the README names. Every block is simulated from its
-schematic except the drawn core (gates, final drivers and output stage), which is simulated from its
-extracted layout. No figure comes from a model yet.
+.. code-block:: text
+
+                          low domain (0..VMID)                                       high domain (VMID..VDDH)
+   RFIN -> input_buffer -> delay_line[CODE] -> rx_low -> chain_low -> gate_nor -> final_low -> GN -- MN1, MN2
+                      |                                                                             |  OUT
+                      +--> delay_fixed -----> rx_high (AC coupled) -> chain_high -> gate_nand -> final_high -> GP -- MP4, MP3
+   EN -> release_delay -> en_late -> gate_nor mode term, clears of the enable path
+   EN -> en_retime (on the low carrier) -> level shifters -> enable latch of each domain -> gates
+   GN, GP -> taps -> pd_a (rising edges), pd_b (falling edges) -> trim_search -> CODE
+
+Figures in this datasheet name their source. "System" figures come from the whole circuit in ngspice,
+with every block simulated from its schematic and the drawn core (gates, final drivers and output
+stage) from its extracted layout, with the trim logic running in the loop. "Core" figures come from the
+extracted core alone, and "model" figures from the real-number model (section Model). Unless a line
+says otherwise, the run is the clean-clone CI run of 2026-12-20 named in the README.
 
 Ports
 -----
@@ -27,8 +42,8 @@ Ports
    * - VMID
      - supply
      -
-     - VDDH/2, ramped with VDDH; it sources the low domain and takes back the high domain's current
-       (about 0.4 mW net drawn at tt), so its regulator must both source and sink current
+     - VDDH/2, ramped with VDDH. It sources the low domain and takes back the high domain's current, so
+       its regulator must both source and sink current (about 0.5 mW is returned net at tt).
    * - VSS
      - ground
      -
@@ -44,11 +59,11 @@ Ports
    * - MODE
      - input
      - low
-     - with EN low: 0 turns every output device off, 1 turns the low side on
+     - acts with EN low: 0 turns every output device off, 1 turns the low side on
    * - CLK
      - input
      - low
-     - trim logic clock, 600 MHz, no phase relation to RFIN needed
+     - trim logic clock, 600 MHz (the carrier divided by 4), no phase relation to RFIN needed
    * - RST_N
      - input
      - low
@@ -60,7 +75,7 @@ Ports
    * - CODE_LOAD, CODE_IN[4:0]
      - input
      - low
-     - CODE_LOAD high loads CODE_IN into CODE
+     - CODE_LOAD high at a CLK edge loads CODE_IN into CODE and stops a running search
    * - CODE[4:0]
      - output
      - low
@@ -68,18 +83,17 @@ Ports
    * - TRIM_DONE
      - output
      - low
-     - set when a trim has finished
+     - high once a search has loaded its result, until the next reset or search
    * - TRIM_RANGE
      - output
      - low
-     - set when a search pass ended at 00000 or 11111
+     - high when a search pass ended at 00000 or 11111
    * - OUT
      - output
      - 0 to VDDH
      - drain node, to the bond pad
 
-Logic inputs swing from VSS to VMID. OUT drives the bond pad, a 1 nH bond wire, a series inductor of
-5.63 nH, 0.663 pF and the 50 ohm antenna port, which gives a loaded Q of 2 at 2.4 GHz.
+Logic inputs swing from VSS to VMID. Outputs are driven in the same domain.
 
 Operating conditions
 --------------------
@@ -98,16 +112,163 @@ Operating conditions
    * - Supply ramp
      - VDDH and VMID together, in 100 ns or more
    * - Carrier
-     - 2.4 GHz, starts when the rails have reached 90%
+     - 2.4 GHz, 50% duty cycle, starting once the rails are at 90%
+   * - Supply source impedance (as simulated)
+     - 0.2 nH and 0.1 ohm on each of VDDH and VMID
 
-Operation
----------
+Load network
+------------
 
-With EN high, MP4 conducts while RFIN is high and MN1 while RFIN is low. EN is retimed on the carrier and
-reaches both gate domains in the same carrier cycle, so the output starts and stops on whole carrier
-cycles. When EN falls in MODE 0, MN1 stays on for about 2 ns so the load tank empties before OUT is left
-floating. In MODE 1 MN1 stays on. The output turns off about 2 ns after EN falls even when the carrier
-has stopped.
+Yerlin was designed for the series network below, with the kit's bond pad at OUT. The loaded Q is 2.
+With ideal switches the network takes 12.7 dBm at 2.4 V and 12.2 dBm at 2.28 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Element
+     - Value
+   * - Pad capacitance at OUT
+     - 100 fF (the kit's bond pad model is an empty placeholder in this release)
+   * - Bond wire
+     - 1 nH, 0.50 ohm (Q 30)
+   * - Series inductor Ls
+     - 5.63 nH, 5.66 ohm (Q 15)
+   * - Series capacitor Cs
+     - 0.663 pF, resonant with the two inductors at 2.4 GHz
+   * - Load
+     - 50 ohm
+
+Electrical characteristics
+--------------------------
+
+The corners are tt (2.40 V, 27 C), slow_cold (ss, 2.28 V, -40 C), slow_hot (ss, 2.28 V, 105 C) and
+fast_cold (ff, 2.52 V, -40 C), with resistors and capacitors at their worst case at the slow corners
+and their best case at the fast one. Each figure is from one nominal run at the corner, except where
+the line names mismatch samples (eight, fixed seeds).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter (source)
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_cold
+     - Limit
+   * - Output power into 50 ohm, dBm (system)
+     - 11.62
+     - 10.70
+     - 10.41
+     - 12.38
+     - at least 10
+   * - Output power of the core alone, dBm (core)
+     - 11.65
+     - 10.96
+     - 10.72
+     - 12.35
+     - at least 10
+   * - Output power at code 10000, dBm (model)
+     - MODEL_TT
+     - MODEL_SC
+     - MODEL_SH
+     - MODEL_FC
+     - within 1 dB of the core
+   * - Efficiency, % (system)
+     - 24.3
+     - 24.4
+     - 22.9
+     - 24.4
+     - at least 22
+   * - Power from VDDH and VMID, mW (system)
+     - 59.7
+     -
+     -
+     -
+     - at most 90 at tt
+   * - Code loaded by the trim (system)
+     - 16
+     - 12
+     - 11
+     - 18
+     -
+   * - Gate-edge skew at code 10000, ps (system)
+     - 2.6
+     - 10.1
+     - 10.3
+     - 6.1
+     - reported
+   * - Gate-edge skew after trim, ps (system)
+     - 1.91
+     - 1.67
+     - 3.80
+     - 3.07
+     - at most 5
+   * - Gate-edge skew after trim, worst of 8 mismatch samples, ps (system)
+     - 8.2
+     - 9.8
+     - 10.8
+     - 6.9
+     - at most 5, not met
+   * - Off-state attenuation, MODE 0, dB (system)
+     - 83.4
+     - 72.0
+     - 72.1
+     - 82.4
+     - at least 40
+   * - Off-state attenuation, MODE 1, dB (system)
+     - 104.2
+     - 105.8
+     - 101.0
+     - 106.1
+     - at least 40
+   * - Carrier cycles from EN to within 0.5 dB of final, MODE 0 / MODE 1 (system)
+     - 5 / 5
+     - 6 / 6
+     - 6 / 6
+     - 5 / 4
+     - at most 6
+   * - Start-up, rails at 90% to settled bias, ns (system)
+     - 15.0
+     - 16.3
+     - 16.7
+     - 13.8
+     - at most 50
+   * - Largest gate-source or gate-drain voltage, V (system)
+     - 1.427
+     - 1.306
+     - 1.293
+     - 1.397
+     - at most 1.32, not met at tt and fast_cold
+   * - Largest drain-source voltage above 1 mA, V (system)
+     - 2.12
+     - 1.92
+     - 1.89
+     - 2.05
+     - at most 1.32, out of reach
+
+Efficiency is the fundamental power in the load over the power drawn from VDDH and VMID, averaged over
+the same whole carrier cycles. A rail that returns power on average counts as zero.
+
+.. image:: img/output_tt.png
+   :alt: GN, GP, OUT and the load voltage over two nanoseconds after trim at tt
+
+.. image:: img/spectrum_tt.png
+   :alt: harmonics of the load power after trim at tt
+
+The two plots are from a `signoff sim` run of the system testbench at tt on 2026-12-20 (`make plots`),
+with the blocks from their schematics and the core extracted. At the load the second harmonic sits
+26 dB and the third 24 dB below the carrier (-14.3 and -12.8 dBm against 11.6 dBm), so your radio needs a
+harmonic filter ahead of the antenna to meet its spectral mask.
+
+Enable and mode timing
+----------------------
+
+EN is asynchronous to the carrier. The enable path retimes it on the low-side carrier, passes it to a
+latch in each gate domain and opens both gates in the same carrier cycle, so the output starts and
+stops on whole carrier cycles. When EN falls, a release-delayed copy of it (en_late, about 2 ns) keeps
+MN1 on in MODE 0 until the load tank is empty, then turns every output device off. In MODE 1 MN1 stays
+on and holds OUT at VSS. With the carrier stopped, high or low, en_late clears the enable path, so the
+output turns off about 2 ns after EN falls.
 
 .. list-table::
    :header-rows: 1
@@ -118,8 +279,8 @@ has stopped.
      - MN1
    * - 1
      - x
-     - RFIN high
-     - RFIN low
+     - on while RFIN is high
+     - on while RFIN is low
    * - 0
      - 0
      - off
@@ -129,78 +290,233 @@ has stopped.
      - off
      - on
 
+.. code-block:: text
+
+   RFIN  _|‾‾|__|‾‾|__|‾‾|__|‾‾|__|‾‾|__|‾‾|__|‾‾|__   ...   _|‾‾|__|‾‾|__|‾‾|__
+   EN    ____|‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾   ...   ‾‾‾‾‾|_____________
+   GP    ‾‾‾‾‾‾‾‾‾‾‾‾‾‾|__|‾‾|__|‾‾|__|‾‾|__|‾‾|__|   ...   ‾|__|‾‾‾‾‾‾‾‾‾‾‾‾‾
+   GN    ______________|‾‾|__|‾‾|__|‾‾|__|‾‾|__|‾‾|   ...   _|‾‾|__________ (MODE 0, after en_late)
+   OUT   ~~~~~~~~~~~~~~ starts on a whole cycle, within 0.5 dB in at most 6 cycles ~~~~ stops on a whole cycle
+
+The first GP edge follows EN by about 1.1 ns at tt (retiming, level shifters and latches), and the output is within 0.5 dB of its final amplitude at most six cycles after EN rises. In MODE 0 the
+first EN edge turns MN1 on at once, because the release-delayed EN lifts the mode term before the
+retimed EN arrives, so OUT is held at VSS for about two carrier cycles before the output starts. Note
+that at EN's fall both output devices can still conduct together for up to 239 ps at the slow corners
+(section Open items), so keep EN's changes to a few per packet.
+
+Power-up sequence
+-----------------
+
+1. Ramp VDDH and VMID together, in 100 ns or more, with EN low and RST_N low.
+2. Start the carrier once the rails are at 90%. The receivers, taps and level shifters reach their bias
+   within 17 ns at every corner.
+3. Start CLK and release RST_N. CODE is 10000.
+4. Restore the stored code: drive CODE_IN and pulse CODE_LOAD for one CLK cycle.
+5. Raise EN. The output starts within six carrier cycles.
+
 Trim procedure
 --------------
 
-The trim aligns the edges of the two gate drives, GN and GP, in production: pass A on rising edges and
-pass B on falling edges. Run it once for each
-part at its operating supply, and store the code.
+The trim aligns the edges of GN and GP. Pass A compares rising edges on pd_a and pass B compares falling
+edges on pd_b with the opposite decision sign, and the logic loads the rounded mean of the two pass
+codes. The mean cancels the detector offset and the taps' trip-point offsets to first order, and leaves
+half the GN and GP duty difference as skew. Run the trim once for each part at its operating supply.
 
-1. Power up VDDH and VMID, start the carrier and CLK, and raise EN.
+1. Power up as in section Power-up sequence, without restoring a code, and raise EN.
 2. Hold RST_N low for at least one CLK cycle, then release it. CODE is 10000.
-3. Wait at least 6 ns after EN rises, so the edge taps and the receivers reach their bias. The search
-   decides its first bit about 8 ns after TRIM_START.
-4. Raise TRIM_START. The logic runs two passes of five steps, three CLK cycles a step: the first pass
-   on detector pd_a (rising edges), the second on pd_b (falling edges) with the opposite decision sign. It then loads the rounded mean of
-   the two codes and sets TRIM_DONE, about 55 ns after TRIM_START at 600 MHz.
-5. Read CODE. If TRIM_RANGE is set, a pass ended at either end of the code range, so the part's skew lay
-   outside the trim range and the part fails the trim.
-6. Store CODE in the system's non-volatile memory. At each later power-up, restore it with CODE_IN and a
-   CODE_LOAD pulse of one CLK cycle instead of running the search.
+3. Wait at least 6 ns after EN rises, so the taps and receivers reach their bias.
+4. Raise TRIM_START. Keep CODE_LOAD low for the next two CLK cycles, because a load inside the start's
+   synchroniser is overridden by the search. The logic runs two passes of five steps, three CLK cycles a
+   step, and sets TRIM_DONE about 55 ns after TRIM_START at 600 MHz.
+5. Wait for TRIM_DONE, then read CODE and TRIM_RANGE. If TRIM_RANGE is set, a pass ended at either end
+   of the code range, so the part's skew lay outside the trim range and the part fails the trim.
+6. Store CODE in the system's non-volatile memory. At every later power-up, restore it with CODE_IN and
+   a CODE_LOAD pulse of one CLK cycle instead of running the search.
 
-Characteristics
----------------
+A CODE_LOAD during a search stops it. CODE then holds CODE_IN, TRIM_DONE stays low and TRIM_RANGE shows
+only the passes that had ended. A new TRIM_START after TRIM_DONE runs a new search from code 10000.
 
-The table gives the figures of the third full sign-off run of 2026-12-20 at tt (2.40 V, 27 C), nominal
-devices, with the drawn core extracted (system, mode and startup testbenches). The README lists every
-corner, the mismatch figures and the rows that are still open.
+.. image:: img/trim_tt.png
+   :alt: CODE stepping through both passes of the search and TRIM_DONE rising at tt
+
+The plot is from the system testbench run of `make plots` at tt. Pass A ends at 15 and pass B at 16,
+and the logic loads 16.
+
+The trim logic is synthesised on the kit's sg13g2 cells and routed with the stock OpenROAD flow (section
+Trim logic implementation).
+
+Trim logic implementation
+-------------------------
+
+FLOW_TEXT
+
+Drawn core
+----------
+
+The core cell holds the output stage, its two enable gates and the final drivers. MN1 and MN2 share
+their middle diffusion finger by finger, and so do MP3 and MP4. final_low sits beside the NMOS stack and
+final_high beside the PMOS stack, and GN and GP reach their stacks through Metal2 stubs of equal length.
+The high-domain PMOS share an n-well at VDDH, apart from the low-domain n-well at VMID. The core
+measures 7,368 um2, and DRC and LVS are clean (`signoff run signoff/yerlin_core.toml`).
+
+.. image:: img/core_layout.png
+   :alt: layout of the drawn core
 
 .. list-table::
    :header-rows: 1
 
-   * - Parameter
-     - Value at tt
-     - Limit
-   * - Output power at 2.4 GHz into 50 ohm
-     - 11.62 dBm
-     - at least 10 dBm
-   * - Efficiency, fundamental output over power from VDDH and VMID
-     - 24.3%
-     - at least 22%
-   * - Power from VDDH
-     - 59.7 mW
-     - at most 90 mW in total
-   * - Power returned into VMID, net
-     - 0.49 mW
-     -
-   * - Gate-edge skew at code 10000
-     - 2.6 ps
-     - reported
-   * - Gate-edge skew after trim (code 16, passes 15 and 16)
-     - 1.91 ps
-     - at most 5 ps
-   * - Off-state attenuation, MODE 0 / MODE 1
-     - 83.4 / 104.2 dB
-     - at least 40 dB
-   * - Cycles from EN to within 0.5 dB of final, from MODE 0 / MODE 1
-     - 5 / 5
-     - at most 6
-   * - Delay from EN to the first change of GN / GP, from MODE 0
-     - 0.58 / 1.11 ns
-     -
-   * - Start-up, rails at 90% to settled bias and full gate swing
-     - 15.0 ns
-     - at most 50 ns
-   * - Trim duration, TRIM_START to TRIM_DONE
-     - 54.0 ns
-     -
-   * - Largest gate-source or gate-drain voltage, system testbench
-     - 1.427 V
-     - at most 1.32 V, not met
-   * - Largest drain-source voltage above 1 mA (MP3 and MN2)
-     - 2.12 V
-     - at most 1.32 V, not met
+   * - Pin
+     - Layer
+     - Function
+   * - car_low, en_low, en_late, mode
+     - Metal1
+     - low-domain carrier, enable, release-delayed enable and MODE into gate_nor
+   * - car_high, en_high
+     - Metal1
+     - high-domain carrier and enable into gate_nand
+   * - gn, gp
+     - Metal2
+     - gate drives, for the taps
+   * - out
+     - TopMetal2
+     - drain node, to the bond pad
+   * - vddh, vss
+     - TopMetal1
+     - supply and ground of the stacks and drivers
+   * - vmid
+     - Metal3
+     - cascode gates and the boundary of the two driver domains
 
-Note that the rows the datasheet marks "not met", and the slow corners, are open items and are listed in ``signoff/pending``. The carrier at the first EN edge of MODE 0 turns MN1 on at
-once, because the release-delayed EN lifts the mode term before the retimed EN arrives, so OUT is pulled
-to VSS for about two carrier cycles before the output starts.
+Model
+-----
+
+The real-number model (``model/yerlin_model.sv``) describes the unit by its equations and runs in Icarus
+Verilog with the trim logic itself in the loop. Each RFIN edge reaches the gates after its path's
+delay, and the delay line moves the GN edges by its code-to-delay table for both edges. The gates ramp
+over their measured edge times, and each output stack then passes s i_full tanh(v / (ron i_full)),
+where s is its gate's overdrive from 0 to 1, into OUT's capacitance and the series load, solved on a
+0.5 ps step. The detectors decide on the gate edge times with their measured offsets. The enable path
+retimes EN on the low carrier, delays it by the level shifters and passes it through a latch in each
+domain.
+
+The model takes every figure from short block runs at the same corner, which its testbench makes
+itself (``model/characterise.py``): the stacks' on-resistance and full-voltage current and OUT's
+capacitance from the drawn core, the path delays and gate edges at code 10000, the delay line at all
+32 codes, the detector offsets, the enable path's delays and the power of the paths and of the core.
+It then runs the drawn core's testbench as its transistor reference. The table is from the CI run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_cold
+   * - Stack on-resistance, NMOS / PMOS side, ohm
+     - 3.39 / 6.93
+     - 3.56 / 8.01
+     - 4.49 / 9.30
+     - 2.85 / 4.85
+   * - Stack current with VDDH across it, NMOS / PMOS side, mA
+     - 101 / 64
+     - 74 / 46
+     - 68 / 43
+     - 140 / 99
+   * - OUT capacitance, 0 to VDDH, pF
+     - 1.36
+     - 1.30
+     - 1.34
+     - 1.39
+   * - Delay-line range, rising / falling edges, ps
+     - 51.5 / 50.0
+     - 65.4 / 49.7
+     - 65.9 / 48.3
+     - 36.1 / 36.3
+   * - Output power at code 10000, model, dBm
+     - MODEL_TT
+     - MODEL_SC
+     - MODEL_SH
+     - MODEL_FC
+   * - Output power, drawn core, extracted, dBm
+     - 11.65
+     - 10.96
+     - 10.72
+     - 12.35
+   * - Difference, dB (at most 1)
+     - ERROR_TT
+     - ERROR_SC
+     - ERROR_SH
+     - ERROR_FC
+
+To run the model yourself, compile it with the trim logic and its testbench, and give it a parameter
+file from a model testbench run (``model.params`` in the run's folder)::
+
+   iverilog -g2012 -o model.vvp rtl/trim_search.sv model/yerlin_model.sv model/measure.sv model/model_bench.sv
+   vvp -N model.vvp +params=model.params +code=16      # fixed code
+   vvp -N model.vvp +params=model.params +trim         # trim from reset, then measure
+
+It prints the output power, efficiency, power, skew and code as the system testbench does. The model
+leaves out supply ripple, device stress, mismatch and the junction leakage of the off state, so use
+the transistor figures for those.
+
+.. include:: model_records.rst
+
+.. image:: img/model_supply.png
+   :alt: output power and efficiency of the model over VDDH at tt
+
+.. image:: img/model_skew_code.png
+   :alt: skew between GN and GP over every code, model at tt
+
+Open items
+----------
+
+The rows below are not met. Each stands in ``signoff/pending`` with its reason, and doc/failures.rst
+records three attempts on each.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Best figure
+     - Limit
+   * - Skew after trim with mismatch (system, 8 samples)
+     - 6.9 to 10.8 ps worst sample
+     - at most 5 ps
+   * - Both output devices on at EN changes (mode testbench)
+     - 110 to 239 ps
+     - at most 100 ps
+   * - Gate-source or gate-drain voltage (system, mode, startup)
+     - 1.28 to 1.43 V
+     - at most 1.32 V
+   * - Gate-source or gate-drain voltage in the enable path (shifter testbench)
+     - 1.27 to 1.39 V
+     - at most 1.32 V
+   * - Drain-source voltage above 1 mA on MN2 and MP3 (system, mode, startup)
+     - 1.87 to 2.12 V, out of reach with the skew row kept
+     - at most 1.32 V
+   * - GN and GP duty difference at code 10000 (path testbench)
+     - 1.17 ps at tt, 1.36 ps at slow_hot
+     - at most 1 ps
+   * - Spread of the duty difference (path testbench, 8 samples at tt)
+     - 3.2 ps sigma
+     - at most 0.5 ps
+   * - Spread of the detector offset difference (detector testbench, 8 samples at tt)
+     - 12.6 ps at 3 sigma
+     - at most 1 ps
+   * - Delay-line step asymmetry with fast devices and slow passives (crossed corner, `make crossed`)
+     - 14.3%
+     - at most 10%
+   * - Delay-line falling-edge steps above code 26 at the slow corners (model testbench block runs)
+     - 0.2 ps and less, one of -0.06 ps
+     - equal steps on both edges
+   * - OUT capacitance (model testbench block runs)
+     - 1.30 to 1.39 pF
+     - 0.8 pF in the plan
+   * - GN rise time at tt (path run)
+     - 31.0 ps
+     - 20 to 30 ps in the plan
+
+Two of these matter most to you as an integrator. With mismatch the trim leaves up to 11 ps of skew on
+some parts, against 5 ps. The gate and drain stress rows are not met, so the lifetime of the devices
+over the stated supply range has not been shown.
