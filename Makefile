@@ -47,10 +47,9 @@ build/layout/core_extracted.spice: build/layout/core.gds layout/extract.py measu
 layout-image: build/layout/core.gds
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE) layout/snapshot.py $< doc/img/core_layout.png
 
-# Take the trim search through the stock flow, outside CI; its reports land in build/flow/reports
+# Take the trim search through the stock flow and time it, as the flow testbench does; its reports land in build/flow
 flow:
-	@mkdir -p build/flow
-	cd build/flow && $(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/config.mk NUM_CORES=2
+	$(PYTHON) -m measure.flow build/flow
 
 # Run each block's shortest testbench at the crossed corners, outside CI
 CROSSED := ss_high_supply,ff_low_supply_hot,ss_fast_passives,ff_slow_passives

@@ -25,6 +25,5 @@ export CTS_BUF_DISTANCE = 50
 export MAKE_TRACKS = $(PROJECT)/flow/tracks.tcl
 export FASTROUTE_TCL = $(PROJECT)/flow/fastroute.tcl
 
-# Fill with filler cells only
-# Fill is placed after detailed routing, where the router never checks a decap cell's metal.
+# Fill with filler cells only, because the decap cells break the kit's rule M1.b
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2

@@ -14,6 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 FLOW = ROOT / "flow"
 STAGE = Path("ihp-sg13g2") / "trim_search" / "base"
 ORFS_FOLDERS = ("logs", "objects", "reports", "results")
+OWN_REPORTS = ("flow.log", "checks.log", "final_drc.rpt", "timing_slow.log", "timing_fast.log")
 CORES = 2
 LIBERTY = {"slow": "sg13g2_stdcell_slow_1p08V_125C.lib", "fast": "sg13g2_stdcell_fast_1p32V_m40C.lib"}
 # OpenSTA gives 1e30 ns when no path is constrained
@@ -48,7 +49,7 @@ def count(text, what):
 
 
 def drc_violations(path):
-    """Violations in the detailed router's DRC report, which is empty when it found none."""
+    """Violations in a DRC report of the detailed router, which is empty when it found none."""
     violations = 0
     boxed = True
     for number, line in enumerate(read_text(path).splitlines(), 1):
@@ -117,20 +118,24 @@ def slacks(path):
     return found["setup"], found["hold"]
 
 
-def route_violations(drc_report, route_log, antenna_log):
-    """Violations after detailed routing: the router's report, checked against its log, and the antenna check."""
+def route_violations(drc_report, route_log, final_report, checks_log):
+    """Violations after detailed routing, antenna included.
+
+    The router's report must agree with its log. The check of the final layout sees the same wires and the
+    fill too, so the larger of the two counts stands.
+    """
     reported = drc_violations(drc_report)
     logged = router_violations(route_log)
     if reported != logged:
         raise MeasurementError(f"{drc_report} lists {reported} violations but {route_log} counts {logged}")
-    return reported + antenna_violations(antenna_log)
+    return max(reported, drc_violations(final_report)) + antenna_violations(checks_log)
 
 
 def figures(out):
     reports = out / "reports" / STAGE
     logs = out / "logs" / STAGE
     lines = [("route_violations", route_violations(reports / "5_route_drc.rpt", logs / "5_2_route.log",
-                                                   out / "antenna.log"))]
+                                                   out / "final_drc.rpt", out / "checks.log"))]
     for corner in LIBERTY:
         setup, hold = slacks(out / f"timing_{corner}.log")
         lines += [(f"setup_slack_{corner}_ns", setup), (f"hold_slack_{corner}_ns", hold)]
@@ -168,17 +173,20 @@ def flow(out):
     out.mkdir(parents=True, exist_ok=True)
     for folder in ORFS_FOLDERS:
         shutil.rmtree(out / folder, ignore_errors=True)
+    for report in OWN_REPORTS:
+        (out / report).unlink(missing_ok=True)
 
+    # Run the flow with a short TMPDIR, because yosys-abc can hang on a long one where TERM is unset
     progress(f"running the stock flow in {out}")
     run(["make", "-f", str(Path(flow_home) / "Makefile"), f"DESIGN_CONFIG={FLOW / 'config.mk'}",
-         f"NUM_CORES={CORES}"], out, out / "flow.log", FLOW_MINUTES)
+         f"NUM_CORES={CORES}"], out, out / "flow.log", FLOW_MINUTES, dict(os.environ, TMPDIR="/tmp"))
 
     results = out / "results" / STAGE
     env = dict(os.environ, FLOW_RESULTS=str(results))
     openroad = ["openroad", "-no_init", "-no_splash", "-threads", "1", "-exit"]
 
-    progress("checking antennas on the final layout")
-    run(openroad + [str(FLOW / "antenna.tcl")], out, out / "antenna.log", TOOL_MINUTES, env)
+    progress("checking antennas and spacing on the final layout")
+    run(openroad + [str(FLOW / "checks.tcl")], out, out / "checks.log", TOOL_MINUTES, env)
 
     for corner, liberty in LIBERTY.items():
         progress(f"timing the {corner} corner")
