@@ -503,6 +503,15 @@ Old TRIM_DONE after a load on the start edge
    checks of 2,883. The load branch now clears both flags when it meets a start, so a search stopped by a
    load never shows an earlier result, and the testbench reports no failure.
 
+Setup slack of -0.065 ns after the load fix
+   The flow testbench took the search with that fix through the stock flow and found -0.065 ns of setup
+   slack at the slow corner, on the path from the bit mask through the step decode and its buffered
+   fanout into the trial and code registers. The flow's own runs had shown that placement alone moves
+   this slack by about 0.04 ns. Each decision cycle is now decoded a cycle ahead into two registers,
+   and the second synchroniser stage takes the active pass's detector with its sign, so the decision
+   leaves a register. The steps keep their timing and the logic testbench reports no failure. The slow
+   corner now closes with 0.174 ns of setup slack (`signoff sim signoff/yerlin.toml flow`, 2026-12-20).
+
 Drain-source stress of the cascodes
 -----------------------------------
 

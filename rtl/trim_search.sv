@@ -17,20 +17,29 @@ module trim_search (
   localparam logic [4:0] CODE_MID = 5'b10000;
 
   // Synchronise detector outputs and start
-  logic [1:0] pd_a_sync, pd_b_sync, start_sync;
+  // The second stage of the detector synchronisers takes the active pass's detector with its sign, so
+  // the decision leaves a register and no select sits between it and CODE. pass_b changes three cycles
+  // before the first decision that reads it.
+  logic pd_a_first, pd_b_first, keep_bit;
+  logic [1:0] start_sync;
   logic start_seen;
+  logic pass_b;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      pd_a_sync  <= 2'b00;
-      pd_b_sync  <= 2'b00;
+      pd_a_first <= 1'b0;
+      pd_b_first <= 1'b0;
+      keep_bit   <= 1'b0;
       start_sync <= 2'b00;
       start_seen <= 1'b0;
     end else begin
-      pd_a_sync  <= {pd_a_sync[0], pd_a};
-      pd_b_sync  <= {pd_b_sync[0], pd_b};
+      pd_a_first <= pd_a;
+      pd_b_first <= pd_b;
       start_sync <= {start_sync[0], trim_start};
       start_seen <= start_sync[1];
+
+      // Pass A keeps a bit while GN still leads; pass B keeps it while GN does not yet lag
+      keep_bit   <= pass_b ? !pd_b_first : pd_a_first;
     end
   end
 
@@ -38,9 +47,10 @@ module trim_search (
 
   // Successive approximation over two passes
   // Each step takes three cycles, so the detector decision has crossed both synchroniser stages after
-  // the new code. The decision is the last signal to arrive: the state is one-hot and both candidate
-  // codes wait in registers, so only a few gates sit between the synchroniser and CODE.
-  logic idle, pass_a, pass_b;
+  // the new code. The decision is the last signal to arrive: the state is one-hot, each decision cycle
+  // is decoded a cycle ahead and both candidate codes wait in registers, so only a few gates sit between
+  // the synchroniser and CODE.
+  logic idle, pass_a;
   logic [2:0] phase;
   logic [4:0] trial;
   logic [4:0] bit_mask;
@@ -50,17 +60,30 @@ module trim_search (
   logic [4:0] code_a;
   logic [2:0] low_kept, low_dropped;
   logic [4:0] mean_kept, mean_dropped;
+  logic step_due, last_due;
 
-  // Pass A keeps a bit while GN still leads; pass B keeps it while GN does not yet lag.
-  wire keep_bit = pass_b ? !pd_b_sync[1] : pd_a_sync[1];
-  wire decide = phase[2];
-  wire last_bit = bit_mask[0];
-  wire step = decide && !last_bit;
+  wire step = step_due;
   wire [4:0] stepped = keep_bit ? next_kept : next_dropped;
 
   // A last decision lands on a code limit when the bits above it are all equal to it
   wire at_end = keep_bit ? upper_ones : upper_zero;
   wire [4:0] decided_last = {trial[4:1], keep_bit};
+
+  // Decode each decision a cycle ahead
+  // The phase and the mask are known a cycle before a decision, so its enables come straight from
+  // registers and not through the mask's fanout.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      step_due <= 1'b0;
+      last_due <= 1'b0;
+    end else if (code_load) begin
+      step_due <= 1'b0;
+      last_due <= 1'b0;
+    end else begin
+      step_due <= (pass_a || pass_b) && phase[1] && !bit_mask[0];
+      last_due <= (pass_a || pass_b) && phase[1] && bit_mask[0];
+    end
+  end
 
   // Prepare both candidates of the next step
   always_ff @(posedge clk or negedge rst_n) begin
@@ -127,7 +150,7 @@ module trim_search (
         code     <= stepped;
       end
 
-      if (decide && last_bit) begin
+      if (last_due) begin
         if (at_end) trim_range <= 1'b1;
         if (pass_a) begin
           // Keep pass A and restart from mid-code

@@ -27,7 +27,7 @@ module trim_search_cosim (
   initial passes = $fopen("trim_passes.txt", "w");
 
   always @(posedge in_bus[10]) begin
-    if (search.pass_b && search.decide && search.last_bit && !search.code_load) begin
+    if (search.pass_b && search.last_due && !search.code_load) begin
       $fdisplay(passes, "pass_a_code %0d", search.code_a);
       $fdisplay(passes, "pass_b_code %0d", search.decided_last);
       $fflush(passes);

@@ -60,7 +60,7 @@ module trim_test;
   int got_a, got_b;
 
   always @(negedge clk)
-    if (dut.search.decide && dut.search.last_bit) begin
+    if (dut.search.last_due) begin
       if (dut.search.pass_a) got_a = dut.search.decided_last;
       if (dut.search.pass_b) got_b = dut.search.decided_last;
     end
