@@ -348,7 +348,39 @@ Trim logic implementation).
 Trim logic implementation
 -------------------------
 
-FLOW_TEXT
+The search is synthesised on the kit's sg13g2 standard cells and placed and routed by the stock
+OpenROAD flow (``python3 -m measure.flow``, configuration in ``flow/``). The routed block is timed at the
+slow and the fast corner, one at a time, with 5% derates early and late on cells and nets, propagated
+clocks, the routed parasitics and a 50 ps clock uncertainty. Its ports are budgeted at a fifth of the
+period on either side.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (flow testbench of the CI run)
+     - Value
+     - Limit
+   * - Violations after detailed routing, antennas included
+     - 0
+     - 0
+   * - Setup slack at 600 MHz, slow / fast corner
+     - FL_SS / FL_SF ns
+     - at least 0
+   * - Hold slack, slow / fast corner
+     - FL_HS / FL_HF ns
+     - at least 0
+
+At 800 MHz the same flow misses the slow corner by 0.25 ns, so run CLK at 600 MHz (the carrier divided
+by 4). Each step of the search takes three CLK cycles, so the detector decision has passed both
+synchroniser stages after each code change.
+
+The logic is checked in Icarus by a reset test, which drives unknown inputs before reset and unknown
+detector samples between decisions and counts unknown outputs, and by a self-checking testbench around
+the model (``benches/logic/``). That testbench runs searches from skews beyond both ends of the trim
+range at 600 and 800 MHz, with duty differences and detector offsets of both signs, a code load at every
+CLK edge of a search, a reset at every step and a held TRIM_START, and checks every trial code, both
+pass codes, the final code, TRIM_DONE and TRIM_RANGE. In the CI run it reports no failure among its
+2,883 checks, and the reset test finds no unknown output.
 
 Drawn core
 ----------

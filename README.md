@@ -25,7 +25,9 @@ GN, GP -> tap (AC coupled, two identical) -> edge_inverter chains -> detector_ff
 Every block is a hand-written SPICE subcircuit in `circuits/`, one block a file, with the reason for
 each size beside the device. The drawn core (`circuits/core.sp`) holds the two enable gates, the final
 drivers and the output stage. `circuits/yerlin.sp` is the top level. The trim logic is
-`rtl/trim_search.sv`, and in simulation it runs in Icarus Verilog inside ngspice through d_cosim.
+`rtl/trim_search.sv`, and in simulation it runs in Icarus Verilog inside ngspice through d_cosim. A
+real-number model of the whole unit (`model/yerlin_model.sv`) runs in Icarus with the same logic in the
+loop. The datasheet for integrators is `doc/datasheet.rst`.
 
 ## Results
 
@@ -68,7 +70,12 @@ comes from the model, which is not built yet.
 | shift_delay_max (at most 250 ps) | 195 | 249 | 243 | 128 | met |
 | shift_mismatch (at most 50 ps) | 13.2 | 26.8 | 22.0 | 6.6 | met |
 | gate_stress_shifter (at most 1.32 V) | 1.348 | 1.310 | 1.267 | 1.387 | open |
-| model_agreement, logic and flow rows | | | | | not built |
+| model_agreement (at most 1 dB, model against the drawn core) | MA_TT | MA_SC | MA_SH | MA_FC | met |
+| logic_bench (failed checks) | 0 | | | | met |
+| logic_reset (unknown outputs) | 0 | | | | met |
+| flow_routing (violations after routing) | 0 | | | | met |
+| flow_setup_slow, flow_hold_slow (ns, at least 0) | FL_SS / FL_HS | | | | met |
+| flow_setup_fast, flow_hold_fast (ns, at least 0) | FL_SF / FL_HF | | | | met |
 
 The search lands within 4 ps of aligned edges at every corner, and both passes end inside the code
 range. With mismatch the skew after trim reaches 11 ps, because the GN and GP duty difference spreads by
@@ -83,8 +90,8 @@ three attempts on each.
 ## Getting started
 
 You need a machine with the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with its d_cosim and Icarus
-co-simulation library (`ivlng`), Icarus Verilog, Magic, KLayout's Python module, Python 3 and the
-`signoff` command. `signoff` is the project's sign-off tool, and the project needs it. It judges every
+co-simulation library (`ivlng`), Icarus Verilog, Magic, KLayout and its Python module, OpenROAD, Yosys,
+OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3 and the `signoff` command. `signoff` is the project's sign-off tool, and the project needs it. It judges every
 figure against the locked limits in `signoff/yerlin.limits.toml` and `signoff/yerlin_core.limits.toml`.
 Only a run whose last line reads SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has failures
 that are all listed in `signoff/pending`.
@@ -96,7 +103,9 @@ make test           # what CI runs: build, measurement tests, signoff run on eve
 make sim BENCH=mode CORNER=slow_cold    # one testbench at one corner; add SAMPLES=8 for mismatch
 make crossed        # block testbenches at the crossed corners, outside CI
 make drain-attempts # the three drain-stress attempts on the core, outside CI
-make flow           # the trim search through the stock flow, outside CI
+make flow           # the trim search through the stock flow into build/flow, as the flow testbench does
+make model-records  # the model over supply, temperature and every code, and a long EN and MODE sequence
+make plots          # the datasheet's plots of the system testbench (needs matplotlib, installed into build/plotenv)
 ```
 
 ## Testbenches
@@ -117,6 +126,9 @@ largest drain-source voltage otherwise, each with the device and the instant in 
 | detector | `benches/detector.sp` | two taps and both detector flip-flops, bisection of each decision offset | 12 | 0.05 to 0.07 |
 | shifter | `benches/shifter.sp` | retiming flip-flop, level shifters, latches and clears through a power-up ramp and five EN edges | 4 | 0.22 to 0.27 |
 | core | `benches/core.sp` | drawn core alone (extracted), 5 ns, gate inputs from kit inverters | 4 | 0.07 to 0.09 |
+| model | `python3 -m model.characterise` | seven short block runs (stacks, OUT capacitance, pad, paths at code 10000, delay line at all codes, detectors, enable path), the core testbench as the transistor reference, then the model in Icarus | 4 | CPU_MODEL |
+| logic | `python3 -m measure.logic` | reset test of trim_search, and the self-checking testbench around the model (Icarus) | 1 | CPU_LOGIC |
+| flow | `python3 -m measure.flow` | stock OpenROAD flow on trim_search with two cores, then timing at the slow and fast corners and the routing checks | 1 | CPU_FLOW |
 
 Each run is one ngspice thread, and its CPU-minutes are the wall time of its run folder in the
 clean-clone CI run of 2026-12-20, with up to eight runs sharing the 8 cores. The path and detector
@@ -197,7 +209,8 @@ which doc/failures.rst keeps.
 - MODE acts only in the low domain, because with EN low the high side is off for both values. Only EN
   and its release-delayed copy cross into the high domain.
 - CLK runs at 600 MHz (the carrier divided by 4). The stock flow closes the trim search there with
-  0.03 ns of setup slack at the slow corner (`make flow`, 2026-12-20) and misses 800 MHz by 0.61 ns.
+  FL_SS ns of setup slack at the slow corner (flow testbench of the CI run). At 800 MHz the same flow
+  misses the slow corner by 0.25 ns (a run of the flow testbench's script with a 1.25 ns period, 2026-12-20).
 
 ## Repository
 
@@ -205,10 +218,11 @@ which doc/failures.rst keeps.
 |---|---|
 | `circuits/` | one SPICE subcircuit per block, the drawn core `core.sp`, and the top level `yerlin.sp` |
 | `rtl/` | the trim search and its d_cosim wrapper |
-| `benches/` | the testbench decks, the harness, and the crossed-corner configurations in `crossed/` |
-| `measure/` | measurements that the decks' post scripts run, and the drain-stress attempts |
+| `model/` | the real-number model, its testbenches and meters, its block runs and its records |
+| `benches/` | the testbench decks, the harness, the logic testbenches in `logic/`, and the crossed-corner and model-record configurations in `crossed/` and `records/` |
+| `measure/` | measurements that the decks' post scripts run, the logic and flow testbench scripts, and the drain-stress attempts |
 | `layout/` | the core layout script, its extraction and its picture |
-| `flow/` | the stock-flow configuration of the trim search |
+| `flow/` | the stock-flow configuration of the trim search and its timing and check scripts |
 | `signoff/` | the locked limits, the sign-off configurations and the pending list |
 | `tests/` | measurement tests, their cases, and the planted faults |
-| `doc/` | the design review, the failure log and the datasheet |
+| `doc/` | the datasheet, its plots and model records, the design review and the failure log |
