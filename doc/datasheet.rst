@@ -290,19 +290,24 @@ output turns off about 2 ns after EN falls.
      - off
      - on
 
+The diagram shows the order of events in MODE 0, not to scale. GN and GP run in phase once both
+latches have passed EN: MN1 conducts while GN is high and MP4 while GP is low.
+
 .. code-block:: text
 
-   RFIN  _|‾‾|__|‾‾|__|‾‾|__|‾‾|__|‾‾|__|‾‾|__|‾‾|__   ...   _|‾‾|__|‾‾|__|‾‾|__
-   EN    ____|‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾   ...   ‾‾‾‾‾|_____________
-   GP    ‾‾‾‾‾‾‾‾‾‾‾‾‾‾|__|‾‾|__|‾‾|__|‾‾|__|‾‾|__|   ...   ‾|__|‾‾‾‾‾‾‾‾‾‾‾‾‾
-   GN    ______________|‾‾|__|‾‾|__|‾‾|__|‾‾|__|‾‾|   ...   _|‾‾|__________ (MODE 0, after en_late)
-   OUT   ~~~~~~~~~~~~~~ starts on a whole cycle, within 0.5 dB in at most 6 cycles ~~~~ stops on a whole cycle
+   RFIN  __‾‾__‾‾__‾‾__‾‾__‾‾__‾‾__‾‾__‾‾   ...   __‾‾__‾‾__‾‾__‾‾__‾‾__‾‾__‾‾__
+   EN    ____‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾   ...   ‾‾‾‾__________________________
+   GP    ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾__‾‾__‾‾__‾‾__‾‾   ...   __‾‾__‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
+   GN    ______‾‾‾‾‾‾‾‾‾‾__‾‾__‾‾__‾‾__‾‾   ...   __‾‾__‾‾‾‾‾‾‾‾‾‾‾‾‾‾__________
+                ^ en_late  ^ latches pass EN               ^ latches clear  ^ en_late falls
 
-The first GP edge follows EN by about 1.1 ns at tt (retiming, level shifters and latches), and the output is within 0.5 dB of its final amplitude at most six cycles after EN rises. In MODE 0 the
-first EN edge turns MN1 on at once, because the release-delayed EN lifts the mode term before the
-retimed EN arrives, so OUT is held at VSS for about two carrier cycles before the output starts. Note
-that at EN's fall both output devices can still conduct together for up to 239 ps at the slow corners
-(section Open items), so keep EN's changes to a few per packet.
+The first GP edge follows EN by about 1.1 ns at tt (retiming, level shifters and latches), and the
+output is within 0.5 dB of its final amplitude at most six carrier cycles after EN rises. In MODE 0 the
+rising EN turns MN1 on at once, because the release-delayed EN lifts the mode term before the retimed
+EN reaches the latches, so OUT is held at VSS for about two carrier cycles before the output starts.
+After EN falls, MN1 stays on until en_late falls and the tank is empty. In MODE 1 GN stays high
+throughout EN's low time. Note that when EN changes, both output devices can conduct together for up
+to 239 ps at the slow corners (section Open items).
 
 Power-up sequence
 -----------------
