@@ -27,12 +27,15 @@ CHARGE_SETTLED = 0.01
 SIMULATION_SECONDS = 900
 MODEL_SECONDS = 600
 
+ENABLE_PARAMETERS = (["shift_low_ps", "shift_high_ps"]
+                     + [f"latch_{side}_{kind}_{edge}_ps" for side in ("low", "high") for kind in ("open", "d")
+                        for edge in ("rise", "fall")]
+                     + ["clear_low_ps", "clear_high_ps", "enable_to_gn_ps", "enable_to_gp_ps", "release_delay_ps"])
 PARAMETERS = (["vddh_v", "vmid_v", "temp_c", "ron_n_ohm", "ron_p_ohm", "i_full_n_ma", "i_full_p_ma", "cout_pf",
                "pad_pf", "gn_rise_delay_ps", "gn_fall_delay_ps", "gp_rise_delay_ps", "gp_fall_delay_ps",
                "gn_rise_time_ps", "gn_fall_time_ps", "gp_rise_time_ps", "gp_fall_time_ps", "car_to_gn_ps"]
               + [f"line_{edge}_{code:02d}_ps" for edge in ("rise", "fall") for code in range(decks.LINE_CODES)]
-              + ["pd_a_offset_ps", "pd_b_offset_ps", "p_paths_mw", "p_core_open_mw",
-                 "shift_low_ps", "shift_high_ps", "release_delay_ps"])
+              + ["pd_a_offset_ps", "pd_b_offset_ps", "p_paths_mw", "p_core_open_mw"] + ENABLE_PARAMETERS)
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 LOG_ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|interrupted due to error|"
@@ -228,22 +231,77 @@ def charge_capacitance(waves, node, source, vdd):
     return charge / vdd
 
 
+def latch_delays(time, d_n, q, carrier, level, stop):
+    """Open-to-Q and D-to-Q delays of an enable latch, for each output edge before stop.
+
+    d_n, q and carrier are the node voltages, all crossing at level. The latch inverts d_n and is open while
+    its carrier is low. An output edge whose input changed before the carrier fell is timed from the carrier's
+    falling edge, one whose input changed while the latch was open from the input edge. Each of the four kinds
+    must occur, with no closing edge between its cause and the output edge, and repeated ones are averaged.
+    """
+    openings = crossings(time, carrier, level, -1)
+    closings = crossings(time, carrier, level, 1)
+    delays = {key: [] for key in ("open_rise", "open_fall", "d_rise", "d_fall")}
+    for direction, edge in ((1, "rise"), (-1, "fall")):
+        for moment in crossings(time, q, level, direction):
+            if moment > stop:
+                continue
+            inputs = crossings(time, d_n, level, -direction)
+            inputs, opened = inputs[inputs < moment], openings[openings < moment]
+            if inputs.size == 0 or opened.size == 0:
+                raise MeasurementError(f"the latch output {edge} at {moment * 1e9:.3f} ns has no input edge or "
+                                       "opening before it")
+            cause, opening = float(inputs[-1]), float(opened[-1])
+            if np.any((closings > max(cause, opening)) & (closings < moment)):
+                raise MeasurementError(f"the latch output {edge} at {moment * 1e9:.3f} ns comes after a closing edge")
+            kind, start = ("open", opening) if cause < opening else ("d", cause)
+            delays[f"{kind}_{edge}"].append((moment - start) * 1e12)
+    missing = [key for key, values in delays.items() if not values]
+    if missing:
+        raise MeasurementError(f"the latch output shows no {', '.join(missing)} edge")
+    return {key: float(np.mean(values)) for key, values in delays.items()}
+
+
 def enable_figures(waves, vdd, vmid):
-    """Retiming edge to each shifter output, over both retimed edges, and the release delay."""
+    """Shifter, latch, clear and gate enable delays, and the release delay, from the enable run."""
     time = waves["time"]
-    delays = retimed_delays(time, (vector(waves, "car_low"), vmid / 2), (vector(waves, "en_r"), vmid / 2),
-                            [(vector(waves, "en_h_n"), (vdd + vmid) / 2), (vector(waves, "en_l_n"), vmid / 2)])
-    if delays.shape[0] != 2:
-        raise MeasurementError(f"the retimed enable changes {delays.shape[0]} times, not once each way")
+    low, high = vmid / 2, (vdd + vmid) / 2
+    late = crossings(time, vector(waves, "en_late"), low, -1)
+    if late.size != 1:
+        raise MeasurementError(f"en_late falls {late.size} times, not once")
+    clear = float(late[0])
+
+    # Time the shifters from each retiming clock edge before the clear, rising edges first
+    delays = retimed_delays(time, (vector(waves, "retime_clock"), low), (vector(waves, "en_r"), low),
+                            [(vector(waves, "en_h_n"), high), (vector(waves, "en_l_n"), low)], stop=clear)
+    rises, falls = decks.ENABLE_RETIMED_RISES, decks.ENABLE_RETIMED_FALLS
+    if delays.shape[0] != rises + falls:
+        raise MeasurementError(f"the retimed enable changes {delays.shape[0]} times, not {rises + falls}")
     result = {"shift_high_ps": float(np.mean(delays[:, 0])) * 1e12,
               "shift_low_ps": float(np.mean(delays[:, 1])) * 1e12,
-              "shift_high_rise_ps": float(delays[0, 0]) * 1e12, "shift_high_fall_ps": float(delays[1, 0]) * 1e12,
-              "shift_low_rise_ps": float(delays[0, 1]) * 1e12, "shift_low_fall_ps": float(delays[1, 1]) * 1e12}
-    fall = crossings(time, vector(waves, "en"), vmid / 2, -1)
-    if fall.size != 1:
-        raise MeasurementError(f"EN falls {fall.size} times, not once")
-    late = follow(waves, float(fall[0]), [("en_late", vmid / 2, -1)])
-    result["release_delay_ps"] = (late[0] - float(fall[0])) * 1e12
+              "shift_high_rise_ps": float(np.mean(delays[:rises, 0])) * 1e12,
+              "shift_high_fall_ps": float(np.mean(delays[rises:, 0])) * 1e12,
+              "shift_low_rise_ps": float(np.mean(delays[:rises, 1])) * 1e12,
+              "shift_low_fall_ps": float(np.mean(delays[rises:, 1])) * 1e12}
+
+    # Time each latch, then its clear and its gate's answer with the carriers stopped high
+    for side, gate, level in (("low", "gn", low), ("high", "gp", high)):
+        q = vector(waves, f"en_{side[0]}q")
+        for key, value in latch_delays(time, vector(waves, f"en_{side[0]}_n"), q, vector(waves, f"car_{side}"),
+                                       level, clear).items():
+            result[f"latch_{side}_{key}_ps"] = value
+        if np.interp(clear, time, q) < level:
+            raise MeasurementError(f"en_{side[0]}q is already low when en_late falls")
+        cleared, answer = follow(waves, clear, [(f"en_{side[0]}q", level, -1), (gate, level, 1)])
+        result[f"clear_{side}_ps"] = (cleared - clear) * 1e12
+        result[f"enable_to_{gate}_ps"] = (answer - cleared) * 1e12
+
+    # Release delay from the last EN fall
+    en_falls = crossings(time, vector(waves, "en"), low, -1)
+    en_falls = en_falls[en_falls < clear]
+    if en_falls.size == 0:
+        raise MeasurementError("EN never falls before en_late")
+    result["release_delay_ps"] = (clear - float(en_falls[-1])) * 1e12
     return result
 
 
@@ -365,7 +423,7 @@ def characterise(folder, header, netlist, vdd, vmid, temp):
     # Time the enable path
     simulate(folder, "enable", decks.enable(header, netlist, ROOT))
     result = enable_figures(waveforms(folder, "enable"), vdd, vmid)
-    for name in ("shift_low_ps", "shift_high_ps", "release_delay_ps"):
+    for name in ENABLE_PARAMETERS:
         values[name] = result.pop(name)
     reported.update(result)
     return values, reported

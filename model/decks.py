@@ -11,6 +11,20 @@ LINE_LEAD_CYCLES = 2
 LINE_CODE_LEAD_PS = 300.0
 CODE_EDGE_PS = 30.0
 
+# Enable run, times in ns: EN rises and falls in turn, the retiming clock rises for 0.2 ns at each
+# CLOCK time and for good at the last, and the latch carriers fall and rise in turn from high
+ENABLE_EN_NS = (0.3, 1.8, 2.9, 4.2, 5.4, 6.7)
+ENABLE_CLOCK_NS = (0.9, 2.1, 3.2, 4.5, 5.7, 6.4)
+ENABLE_LATCH_NS = (1.5, 4.1, 5.1, 6.6)
+# The last fall meets the clock held high, so it is not retimed
+ENABLE_RETIMED_RISES = 3
+ENABLE_RETIMED_FALLS = 2
+# en_late falls up to 3.2 ns after the last EN fall at the slow corners, and the clears and the gates
+# take up to 1.3 ns more
+ENABLE_STOP_NS = 11.5
+ENABLE_EDGE_NS = 0.025
+CLOCK_HIGH_NS = 0.2
+
 CARRIER = ("vcarrier carrier 0 pwl(0 {vmid/2} 0.1n {vmid/2} 0.13n {vmid} 0.30833n {vmid} 0.33833n 0\n"
            "+ 0.51667n 0 0.54667n {vmid} 0.725n {vmid} 0.755n 0 0.93333n 0) r=0.51667n\n")
 
@@ -230,29 +244,53 @@ def core_open(header, netlist, root):
                             ("write core.raw", "write core_open.raw")))
 
 
+def levels(changes, first, second):
+    """PWL points of a wave that starts at first and moves to the other level at each change (ns)."""
+    points = [f"0 {first}"]
+    level, other = first, second
+    for change in changes:
+        points += [f"{change:g}n {level}", f"{change + ENABLE_EDGE_NS:g}n {other}"]
+        level, other = other, level
+    return " ".join(points)
+
+
+def clock_changes(rises=ENABLE_CLOCK_NS):
+    """Rising and falling edges of the retiming clock, high for CLOCK_HIGH_NS and for good from the last rise."""
+    changes = []
+    for rise in rises[:-1]:
+        changes += [rise, rise + CLOCK_HIGH_NS]
+    return changes + [rises[-1]]
+
+
 def enable(header, netlist, root):
-    """Enable path on steady rails: EN rises and falls once in mid-cycle."""
-    return head("enable path delays", header, netlist, root) + """\
+    """Enable path into the drawn core on steady rails, each clock and carrier a few edges from PWL sources."""
+    return head("enable path delays", header, netlist, root) + f"""\
 * Rails and the bench drivers'
-vvddh vddh 0 {vdd}
-vvmid vmid 0 {vmid}
-vdrive drive 0 {vmid}
+vvddh vddh 0 {{vdd}}
+vvmid vmid 0 {{vmid}}
+vdrive drive 0 {{vmid}}
 
-* Carriers from 0.1 ns, in phase in both domains
-vcarrier carrier 0 pulse(0 {vmid} 0.1n 25p 25p 183.33p 416.67p)
-bcar_high car_high_src 0 v = v(carrier) + {vmid}
-xdrive_low carrier car_low drive 0 bench_drive
-xdrive_high car_high_src car_high vddh vmid bench_drive
-
-* EN rises with a rising carrier edge, and falls half a cycle after one
-* The rising edge meets a retiming flip-flop still cleared by en_late, so the next carrier edge takes it,
-* with en_late released well before that edge at every corner.
-ven en_level 0 pwl(0 0 0.93333n 0 0.96333n {vmid} 2.39n {vmid} 2.42n 0)
+* EN and the retiming clock
+* EN rises and falls three times. Each change leads the clock edge that takes it by at least 0.3 ns, and
+* EN stays low for at most 1.3 ns, less than the release delay, so en_late falls once, after the last fall, with
+* the clock held high.
+ven en_level 0 pwl({levels(ENABLE_EN_NS, 0, "{vmid}")})
 xdrive_en en_level en drive 0 bench_drive
+vclock clock_src 0 pwl({levels(clock_changes(), 0, "{vmid}")})
+xdrive_clock clock_src retime_clock drive 0 bench_drive
+
+* Latch and gate carriers, in phase in both domains
+* They open after the first retimed edge has reached the latches, stay open for the next two, close before
+* the fourth and open after it, and close for good before EN falls for the last time. Each latch thus
+* takes each edge of EN from its opening edge and from its input.
+vlatch latch_src 0 pwl({levels(ENABLE_LATCH_NS, "{vmid}", 0)})
+bcar_high car_high_src 0 v = v(latch_src) + {{vmid}}
+xdrive_low latch_src car_low drive 0 bench_drive
+xdrive_high car_high_src car_high vddh vmid bench_drive
 
 * Enable path as placed at the top level
 xrelease en en_late vmid 0 release_delay
-xretime en car_low en_late en_r vmid 0 en_retime
+xretime en retime_clock en_late en_r vmid 0 en_retime
 xshift_high en_r en_h_n vddh vmid 0 level_shift_high
 xshift_low en_r en_l_n vmid 0 level_shift_low
 xshift_clear en_late late_h_n vddh vmid 0 level_shift_high
@@ -261,9 +299,15 @@ xclear_low late_l_n clear_low vmid 0 clear_delay
 xlatch_low en_l_n car_low clear_low en_lq vmid 0 0 enable_latch
 xlatch_high en_h_n car_high late_h_n en_hq vddh vmid 0 enable_latch
 
+* Drawn core in MODE 1, the latches' load, with the pad alone at OUT
+xcore car_low en_lq en_late vmid car_high en_hq gn gp out vddh vmid 0 core
+xpad out bondpad
+xcpad out 0 cparasitic c=100f
+
 .option method=trap
-.tran 5p 6.5n
-.save v(en) v(en_late) v(car_low) v(en_r) v(en_h_n) v(en_l_n) v(en_lq) v(en_hq)
+.tran 5p {ENABLE_STOP_NS:g}n
+.save v(en) v(en_late) v(retime_clock) v(car_low) v(car_high) v(en_r) v(en_h_n) v(en_l_n) v(en_lq) v(en_hq)
++ v(gn) v(gp)
 
 .control
 set filetype=binary

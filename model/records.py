@@ -117,7 +117,7 @@ def write_rst(path, supply, codes, sequence, trim, supply_dir):
         f"at random and the carrier stopped before every other EN fall. It found {sequence['wrong_states']:.0f} "
         f"static states that break the logic table, {sequence['late_settles']:.0f} enables that took more than six "
         f"cycles to settle within 0.5 dB (longest {sequence['settle_cycles_max']:.0f} cycles), and at most "
-        f"{sequence['both_on_ps_max']:.0f} ps with both output sides half on.",
+        f"{sequence['both_on_ps_max']:.0f} ps with both output stacks over 10 mA.",
         "",
     ]
     path.write_text("\n".join(lines))

@@ -25,11 +25,13 @@ module sequence_bench;
     forever #(CLOCK_PS / 2) clk = !clk;
   end
 
-  // Longest time with both output sides half on, over one enable
+  // Longest time with both stacks over 10 mA, as the mode testbench takes MN1 and MP4
+  // VDDH feeds the pull-up stack alone, so its current is the pull-up stack's.
+  localparam real BOTH_ON_AMPS = 10.0e-3;
   real both_on_ps = 0.0, both_on_run = 0.0;
 
   always #(STEP_PS) begin
-    if (dut.overdrive(dut.gate_n) > 0.5 && dut.overdrive(dut.gate_p) > 0.5) both_on_run = both_on_run + STEP_PS;
+    if (dut.i_stack_n > BOTH_ON_AMPS && dut.i_vddh > BOTH_ON_AMPS) both_on_run = both_on_run + STEP_PS;
     else both_on_run = 0.0;
     if (both_on_run > both_on_ps) both_on_ps = both_on_run;
   end
@@ -48,6 +50,7 @@ module sequence_bench;
     string params;
     int seed, events, wrong_states, late_settles, settle, worst_settle;
     real peaks[0:15], worst_both_on, wait_ps, final_peak;
+    bit stopped;
 
     if (!$value$plusargs("params=%s", params)) $fatal(1, "sequence_bench: give +params=FILE");
     if (!$value$plusargs("events=%d", events)) events = 40;
@@ -65,6 +68,7 @@ module sequence_bench;
       mode = $unsigned($random(seed)) % 2;
       wait_ps = 2000.0 + ($unsigned($random(seed)) % 1000) * PERIOD_PS / 1000.0;
       #(wait_ps);
+      if (both_on_ps > worst_both_on) worst_both_on = both_on_ps;
       both_on_ps = 0.0;
       en = 1'b1;
 
@@ -76,16 +80,18 @@ module sequence_bench;
         if (peaks[i] < final_peak * 0.944 || peaks[i] > final_peak * 1.059) settle = i + 1;
       if (settle > 6) late_settles = late_settles + 1;
       if (settle > worst_settle) worst_settle = settle;
-      if (both_on_ps > worst_both_on) worst_both_on = both_on_ps;
 
       // Drop EN at a random phase, stopping the carrier high or low in every other case
       #(($unsigned($random(seed)) % 1000) * PERIOD_PS / 1000.0);
-      if (event_index % 2 == 1) begin
+      stopped = event_index % 2 == 1;
+      if (stopped) begin
         @(rfin);
         carrier_on = 1'b0;
       end
       en = 1'b0;
       #(dut.release_delay_ps + 1500.0);
+      $display("sequence_bench: event %0d, MODE %0d, carrier %s: both stacks on for at most %.0f ps", event_index,
+               mode, stopped ? (rfin ? "stopped high" : "stopped low") : "running", both_on_ps);
 
       // Check the static state against the logic table
       if (mode ? !(dut.gn && dut.gp) : !(!dut.gn && dut.gp)) begin
@@ -96,6 +102,7 @@ module sequence_bench;
       carrier_on = 1'b1;
     end
 
+    if (both_on_ps > worst_both_on) worst_both_on = both_on_ps;
     $display("events = %0d", events);
     $display("wrong_states = %0d", wrong_states);
     $display("late_settles = %0d", late_settles);

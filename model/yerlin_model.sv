@@ -42,6 +42,13 @@ module yerlin_model (
   real pd_a_offset_ps, pd_b_offset_ps;
   real p_paths_mw, p_core_open_mw;
   real shift_low_ps, shift_high_ps, release_delay_ps;
+  real latch_low_open_rise_ps, latch_low_open_fall_ps, latch_low_d_rise_ps, latch_low_d_fall_ps;
+  real latch_high_open_rise_ps, latch_high_open_fall_ps, latch_high_d_rise_ps, latch_high_d_fall_ps;
+  real clear_low_ps, clear_high_ps, enable_to_gn_ps, enable_to_gp_ps;
+
+  // Enable delays derived from them
+  real input_low_rise_ps, input_low_fall_ps, input_high_rise_ps, input_high_fall_ps;
+  real hold_clear_low_ps, hold_clear_high_ps, enable_lag_gn_ps, enable_lag_gp_ps;
 
   // Settings that a testbench may change after load
   real gp_shift_ps = 0.0;
@@ -61,6 +68,12 @@ module yerlin_model (
       end
     $fatal(1, "model: the parameter file lacks %s", key);
     return 0.0;
+  endfunction
+
+  // Difference of two delays, which must not be negative to be scheduled
+  function automatic real lag(input real later, input real earlier, input string key);
+    if (later < earlier) $fatal(1, "model: %s is shorter than the step it contains", key);
+    return later - earlier;
   endfunction
 
   // Read the parameter file
@@ -108,6 +121,18 @@ module yerlin_model (
     shift_low_ps = figure("shift_low_ps");
     shift_high_ps = figure("shift_high_ps");
     release_delay_ps = figure("release_delay_ps");
+    latch_low_open_rise_ps = figure("latch_low_open_rise_ps");
+    latch_low_open_fall_ps = figure("latch_low_open_fall_ps");
+    latch_low_d_rise_ps = figure("latch_low_d_rise_ps");
+    latch_low_d_fall_ps = figure("latch_low_d_fall_ps");
+    latch_high_open_rise_ps = figure("latch_high_open_rise_ps");
+    latch_high_open_fall_ps = figure("latch_high_open_fall_ps");
+    latch_high_d_rise_ps = figure("latch_high_d_rise_ps");
+    latch_high_d_fall_ps = figure("latch_high_d_fall_ps");
+    clear_low_ps = figure("clear_low_ps");
+    clear_high_ps = figure("clear_high_ps");
+    enable_to_gn_ps = figure("enable_to_gn_ps");
+    enable_to_gp_ps = figure("enable_to_gp_ps");
     foreach (line_rise_ps[i]) begin
       line_rise_ps[i] = figure($sformatf("line_rise_%02d_ps", i));
       line_fall_ps[i] = figure($sformatf("line_fall_%02d_ps", i));
@@ -115,6 +140,16 @@ module yerlin_model (
 
     foreach (keys[i])
       if (!taken[i]) $fatal(1, "model: unknown parameter %s", keys[i]);
+
+    // Split the latch and gate delays into the model's steps
+    input_low_rise_ps = lag(latch_low_d_rise_ps, latch_low_open_rise_ps, "latch_low_d_rise_ps");
+    input_low_fall_ps = lag(latch_low_d_fall_ps, latch_low_open_fall_ps, "latch_low_d_fall_ps");
+    input_high_rise_ps = lag(latch_high_d_rise_ps, latch_high_open_rise_ps, "latch_high_d_rise_ps");
+    input_high_fall_ps = lag(latch_high_d_fall_ps, latch_high_open_fall_ps, "latch_high_d_fall_ps");
+    hold_clear_low_ps = lag(clear_low_ps, latch_low_open_fall_ps, "clear_low_ps");
+    hold_clear_high_ps = lag(clear_high_ps, latch_high_open_fall_ps, "clear_high_ps");
+    enable_lag_gn_ps = lag(enable_to_gn_ps, car_to_gn_ps, "enable_to_gn_ps");
+    enable_lag_gp_ps = lag(enable_to_gp_ps, car_to_gn_ps, "enable_to_gp_ps");
     $display("model: loaded %s (VDDH %.3f V, %.0f C)", path, vddh_v, temp_c);
   endtask
 
@@ -152,11 +187,10 @@ module yerlin_model (
   end
 
   // Enable path
-  // en_late follows EN up at once and down after the release delay; it clears the retiming flip-flop
-  // and both latches. Each latch is open while its own carrier is low.
+  // en_late follows EN up at once and down after the release delay. It clears the retiming flip-flop at
+  // once and each latch after its own clear delay.
   logic en_late = 1'b0, retimed = 1'b0;
   logic shifted_low = 1'b0, shifted_high = 1'b0;
-  logic en_low = 1'b0, en_high = 1'b0;
 
   always @(posedge en) en_late <= 1'b1;
   always @(negedge en) en_late <= #(release_delay_ps) 1'b0;
@@ -170,15 +204,50 @@ module yerlin_model (
     shifted_high <= #(shift_high_ps) retimed;
   end
 
-  always @* begin
-    if (!en_late) en_low = 1'b0;
-    else if (!car_low) en_low = shifted_low;
+  // Enable latches
+  // Each latch is open while its own carrier is low and passes its input to a hold node, which its output
+  // follows after the open-to-Q delay. The input stage takes the rest of the D-to-Q delay, so an input
+  // that reaches the hold node after the closing edge waits for the next opening. The clear empties the
+  // hold node, so that the output falls clear_low_ps (clear_high_ps) after en_late.
+  logic input_low = 1'b0, input_high = 1'b0;
+  logic hold_low = 1'b0, hold_high = 1'b0;
+  logic cleared_low = 1'b1, cleared_high = 1'b1;
+  logic en_low = 1'b0, en_high = 1'b0;
+
+  always @(shifted_low) input_low <= #(shifted_low ? input_low_rise_ps : input_low_fall_ps) shifted_low;
+  always @(shifted_high) input_high <= #(shifted_high ? input_high_rise_ps : input_high_fall_ps) shifted_high;
+
+  always @(en_late) begin
+    cleared_low  <= #(en_late ? 0.0 : hold_clear_low_ps) !en_late;
+    cleared_high <= #(en_late ? 0.0 : hold_clear_high_ps) !en_late;
   end
 
   always @* begin
-    if (!en_late) en_high = 1'b0;
-    else if (!car_high) en_high = shifted_high;
+    if (cleared_low) hold_low = 1'b0;
+    else if (!car_low) hold_low = input_low;
   end
+
+  always @* begin
+    if (cleared_high) hold_high = 1'b0;
+    else if (!car_high) hold_high = input_high;
+  end
+
+  always @(hold_low) en_low <= #(hold_low ? latch_low_open_rise_ps : latch_low_open_fall_ps) hold_low;
+  always @(hold_high) en_high <= #(hold_high ? latch_high_open_rise_ps : latch_high_open_fall_ps) hold_high;
+
+  // Gate enable inputs
+  // A falling enable blocks its gate's next carrier edge at once. While the carrier is high, though, only
+  // the gate's own enable device (in gate_nand a small PMOS) turns the output off, enable_to_gn_ps
+  // (enable_to_gp_ps) after the enable in place of car_to_gn_ps. A falling carrier ends the wait.
+  logic gate_en_low = 1'b0, gate_en_high = 1'b0;
+
+  always @(en_low or car_low)
+    if (en_low || !car_low) gate_en_low <= en_low;
+    else gate_en_low <= #(enable_lag_gn_ps) 1'b0;
+
+  always @(en_high or car_high)
+    if (en_high || !car_high) gate_en_high <= en_high;
+    else gate_en_high <= #(enable_lag_gp_ps) 1'b0;
 
   // Gates and final drivers
   // GN = NOR(car_low AND en_low, NOR(en_late, MODE)); GP = NAND(car_high, en_high), high when MP4 is off.
@@ -188,8 +257,8 @@ module yerlin_model (
   logic gn = 1'b0, gp = 1'b1;
   logic gn_ramp = 1'b0, gp_ramp = 1'b1;
 
-  assign gn_drive = !((car_low && en_low) || !(en_late || mode));
-  assign gp_drive = !(car_high && en_high);
+  assign gn_drive = !((car_low && gate_en_low) || !(en_late || mode));
+  assign gp_drive = !(car_high && gate_en_high);
 
   function automatic real full_edge(input real time_2080_ps);
     return time_2080_ps / 0.6;
@@ -255,7 +324,7 @@ module yerlin_model (
   // own share of the core's power.
   real gate_n = 0.0, gate_p = 0.0;
   real v_out = 0.0, v_open = 0.0, i_load = 0.0, v_cs = 0.0;
-  real i_vddh = 0.0, i_vddh_open = 0.0;
+  real i_vddh = 0.0, i_vddh_open = 0.0, i_stack_n = 0.0;
 
   function automatic real overdrive(input real gate);
     return (gate <= THRESHOLD) ? 0.0 : (gate - THRESHOLD) / (1.0 - THRESHOLD);
@@ -296,6 +365,7 @@ module yerlin_model (
     i_load = (l_loop / dt * i_load + v_out - v_cs) / (l_loop / dt + LOOP_OHM + LOAD_OHM);
     v_cs = v_cs + dt * i_load / (SERIES_PF * 1.0e-12);
     i_vddh = g_p * (vddh_v - v_out);
+    i_stack_n = g_n * v_out;
 
     g_open_n = conductance(v_open, on_n, ron_n_ohm, i_full_n_ma);
     g_open_p = conductance(vddh_v - v_open, on_p, ron_p_ohm, i_full_p_ma);

@@ -104,10 +104,13 @@ def test_model_skew_follows_gp_delay(model, tmp_path):
     assert later["skew_fall_ps"] == pytest.approx(base["skew_fall_ps"], abs=0.01)
 
 
-@pytest.mark.parametrize("case", ["missing_file", "no_value", "unknown", "lacking"])
+@pytest.mark.parametrize("case", ["missing_file", "no_value", "unknown", "lacking", "gate_faster_by_enable"])
 def test_model_refuses_bad_parameters(model, tmp_path, case):
     path = tmp_path / "bad.params"
-    if case == "no_value":
+    if case == "gate_faster_by_enable":
+        # GP after a falling enable sooner than after the carrier leaves the model's gate step negative
+        write_params(path, {"enable_to_gp_ps": 70})
+    elif case == "no_value":
         write_params(path, extra="ron_n_ohm\n")
     elif case == "unknown":
         write_params(path, extra="ron_x_ohm 5\n")
@@ -116,6 +119,43 @@ def test_model_refuses_bad_parameters(model, tmp_path, case):
     result = run(model, f"+params={path}", "+cycles=2")
     assert result.returncode != 0
     assert "pout_dbm" not in result.stdout
+
+
+@pytest.fixture(scope="module")
+def sequence(tmp_path_factory):
+    program = tmp_path_factory.mktemp("sequence") / "sequence.vvp"
+    compile_sources(["rtl/trim_search.sv", "model/yerlin_model.sv", "model/sequence_bench.sv"], program)
+    return program
+
+
+def clear_gap_ps(params, changes=None):
+    """GP rise minus GN rise after en_late falls with the carriers stopped high in MODE 1."""
+    values = {line.split()[0]: float(line.split()[1]) for line in params.read_text().splitlines()
+              if line and not line.startswith("#")}
+    values.update(changes or {})
+    return (values["clear_high_ps"] + values["enable_to_gp_ps"]) - (values["clear_low_ps"] + values["enable_to_gn_ps"])
+
+
+# Seed 5 stops the carrier high in MODE 1 at the second of four enables, seed 11 at the fourth
+@pytest.mark.parametrize("seed", [5, 11])
+@pytest.mark.parametrize("changes", [None, {"enable_to_gp_ps": 612.5}])
+def test_sequence_both_on_follows_the_clear_order(sequence, tmp_path, seed, changes):
+    params = write_params(tmp_path / "model.params", changes)
+    result = run(sequence, f"+params={params}", "+events=4", f"+seed={seed}")
+    assert result.returncode == 0
+    values = figures(result.stdout)
+    assert values["wrong_states"] == 0
+    # Each stack passes 10 mA a part of its gate edge ahead of the gate's mid-swing crossing
+    assert clear_gap_ps(params) < values["both_on_ps_max"] < clear_gap_ps(params) + 25
+
+
+def test_sequence_both_on_without_overlap(sequence, tmp_path):
+    # The low latch clears after GP has risen, so MN1 turns on with MP4 already off
+    params = write_params(tmp_path / "model.params", {"clear_low_ps": 700})
+    result = run(sequence, f"+params={params}", "+events=4", "+seed=5")
+    assert result.returncode == 0
+    assert clear_gap_ps(params) < 0
+    assert figures(result.stdout)["both_on_ps_max"] < 20
 
 
 def test_records_read_figures_and_corners(tmp_path):

@@ -197,41 +197,110 @@ def test_unsettled_or_missing_charge_fails():
         characterise.stack_figures(STACK_CURRENTS, charge_waves(), 2.52)
 
 
-def enable_case(en_r_edges=((1.45e-9, 1), (2.7e-9, -1))):
-    time = np.arange(0, 5e-9, STEP)
+# Enable run: retiming clock rises, latch carrier edges (falling first) and the clear, in s
+CLOCK_RISES = (1.0e-9, 2.2e-9, 3.3e-9, 4.6e-9, 5.8e-9)
+LATCH_EDGES = (1.5e-9, 4.1e-9, 5.1e-9, 6.6e-9)
+CLEAR_AT = 8.7e-9
+# Clock edge to shifter output for a rising and a falling en_r, and each latch's delays
+SHIFT = {"high": (160e-12, 175e-12), "low": (150e-12, 170e-12)}
+LATCH = {"low": {"open_rise": 150e-12, "open_fall": 140e-12, "d_rise": 205e-12, "d_fall": 155e-12},
+         "high": {"open_rise": 176e-12, "open_fall": 171e-12, "d_rise": 261e-12, "d_fall": 225e-12}}
+CLEAR = {"low": 396e-12, "high": 257e-12}
+GATE = {"low": 217e-12, "high": 512e-12}
+
+
+def latch_output(inputs, carrier, delays):
+    """Output edges of a latch open while its carrier is low, for (time, direction) edges of its inverted input."""
+    output = []
+    for moment, direction in inputs:
+        edge = "rise" if direction < 0 else "fall"
+        before = [level for change, level in carrier if change < moment]
+        if before and before[-1] < 0:
+            output.append((moment + delays[f"d_{edge}"], -direction))
+        else:
+            opening = min(change for change, level in carrier if level < 0 and change > moment)
+            output.append((opening + delays[f"open_{edge}"], -direction))
+    return output
+
+
+def enable_case(clock_rises=CLOCK_RISES, latch_edges=LATCH_EDGES, clear_at=CLEAR_AT):
+    time = np.arange(0, 11.5e-9, STEP)
     durations = {1: 20e-12, -1: 20e-12}
-    clock = []
-    for cycle in range(12):
-        start = 0.1e-9 + cycle * PERIOD
-        clock += [(start, 1), (start + PERIOD / 2, -1)]
-    # Clock edges at 1.35 and 2.60 ns retime EN; each shifter answers with its own delays
-    high = [(moment + (160e-12 if direction > 0 else 175e-12) - 100e-12, -direction) for moment, direction in en_r_edges]
-    low = [(moment + (150e-12 if direction > 0 else 170e-12) - 100e-12, -direction) for moment, direction in en_r_edges]
+    clock = [edge for rise in clock_rises for edge in ((rise, 1), (rise + 0.2e-9, -1))] + [(6.5e-9, 1)]
+    retimed = [(rise + 100e-12, 1 if index % 2 == 0 else -1) for index, rise in enumerate(clock_rises)]
+    carrier = [(moment, -1 if index % 2 == 0 else 1) for index, moment in enumerate(latch_edges)]
+    en = [(moment, 1 if index % 2 == 0 else -1) for index, moment in enumerate((0.3e-9, 1.8e-9, 2.9e-9, 4.2e-9,
+                                                                                 5.4e-9, 6.7e-9))]
     waves = {"time": time,
-             "v(car_low)": waveform(time, clock, 0, VMID, durations),
-             "v(en_r)": waveform(time, list(en_r_edges), 0, VMID, durations),
-             "v(en_h_n)": waveform(time, high, VMID, VDD, durations),
-             "v(en_l_n)": waveform(time, low, 0, VMID, durations),
-             "v(en)": waveform(time, [(1.0e-9, 1), (2.45e-9, -1)], 0, VMID, durations),
-             "v(en_late)": waveform(time, [(1.2e-9, 1), (4.45e-9, -1)], 0, VMID, durations)}
+             "v(retime_clock)": waveform(time, clock, 0, VMID, durations),
+             # The clear also takes en_r down, with no clock edge before it
+             "v(en_r)": waveform(time, retimed + [(clear_at + 180e-12, -1)], 0, VMID, durations),
+             "v(en)": waveform(time, en, 0, VMID, durations),
+             "v(en_late)": waveform(time, [(0.55e-9, 1), (clear_at, -1)], 0, VMID, durations)}
+    for side, gate, low, high in (("low", "gn", 0.0, VMID), ("high", "gp", VMID, VDD)):
+        rise, fall = SHIFT[side]
+        inputs = [(clock_rise + (rise if direction > 0 else fall), -direction)
+                  for clock_rise, (_, direction) in zip(clock_rises, retimed)]
+        cleared = clear_at + CLEAR[side]
+        waves[f"v(en_{side[0]}_n)"] = waveform(time, inputs, low, high, durations)
+        waves[f"v(car_{side})"] = waveform(time, carrier, low, high, durations)
+        waves[f"v(en_{side[0]}q)"] = waveform(time, latch_output(inputs, carrier, LATCH[side]) + [(cleared, -1)],
+                                              low, high, durations)
+        waves[f"v({gate})"] = waveform(time, [(cleared + GATE[side], 1)], low, high, durations)
     return waves
 
 
 def test_enable_delays_known_answer():
     result = characterise.enable_figures(enable_case(), VDD, VMID)
-    # en_r follows its clock edge by 100 ps in the case, so the shifter outputs answer 160..175 ps after it
+    # Three rising and two falling retimed edges, each answered by its shifter's own delay
     assert result["shift_high_rise_ps"] == pytest.approx(160, abs=0.5)
     assert result["shift_high_fall_ps"] == pytest.approx(175, abs=0.5)
     assert result["shift_low_rise_ps"] == pytest.approx(150, abs=0.5)
     assert result["shift_low_fall_ps"] == pytest.approx(170, abs=0.5)
-    assert result["shift_high_ps"] == pytest.approx(167.5, abs=0.5)
-    assert result["shift_low_ps"] == pytest.approx(160, abs=0.5)
+    assert result["shift_high_ps"] == pytest.approx((3 * 160 + 2 * 175) / 5, abs=0.5)
+    assert result["shift_low_ps"] == pytest.approx((3 * 150 + 2 * 170) / 5, abs=0.5)
+    for side in ("low", "high"):
+        for key, value in LATCH[side].items():
+            assert result[f"latch_{side}_{key}_ps"] == pytest.approx(value * 1e12, abs=0.5)
+        assert result[f"clear_{side}_ps"] == pytest.approx(CLEAR[side] * 1e12, abs=0.5)
+    assert result["enable_to_gn_ps"] == pytest.approx(217, abs=0.5)
+    assert result["enable_to_gp_ps"] == pytest.approx(512, abs=0.5)
     assert result["release_delay_ps"] == pytest.approx(2000, abs=0.5)
 
 
 def test_enable_with_an_extra_retimed_edge_fails():
     with pytest.raises(MeasurementError):
-        characterise.enable_figures(enable_case(((1.45e-9, 1), (2.7e-9, -1), (3.95e-9, 1))), VDD, VMID)
+        characterise.enable_figures(enable_case(CLOCK_RISES + (6.2e-9,)), VDD, VMID)
+
+
+def test_enable_without_an_opening_after_an_input_fails():
+    # Carriers open from 1.5 to 6.6 ns: the second fall passes from its input, so no fall waits for an opening
+    with pytest.raises(MeasurementError, match="open_fall"):
+        characterise.enable_figures(enable_case(latch_edges=(1.5e-9, 6.6e-9)), VDD, VMID)
+
+
+def test_latch_output_after_a_closing_edge_fails():
+    time = np.arange(0, 2e-9, STEP)
+    durations = {1: 20e-12, -1: 20e-12}
+    d_n = waveform(time, [(0.6e-9, -1)], 0, VMID, durations)
+    carrier = waveform(time, [(0.5e-9, -1), (0.7e-9, 1)], 0, VMID, durations)
+    q = waveform(time, [(0.8e-9, 1)], 0, VMID, durations)
+    with pytest.raises(MeasurementError, match="closing edge"):
+        characterise.latch_delays(time, d_n, q, carrier, VMID / 2, 2e-9)
+
+
+def test_enable_with_a_latch_output_low_at_the_clear_fails():
+    # en_late falls before the third rise has reached the latch outputs
+    with pytest.raises(MeasurementError, match="already low"):
+        characterise.enable_figures(enable_case(clear_at=6.0e-9), VDD, VMID)
+
+
+def test_enable_with_two_clears_fails():
+    waves = enable_case()
+    waves["v(en_late)"] = waveform(waves["time"], [(0.55e-9, 1), (7.0e-9, -1), (7.5e-9, 1), (CLEAR_AT, -1)], 0,
+                                   VMID, {1: 20e-12, -1: 20e-12})
+    with pytest.raises(MeasurementError, match="falls 2 times"):
+        characterise.enable_figures(waves, VDD, VMID)
 
 
 def open_case(vmid_current):
