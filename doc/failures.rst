@@ -478,6 +478,16 @@ First EN rise before the carrier paths start
 Model
 -----
 
+Model sequence without an overlap
+   The model's EN and MODE sequence testbench first found no time with both output sides on, where the
+   mode testbench finds 110 to 239 ps. Its latches had no delay of their own, and its counter was
+   cleared at each EN rise before it was read, so overlaps at EN's fall were never counted. The enable
+   run of the model testbench now measures each latch's delay from its opening edge and from its input,
+   its clear and each gate's turn-off through its enable input, and the sequence testbench takes the
+   longest time with both stacks over 10 mA over the whole run. With 40 enables the model gives 161 ps
+   at tt and 115 ps at fast_cold at the clear, as the transistors do (143 and 110 ps), and 174 to 185 ps
+   at every EN fall at the slow corners, where the transistors give 214 to 239 ps.
+
 Model output power 0.35 to 0.73 dB low
    The first stack law of the real-number model, s * v / (ron + |v| * r_sat / VDDH), fits ron at small
    voltages and the current with the whole VDDH across the stack, but reads 59 mA at 0.4 V where a DC
@@ -610,8 +620,9 @@ runs of 2026-12-20 (blocks from their schematics, the core extracted). The rows 
      - kick-capacitor shifters, the high side 14 ns late at slow_cold; ratioed shifters, 107 to 187 ps;
        bootstrapped cascode shifters with faster latches, 133 to 243 ps; held cascode gates and stronger
        latch inputs (entry Enable latches a carrier cycle late at slow corners), 115 to 240 ps
-     - retiming, shifter and latch together take longer than the open half of the carrier, so the latch
-       outputs change after the carrier has risen again
+     - at the slow corners the high latch misses its window at EN's fall while the low one turns MN1 on;
+       at tt and fast_cold, with the carrier stopped high in MODE 1, gate_nand's enable PMOS turns GP off
+       after the low clear has turned MN1 on (entry Both output devices on at the clear)
    * - gate_stress_system, gate_stress_mode, gate_stress_startup
      - the first cut, 1.417 V at fast_cold; the pass-gate detectors, 1.39 to 1.45 V
        (entry Detector flip-flop nodes kicked past the rails); sense-stage detectors, an EN filter in the
@@ -933,6 +944,17 @@ Both output devices on as EN falls
    while GP still conducts, and both_on_mode stays at 238 to 240 ps (153 ps at tt and 115 ps at fast_cold,
    against 133 and 100 ps before). The shifter and latch delays together exceed the open half at the slow
    corners, so the fix needs a faster latch or an earlier retiming edge. This is still open.
+
+Both output devices on at the clear, at tt and fast_cold
+   The model testbench's enable run and the mode testbench's waveforms show that at tt and fast_cold the
+   overlap of both_on_mode (143 and 110 ps) does not come from a running carrier. It comes after EN falls
+   with the carrier stopped high in MODE 1, when en_late clears the latches. The high latch clears
+   first (258 ps after en_late at tt), but gate_nand turns GP off only through its 2 um enable PMOS,
+   519 ps later, while the low latch clears at 394 ps and GN rises 219 ps after that, so MN1 comes on
+   while MP4 still conducts. At the slow corners the high latch's input stage takes 115 ps, so at every
+   EN fall with the carrier running the high side stays on for one more cycle while the low side has
+   already turned MN1 on. The two cases need opposite fixes: a later low clear for the first, and a low
+   latch that releases MN1 only after the high side has stopped for the second. This is still open.
 
 Enable path stress with the wider latch input
    The held cascode gates took the shifters off the list of worst devices, and gate_stress_shifter is
