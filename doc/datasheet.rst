@@ -306,8 +306,9 @@ output is within 0.5 dB of its final amplitude at most six carrier cycles after 
 rising EN turns MN1 on at once, because the release-delayed EN lifts the mode term before the retimed
 EN reaches the latches, so OUT is held at VSS for about two carrier cycles before the output starts.
 After EN falls, MN1 stays on until en_late falls and the tank is empty. In MODE 1 GN stays high
-throughout EN's low time. Note that when EN changes, both output devices can conduct together for up
-to 239 ps at the slow corners (section Open items).
+throughout EN's low time. Note that both output devices can conduct together for up to 239 ps when EN
+falls at the slow corners, and for up to 143 ps when EN falls in MODE 1 with the carrier stopped high
+(section Open items).
 
 Power-up sequence
 -----------------
@@ -434,7 +435,8 @@ over their measured edge times, and each output stack then passes s i_full tanh(
 where s is its gate's overdrive from 0 to 1, into OUT's capacitance and the series load, solved on a
 0.5 ps step. The detectors decide on the gate edge times with their measured offsets. The enable path
 retimes EN on the low carrier, delays it by the level shifters and passes it through a latch in each
-domain.
+domain, with each latch's own delays from its opening edge and from its input, its clear, and each
+gate's turn-off through its enable input.
 
 The model takes every figure from short block runs at the same corner, which its testbench makes
 itself (``model/characterise.py``): the stacks' on-resistance and full-voltage current and OUT's
