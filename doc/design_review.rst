@@ -174,5 +174,5 @@ covers the case. Where a case still fails, ``signoff/pending`` lists it with its
      - Shorter runs (the search starts once the paths settle), fewer devices (each delay-line bit one
        instance, a fixed delay without code buffers, level shifters of 11 to 13 MOS), trap integration
        and ngspice's default truncation tolerance. CLK stays at the carrier divided by 4, because the
-       stock flow misses the carrier divided by 3 by 0.61 ns.
+       stock flow misses the carrier divided by 3 by 0.25 ns (flow testbench script at 1.25 ns, 2026-12-20).
      - CPU-minutes of each testbench, recorded in the README
