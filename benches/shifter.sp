@@ -70,7 +70,7 @@ xdc_low1 dc_mid dc_low1 dc_mid 0 level_shift_low
 .save @n.xdut.xshift_clear.xnca.nsg13_lv_nmos[ids] @n.xdut.xshift_clear.xpca.nsg13_lv_pmos[ids]
 .save @n.xdut.xshift_clear.xncb.nsg13_lv_nmos[ids] @n.xdut.xshift_clear.xpcb.nsg13_lv_pmos[ids]
 .option method=trap
-.tran 5p 111n 0 0.1n
+.tran 5p 112.5n 0 0.1n
 
 .control
 set filetype=binary

@@ -306,9 +306,8 @@ output is within 0.5 dB of its final amplitude at most six carrier cycles after 
 rising EN turns MN1 on at once, because the release-delayed EN lifts the mode term before the retimed
 EN reaches the latches, so OUT is held at VSS for about two carrier cycles before the output starts.
 After EN falls, MN1 stays on until en_late falls and the tank is empty. In MODE 1 GN stays high
-throughout EN's low time. Note that both output devices can conduct together for up to 239 ps when EN
-falls at the slow corners, and for up to 143 ps when EN falls in MODE 1 with the carrier stopped high
-(section Open items).
+throughout EN's low time. Note that at the slow corners both output devices can conduct together for up
+to 239 ps when EN falls with the carrier running (section Open items).
 
 Power-up sequence
 -----------------
@@ -522,8 +521,8 @@ records three attempts on each.
    * - Skew after trim with mismatch (system, 8 samples)
      - 6.9 to 10.8 ps worst sample
      - at most 5 ps
-   * - Both output devices on at EN changes (mode testbench)
-     - 110 to 239 ps
+   * - Both output devices on when EN falls (mode testbench)
+     - 239 ps at slow_cold, 228 ps at slow_hot (0 and 5 ps at tt and fast_cold)
      - at most 100 ps
    * - Gate-source or gate-drain voltage (system, mode, startup)
      - 1.28 to 1.43 V

@@ -110,14 +110,23 @@ Floating off units
    unit at VSS.
 
 Falling-edge steps vanish above code 24 at the slow corners
-   The model testbench steps the delay line through all 32 codes. At tt and fast_cold both edges move by
-   36 to 52 ps over the range in even steps. At slow_cold and slow_hot the rising edge moves by 65 ps but
-   the falling edge by only 48 to 50 ps, because its steps shrink from about 1.7 ps below code 20 to
-   0.2 ps and less above code 26, with one step of -0.06 ps (code 29 to 30) at slow_hot. The carrier-path
-   testbench checks each bit against code 00000 and does not reach those codes. The search ends at codes
-   10 to 18 at every corner, where the steps are even, so the trim is not affected, but the plan's rule
-   that every step delays both edges alike within 10% does not hold above code 24 at the slow corners.
-   This is still open.
+   The model testbench steps the delay line through all 32 codes. At slow_cold and slow_hot the rising
+   edge moves by 65 ps and the falling edge by 48 to 50 ps, with steps of 0.2 ps and less above code
+   26 and one of -0.06 ps at slow_hot. Each loaded node carries 31 units at code 31, and at slow_hot its
+   edge then takes 174 to 224 ps to settle, against a half period of 208 ps. Node b stops 140 mV above
+   VSS and node a 50 mV below VMID, and both give the next edge of delay_out, the falling one, a head
+   start. With a 1.2 GHz carrier both edges step evenly to 197.5 ps. Ideal switches beside the
+   transmission gates make it worse, so the gates are not the limit. Three attempts were made:
+
+   - five stages with the units spread over four nodes step both edges alike within 9%, but add 42 MOS
+     and about a third to the path testbench's CPU, and 50 ps of latency, so the model testbench's next
+     code change meets the measured edge and the skew at code 10000 reaches 8.8 ps at a crossed corner;
+   - stages 1.5 times wider cut the LSB to 0.93 ps at tt, miss the skew at code 10000 (10.3 ps at tt)
+     and still leave 20% step differences at the slow corners;
+   - stronger PMOS and weaker NMOS in both loaded stages move the leftover to the rising edge.
+
+   The search ends at codes 10 to 18 at every corner, where the steps are even, so the trim is not
+   affected. This is still open.
 
 Delay line stopped toggling at slow_cold
    With all switched load on one node, the node could not finish switching within a half period at
@@ -621,8 +630,8 @@ runs of 2026-12-20 (blocks from their schematics, the core extracted). The rows 
        bootstrapped cascode shifters with faster latches, 133 to 243 ps; held cascode gates and stronger
        latch inputs (entry Enable latches a carrier cycle late at slow corners), 115 to 240 ps
      - at the slow corners the high latch misses its window at EN's fall while the low one turns MN1 on;
-       at tt and fast_cold, with the carrier stopped high in MODE 1, gate_nand's enable PMOS turns GP off
-       after the low clear has turned MN1 on (entry Both output devices on at the clear)
+       at tt and fast_cold the overlap came from the clear and is gone (0 and 5 ps) since the low clear
+       waits for gate_nand (entry Both output devices on at the clear)
    * - gate_stress_system, gate_stress_mode, gate_stress_startup
      - the first cut, 1.417 V at fast_cold; the pass-gate detectors, 1.39 to 1.45 V
        (entry Detector flip-flop nodes kicked past the rails); sense-stage detectors, an EN filter in the
@@ -954,7 +963,20 @@ Both output devices on at the clear, at tt and fast_cold
    while MP4 still conducts. At the slow corners the high latch's input stage takes 115 ps, so at every
    EN fall with the carrier running the high side stays on for one more cycle while the low side has
    already turned MN1 on. The two cases need opposite fixes: a later low clear for the first, and a low
-   latch that releases MN1 only after the high side has stopped for the second. This is still open.
+   latch that releases MN1 only after the high side has stopped for the second.
+
+   Each of the clear delay's four inverters now drives a 2 um MIM, so the low latch clears 410 ps after
+   the high latch at tt instead of 150 ps (276 ps at fast_cold, 589 to 630 ps at the slow corners),
+   after gate_nand has turned GP off. both_on_mode fell to 0 ps at tt and 5 ps at fast_cold (mode
+   testbench, `signoff sim` of 2026-12-20), with every other row of the mode and shifter testbenches
+   unchanged. Three other versions were tried. Inverters with 0.4 um channels gave a similar delay but
+   kicked their nodes 140 mV past the rails, so gate_stress_shifter rose to 1.398 V at fast_cold. 3 um
+   MIMs delayed the low clear by 1.1 ns at the slow corners, so in MODE 1 with the carrier stopped GN
+   was not yet high 4.5 ns after EN fell, when the mode testbench checks the off state. The same delay
+   in front of the low latch's data input made the low side stop a cycle or two after the high side and
+   met the row at every corner (48, 0, 0 and 5 ps), but while MN1 went on switching with MP4 off, OUT
+   floated in each of its off halves and rang below VSS, and MN2 saw 1.711 V gate-source at fast_cold
+   and 1.521 V at tt. That delay was removed, and the slow corners still miss the row.
 
 Enable path stress with the wider latch input
    The held cascode gates took the shifters off the list of worst devices, and gate_stress_shifter is
