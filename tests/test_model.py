@@ -78,7 +78,8 @@ def ideal_pout_dbm(vddh):
 
 @pytest.mark.parametrize("vddh", [2.4, 2.28])
 def test_model_ideal_switches(model, tmp_path, vddh):
-    ideal = {"vddh_v": vddh, "ron_n_ohm": 0.01, "ron_p_ohm": 0.01, "i_full_n_ma": 1e6, "i_full_p_ma": 1e6,
+    ideal = {"vddh_v": vddh, "gn_rise_delay_ps": 480, "gn_fall_delay_ps": 480, "gp_rise_delay_ps": 480,
+             "gp_fall_delay_ps": 480, "ron_n_ohm": 0.01, "ron_p_ohm": 0.01, "i_full_n_ma": 1e6, "i_full_p_ma": 1e6,
              "cout_pf": 0.0, "pad_pf": 0.001, "gn_rise_time_ps": 1, "gn_fall_time_ps": 1, "gp_rise_time_ps": 1,
              "gp_fall_time_ps": 1}
     params = write_params(tmp_path / "ideal.params", ideal)
@@ -98,7 +99,9 @@ def test_model_resistance_lowers_power(model, tmp_path):
 
 def test_model_skew_follows_gp_delay(model, tmp_path):
     base = figures(run(model, f"+params={write_params(tmp_path / 'base.params')}", "+cycles=4").stdout)
-    later = figures(run(model, f"+params={write_params(tmp_path / 'later.params', {'gp_rise_delay_ps': 412.8})}",
+    base_delay = float(next(line.split()[1] for line in PARAMS.read_text().splitlines()
+                            if line.startswith("gp_rise_delay_ps ")))
+    later = figures(run(model, f"+params={write_params(tmp_path / 'later.params', {'gp_rise_delay_ps': base_delay + 10})}",
                         "+cycles=4").stdout)
     assert later["skew_rise_ps"] == pytest.approx(base["skew_rise_ps"] + 10.0, abs=0.01)
     assert later["skew_fall_ps"] == pytest.approx(base["skew_fall_ps"], abs=0.01)
@@ -136,9 +139,10 @@ def clear_gap_ps(params, changes=None):
     return (values["clear_high_ps"] + values["enable_to_gp_ps"]) - (values["clear_low_ps"] + values["enable_to_gn_ps"])
 
 
-# Seed 5 stops the carrier high in MODE 1 at the second of four enables, seed 11 at the fourth
+# Seed 5 stops the carrier high in MODE 1 at the second of four enables, seed 11 at the fourth. A low
+# clear 400 ps after en_late, as before it waited for gate_nand, turns MN1 on while MP4 still conducts.
 @pytest.mark.parametrize("seed", [5, 11])
-@pytest.mark.parametrize("changes", [None, {"enable_to_gp_ps": 612.5}])
+@pytest.mark.parametrize("changes", [{"clear_low_ps": 400}, {"clear_low_ps": 400, "enable_to_gp_ps": 612.5}])
 def test_sequence_both_on_follows_the_clear_order(sequence, tmp_path, seed, changes):
     params = write_params(tmp_path / "model.params", changes)
     result = run(sequence, f"+params={params}", "+events=4", f"+seed={seed}")
