@@ -168,10 +168,10 @@ the line names mismatch samples (eight, fixed seeds).
      - 12.35
      - at least 10
    * - Output power at code 10000, dBm (model)
-     - MODEL_TT
-     - MODEL_SC
-     - MODEL_SH
-     - MODEL_FC
+     - 11.60
+     - 10.86
+     - 10.52
+     - 12.36
      - within 1 dB of the core
    * - Efficiency, % (system)
      - 24.3
@@ -204,10 +204,10 @@ the line names mismatch samples (eight, fixed seeds).
      - 3.07
      - at most 5
    * - Gate-edge skew after trim, worst of 8 mismatch samples, ps (system)
-     - 8.2
-     - 9.8
-     - 10.8
-     - 6.9
+     - 5.96
+     - 6.97
+     - 6.14
+     - 5.11
      - at most 5, not met
    * - Off-state attenuation, MODE 0, dB (system)
      - 83.4
@@ -229,8 +229,8 @@ the line names mismatch samples (eight, fixed seeds).
      - at most 6
    * - Start-up, rails at 90% to settled bias, ns (system)
      - 15.0
-     - 16.3
      - 16.7
+     - 17.1
      - 13.8
      - at most 50
    * - Largest gate-source or gate-drain voltage, V (system)
@@ -314,7 +314,7 @@ Power-up sequence
 
 1. Ramp VDDH and VMID together, in 100 ns or more, with EN low and RST_N low.
 2. Start the carrier once the rails are at 90%. The receivers, taps and level shifters reach their bias
-   within 17 ns at every corner.
+   within 18 ns at every corner.
 3. Start CLK and release RST_N. CODE is 10000.
 4. Restore the stored code: drive CODE_IN and pulse CODE_LOAD for one CLK cycle.
 5. Raise EN. The output starts within six carrier cycles.
@@ -369,10 +369,10 @@ period on either side.
      - 0
      - 0
    * - Setup slack at 600 MHz, slow / fast corner
-     - FL_SS / FL_SF ns
+     - 0.174 / 0.903 ns
      - at least 0
    * - Hold slack, slow / fast corner
-     - FL_HS / FL_HF ns
+     - 0.167 / 0.067 ns
      - at least 0
 
 At 800 MHz the same flow misses the slow corner by 0.25 ns, so run CLK at 600 MHz (the carrier divided
@@ -472,20 +472,20 @@ It then runs the drawn core's testbench as its transistor reference. The table i
      - 65.9 / 48.3
      - 36.1 / 36.3
    * - Output power at code 10000, model, dBm
-     - MODEL_TT
-     - MODEL_SC
-     - MODEL_SH
-     - MODEL_FC
+     - 11.60
+     - 10.86
+     - 10.52
+     - 12.36
    * - Output power, drawn core, extracted, dBm
      - 11.65
      - 10.96
      - 10.72
      - 12.35
    * - Difference, dB (at most 1)
-     - ERROR_TT
-     - ERROR_SC
-     - ERROR_SH
-     - ERROR_FC
+     - 0.05
+     - 0.09
+     - 0.20
+     - 0.01
 
 To run the model yourself, compile it with the trim logic and its testbench, and give it a parameter
 file from a model testbench run (``model.params`` in the run's folder)::
@@ -519,7 +519,7 @@ records three attempts on each.
      - Best figure
      - Limit
    * - Skew after trim with mismatch (system, 8 samples)
-     - 6.9 to 10.8 ps worst sample
+     - 5.1 to 7.0 ps worst sample, 5 of 32 samples over 5 ps
      - at most 5 ps
    * - Both output devices on when EN falls (mode testbench)
      - 239 ps at slow_cold, 228 ps at slow_hot (0 and 5 ps at tt and fast_cold)
@@ -555,6 +555,6 @@ records three attempts on each.
      - 31.0 ps
      - 20 to 30 ps in the plan
 
-Two of these matter most to you as an integrator. With mismatch the trim leaves up to 11 ps of skew on
+Two of these matter most to you as an integrator. With mismatch the trim leaves up to 7 ps of skew on
 some parts, against 5 ps. The gate and drain stress rows are not met, so the lifetime of the devices
 over the stated supply range has not been shown.

@@ -604,7 +604,9 @@ runs of 2026-12-20 (blocks from their schematics, the core extracted). The rows 
      - one pass on rising edges with replica-biased receivers, 19.5 ps in a sample at tt; two passes
        with feedback-biased receivers and pass-gate detectors, worst samples 6.6 to 28.8 ps; balanced
        paths and sense-stage detectors, worst samples 5.1 to 8.1 ps; drivers centred on the extracted
-       core, worst samples 6.9 to 10.8 ps, and every corner met nominally (clean-clone CI run)
+       core, worst samples 6.9 to 10.8 ps, and every corner met nominally (clean-clone CI run at
+       257b600); the same circuit with four more MIMs in the clear delay draws other samples, worst
+       5.1 to 7.0 ps (clean-clone CI run at 985f954)
      - the GN and GP duty spread over samples and the delay spread of the ten edge inverters in front of
        the detectors
    * - path_duty_difference

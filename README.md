@@ -31,12 +31,13 @@ loop. The datasheet for integrators is `doc/datasheet.rst`.
 
 ## Results
 
-The figures below come from the full `signoff run signoff/yerlin.toml` of 2026-12-20 (third run of the
-day, SIGNOFF OPEN), and the clean-clone CI run of the same day repeated them with the shunt that the
-operating point of one slow_cold sample needed, which also gave that sample its figures. Every block is simulated from its schematic (kit devices with junction areas) except
-the drawn core, which is simulated from its extracted layout, and the trim logic runs in the loop. Each
-corner has one nominal run, and the sampled rows add eight mismatch samples with fixed seeds. No figure
-comes from the model, which is not built yet.
+The figures below come from the clean-clone CI run of 2026-12-20 (`.ci/run` on a fresh clone of commit
+985f954, HOME empty), in which `signoff run signoff/yerlin.toml` ended SIGNOFF OPEN with every failure
+in `signoff/pending`. Every block is simulated from its schematic (kit devices with junction areas)
+except the drawn core, which is simulated from its extracted layout, and the trim logic runs in the
+loop. Each corner has one nominal run, and the sampled rows add eight mismatch samples with fixed
+seeds. The model rows compare the real-number model with the drawn core's testbench at each corner,
+and the logic and flow rows run once.
 
 | Row (limit) | tt | slow_cold | slow_hot | fast_cold | Status |
 |---|---|---|---|---|---|
@@ -47,45 +48,49 @@ comes from the model, which is not built yet.
 | code loaded by the search (pass A, pass B) | 16 (15, 16) | 12 (11, 12) | 11 (10, 11) | 18 (17, 18) | reported |
 | skew_before_trim (ps), at code 10000 | 2.6 | 10.1 | 10.3 | 6.1 | reported |
 | skew_after_trim (at most 5 ps), nominal | 1.91 | 1.67 | 3.80 | 3.07 | met |
-| skew_after_trim, worst of 8 mismatch samples | 8.2 | 9.8 | 10.8 | 6.9 | open |
+| skew_after_trim, worst of 8 mismatch samples | 5.96 | 6.97 | 6.14 | 5.11 | open (5 of 32 samples over 5 ps) |
 | trim_in_range (TRIM_RANGE 0) | 0 | 0 | 0 | 0 | met |
 | off_mode0 (at least 40 dB) | 83.4 | 72.0 | 72.1 | 82.4 | met |
 | off_mode1 (at least 40 dB) | 104.2 | 105.8 | 101.0 | 106.1 | met |
 | enable_mode0 (at most 6 cycles) | 5 | 6 | 6 | 5 | met |
 | enable_mode1 (at most 6 cycles) | 5 | 6 | 6 | 4 | met |
 | off_states_right (wrong off states) | 0 | 0 | 0 | 0 | met |
-| both_on_mode (at most 100 ps) | 143 | 239 | 228 | 110 | open |
+| both_on_mode (at most 100 ps) | 0 | 239 | 228 | 5 | open at the slow corners |
 | gate_stress_system (at most 1.32 V) | 1.427 | 1.306 | 1.293 | 1.397 | open |
 | gate_stress_mode (at most 1.32 V) | 1.367 | 1.331 | 1.291 | 1.432 | open |
-| gate_stress_startup (at most 1.32 V) | 1.340 | 1.300 | 1.284 | 1.396 | open |
+| gate_stress_startup (at most 1.32 V) | 1.342 | 1.300 | 1.284 | 1.396 | open |
 | drain_stress_system (at most 1.32 V) | 2.12 | 1.92 | 1.89 | 2.05 | out of reach, three attempts recorded |
-| drain_stress_mode (at most 1.32 V) | 1.98 | 1.94 | 1.89 | 2.07 | out of reach, three attempts recorded |
-| startup (at most 50 ns) | 15.0 | 16.3 | 16.7 | 13.8 | met |
+| drain_stress_mode (at most 1.32 V) | 1.98 | 1.94 | 1.89 | 2.10 | out of reach, three attempts recorded |
+| startup (at most 50 ns) | 15.0 | 16.7 | 17.1 | 13.8 | met |
 | path_duty_difference (at most 1 ps) | 1.17 | 0.56 | 1.36 | 0.42 | open at tt and slow_hot |
 | path_skew_code16 (at most 8 ps) | 2.78 | 6.56 | 6.80 | 3.72 | met |
 | path_drift (at most 0.5 ps) | 0.09 | 0.22 | 0.39 | 0.05 | met |
 | path_duty_spread (at most 0.5 ps sigma, tt) | 3.21 | | | | open |
 | detector_mismatch (at most 1 ps) | 0.08 | 0 | 0.08 | 0 | met |
 | detector_mismatch_spread (at most 1 ps at 3 sigma, tt) | 12.6 | | | | open |
-| shift_delay_max (at most 250 ps) | 195 | 249 | 243 | 128 | met |
-| shift_mismatch (at most 50 ps) | 13.2 | 26.8 | 22.0 | 6.6 | met |
-| gate_stress_shifter (at most 1.32 V) | 1.348 | 1.310 | 1.267 | 1.387 | open |
-| model_agreement (at most 1 dB, model against the drawn core) | MA_TT | MA_SC | MA_SH | MA_FC | met |
+| shift_delay_max (at most 250 ps) | 196 | 249 | 243 | 128 | met |
+| shift_mismatch (at most 50 ps) | 13.2 | 26.6 | 22.0 | 6.9 | met |
+| shift_clear_order (at least 0 ps) | 410 | 589 | 630 | 276 | met |
+| gate_stress_shifter (at most 1.32 V) | 1.349 | 1.311 | 1.267 | 1.387 | open |
+| model_agreement (at most 1 dB, model against the drawn core) | 0.05 | 0.09 | 0.20 | 0.01 | met |
 | logic_bench (failed checks) | 0 | | | | met |
 | logic_reset (unknown outputs) | 0 | | | | met |
 | flow_routing (violations after routing) | 0 | | | | met |
-| flow_setup_slow, flow_hold_slow (ns, at least 0) | FL_SS / FL_HS | | | | met |
-| flow_setup_fast, flow_hold_fast (ns, at least 0) | FL_SF / FL_HF | | | | met |
+| flow_setup_slow, flow_hold_slow (ns, at least 0) | 0.174 / 0.167 | | | | met |
+| flow_setup_fast, flow_hold_fast (ns, at least 0) | 0.903 / 0.067 | | | | met |
 
 The search lands within 4 ps of aligned edges at every corner, and both passes end inside the code
-range. With mismatch the skew after trim reaches 11 ps, because the GN and GP duty difference spreads by
-3 ps sigma and the ten edge inverters in front of the detectors add their own spread. The enable path
-starts both sides within six carrier cycles at every corner, but at EN's fall both output devices still
-conduct together for up to 239 ps. The gate-stress rows are held back by nodes across the enable path,
-the taps, the detectors and the first driver stages, which the edges driving them kick 60 to 140 mV past
-their rails, and by the pins' drivers, which overshoot by up to 80 mV. Every row that is not met and
-every part not built yet is listed, with its reason, in `signoff/pending`, and doc/failures.rst records
-three attempts on each.
+range. With mismatch the skew after trim reaches 7 ps, because the GN and GP duty difference spreads by
+3 ps sigma and the ten edge inverters in front of the detectors add their own spread. The four MIMs
+that the clear delay gained shift the mismatch draws of every later device, so this run's samples are
+not those of the runs before it, which reached 10.8 ps. The enable path
+starts both sides within six carrier cycles at every corner, but at the slow corners both output
+devices still conduct together for up to 239 ps when EN falls with the carrier running. The gate-stress
+rows are held back by nodes across the enable path, the taps, the detectors and the first driver
+stages, which the edges driving them kick 60 to 140 mV past their rails, and by the pins' drivers, which
+overshoot by up to 80 mV. The model agrees with the transistors within 0.2 dB on output power at every
+corner. Every row that is not met is listed, with its reason, in `signoff/pending`, and
+doc/failures.rst records the attempts on each.
 
 ## Getting started
 
@@ -119,25 +124,27 @@ largest drain-source voltage otherwise, each with the device and the instant in 
 
 | Testbench | Deck | What it runs | Runs in a full run | CPU-minutes a run |
 |---|---|---|---|---|
-| system | `benches/system.sp` | EN at 0.5 ns, trim from reset at 6.5 ns, 12 settled cycles after TRIM_DONE, 68 ns | 36 | 2.5 to 3.3 |
-| mode | `benches/mode.sp` | EN rises from each MODE, falls at the end of a high and a low half, in MODE 1, at six phases of a carrier cycle, and with the carrier stopped low and high in both MODE values, 91 ns | 4 | 3.2 to 3.4 |
-| startup | `benches/startup.sp` | rails ramp together in 100 ns, carrier from 90%, EN 10 ns later, run to 35 ns after the rails reach 90% | 4 | 1.0 to 1.3 |
-| path | `benches/path.sp` | both carrier paths into the drawn core, a code sweep, then code 10000 | 12 | 0.12 to 0.17 |
-| detector | `benches/detector.sp` | two taps and both detector flip-flops, bisection of each decision offset | 12 | 0.05 to 0.07 |
-| shifter | `benches/shifter.sp` | retiming flip-flop, level shifters, latches and clears through a power-up ramp and five EN edges | 4 | 0.22 to 0.27 |
-| core | `benches/core.sp` | drawn core alone (extracted), 5 ns, gate inputs from kit inverters | 4 | 0.07 to 0.09 |
-| model | `python3 -m model.characterise` | seven short block runs (stacks, OUT capacitance, pad, paths at code 10000, delay line at all codes, detectors, enable path), the core testbench as the transistor reference, then the model in Icarus | 4 | CPU_MODEL |
-| logic | `python3 -m measure.logic` | reset test of trim_search, and the self-checking testbench around the model (Icarus) | 1 | CPU_LOGIC |
-| flow | `python3 -m measure.flow` | stock OpenROAD flow on trim_search with two cores, then timing at the slow and fast corners and the routing checks | 1 | CPU_FLOW |
+| system | `benches/system.sp` | EN at 0.5 ns, trim from reset at 6.5 ns, 12 settled cycles after TRIM_DONE, 68 ns | 36 | 1.9 to 2.7 |
+| mode | `benches/mode.sp` | EN rises from each MODE, falls at the end of a high and a low half, in MODE 1, at six phases of a carrier cycle, and with the carrier stopped low and high in both MODE values, 91 ns | 4 | 2.8 to 3.2 |
+| startup | `benches/startup.sp` | rails ramp together in 100 ns, carrier from 90%, EN 10 ns later, run to 35 ns after the rails reach 90% | 4 | 0.8 to 1.2 |
+| path | `benches/path.sp` | both carrier paths into the drawn core, a code sweep, then code 10000 | 12 | 0.11 to 0.13 |
+| detector | `benches/detector.sp` | two taps and both detector flip-flops, bisection of each decision offset | 12 | 0.05 to 0.06 |
+| shifter | `benches/shifter.sp` | retiming flip-flop, level shifters, latches and clears through a power-up ramp and five EN edges | 4 | 0.20 to 0.23 |
+| core | `benches/core.sp` | drawn core alone (extracted), 5 ns, gate inputs from kit inverters | 4 | 0.03 |
+| model | `python3 -m model.characterise` | seven short block runs (stacks, OUT capacitance, pad, paths at code 10000, delay line at all codes, detectors, enable path), the core testbench as the transistor reference, then the model in Icarus | 4 | 0.65 to 0.68 (the model bench itself counts 39 to 41 CPU-seconds) |
+| logic | `python3 -m measure.logic` | reset test of trim_search, and the self-checking testbench around the model (Icarus) | 1 | 0.02 |
+| flow | `python3 -m measure.flow` | stock OpenROAD flow on trim_search with two cores, then timing at the slow and fast corners and the routing checks | 1 | 1.6 of wall time, 3.0 CPU-minutes on two cores |
 
-Each run is one ngspice thread, and its CPU-minutes are the wall time of its run folder in the
-clean-clone CI run of 2026-12-20, with up to eight runs sharing the 8 cores. The path and detector
-testbenches run at the four corners and eight mismatch samples at tt. The testbench runs add up to 124
-CPU-minutes, and the core testbench's four runs to 0.3. That CI run (HOME empty, `CI=true .ci/run`) took
-1,156 s of wall time on 8 cores and exited 0: `signoff/yerlin.toml` ended SIGNOFF OPEN with every
-failure in `signoff/pending`, and `signoff/yerlin_core.toml` ended SIGNOFF PASS. Earlier the same day,
-a full `signoff run signoff/yerlin.toml` alone on the machine took 12.6 minutes and 85.5 CPU-minutes of
-user time for every process, the layout checks and the planted fault included. The system, mode and startup
+Each ngspice run is one thread, and its CPU-minutes are the wall time of its run folder in the
+clean-clone CI run of 2026-12-20 (commit 985f954), with up to eight runs sharing the 8 cores. The path
+and detector testbenches run at the four corners and eight mismatch samples at tt. The testbench runs
+add up to 100 CPU-minutes (the flow's two cores counted once), and the core testbench's four runs to
+0.1. That CI run (HOME empty, `CI=true .ci/run`) took 965 s of wall time on 8 cores and exited 0:
+`signoff/yerlin.toml` ended SIGNOFF OPEN with every failure in `signoff/pending`, its three planted
+faults were caught, and `signoff/yerlin_core.toml` ended SIGNOFF PASS with its own. Earlier the same day,
+before the model, logic and flow testbenches, a full `signoff run signoff/yerlin.toml` alone on the
+machine took 12.6 minutes and 85.5 CPU-minutes of user time for every process, the layout checks and
+the planted fault included. The system, mode and startup
 testbenches keep ngspice's default truncation tolerance (`set xtrtol=7`), which the d_cosim instance
 would otherwise lower to 1; at tt that cut a system run from 5.3 to 3.7 CPU-minutes (`signoff sim` runs of
 2026-12-20, schematic core) and moved its
@@ -177,7 +184,7 @@ testbench of the whole circuit runs the drawn core from its extraction.
 
 | Output power of the drawn core alone (dBm) | tt | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|
-| extracted, fingers merged (signed off, `signoff run` of 2026-12-20) | 11.61 | 10.85 | 10.61 | 12.32 |
+| extracted, fingers merged (signed off, clean-clone CI run of 2026-12-20) | 11.65 | 10.96 | 10.72 | 12.35 |
 
 The row (at least 10 dBm at every corner) is met. DRC and LVS are clean, the core measures 7,368 um2,
 and the planted fault `tests/faults/missing_gp_via.patch` (a missing Via1 row on the GP strap) fails LVS.
@@ -187,11 +194,22 @@ schematic, the inner nodes and device currents that the drain-stress attempts ne
 drain-attempts` runs the three attempts at tt and fast_cold (about 5 CPU-minutes) and prints their table,
 which doc/failures.rst keeps.
 
+## Model
+
+`model/yerlin_model.sv` is a real-number model of the whole unit in SystemVerilog, with
+`rtl/trim_search.sv` in the loop. The model testbench (`python3 -m model.characterise`) runs short
+block simulations at each corner, writes the model's parameter file into its run folder, runs the
+model in Icarus at code 10000 and compares its output power with the drawn core's testbench
+(model_agreement). `model/model_bench.sv` drives the model as the system testbench drives the circuit,
+`model/sequence_bench.sv` runs long EN and MODE sequences, and `make model-records` takes the model
+over supply, temperature and every code and writes `doc/model_records.rst` and two plots. The
+datasheet describes the model and its records.
+
 ## Deviations from the plan
 
 - The fixed delay of the high path is the delay line's three stages with the load of its units at code
   00011 and no code buffers, not a copy at code 10000. The high side's gates and final drivers lag the low
-  side's, so code 10000 then meets edges within 6.8 ps at every corner (path testbench, third full run of
+  side's, so code 10000 then meets edges within 6.8 ps at every corner (path testbench, clean-clone CI run of
   2026-12-20, schematic blocks and extracted core).
 - pd_a also takes its inputs through edge inverters (two a side, three for pd_b), so both flip-flops see
   alike edges and each tap carries the same load.
@@ -201,15 +219,18 @@ which doc/failures.rst keeps.
   outputs. While its stack pulls, each PMOS cascode gate is held below VMID through a narrow diode to the
   stack's driving input, and the other input resets it to VMID before the other side lifts the node, so
   the pulled node reaches VMID. They draw no standing current.
-- The low latch clears through a second low level shifter and `clear_delay`, so it clears after the high
-  latch.
+- The low latch clears through a second low level shifter and `clear_delay`, whose inverters each
+  drive a 2 um MIM, so it clears about 410 ps after the high latch at tt, once gate_nand has turned GP
+  off through its enable input.
+- The two detector synchronisers share their second stage, which takes the active pass's detector with
+  its sign, so the decision leaves a register and the search closes 600 MHz with margin.
 - The system testbench raises EN at 0.5 ns instead of starting with EN high in the operating point, and
   the system and mode testbenches hold the high level shifters in their EN-low state for the operating
   point.
 - MODE acts only in the low domain, because with EN low the high side is off for both values. Only EN
   and its release-delayed copy cross into the high domain.
 - CLK runs at 600 MHz (the carrier divided by 4). The stock flow closes the trim search there with
-  FL_SS ns of setup slack at the slow corner (flow testbench of the CI run). At 800 MHz the same flow
+  0.174 ns of setup slack at the slow corner (flow testbench of the CI run). At 800 MHz the same flow
   misses the slow corner by 0.25 ns (a run of the flow testbench's script with a 1.25 ns period, 2026-12-20).
 
 ## Repository
