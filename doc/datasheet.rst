@@ -181,9 +181,9 @@ the line names mismatch samples (eight, fixed seeds).
      - at least 22
    * - Power from VDDH and VMID, mW (system)
      - 59.7
-     -
-     -
-     -
+     - 48.3
+     - 48.1
+     - 70.9
      - at most 90 at tt
    * - Code loaded by the trim (system)
      - 16
