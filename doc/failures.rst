@@ -498,10 +498,10 @@ Model sequence without an overlap
    at every EN fall at the slow corners, where the transistors give 214 to 239 ps.
 
 Model output power 0.35 to 0.73 dB low
-   The first stack law of the real-number model, s * v / (ron + |v| * r_sat / VDDH), fits ron at small
+   The first stack law of the real-number model, ``s * v / (ron + abs(v) * r_sat / VDDH)``, fits ron at small
    voltages and the current with the whole VDDH across the stack, but reads 59 mA at 0.4 V where a DC
    sweep of the drawn NMOS stack at tt gives 77 mA. The model's output power was 0.35 dB under the
-   transistors at tt and 0.73 dB under at slow_hot. The law is now s * i_full * tanh(v / (ron * i_full)),
+   transistors at tt and 0.73 dB under at slow_hot. The law is now ``s * i_full * tanh(v / (ron * i_full))``,
    and the model agrees within 0.05 dB at tt, 0.09 dB at slow_cold, 0.20 dB at slow_hot and 0.01 dB at
    fast_cold (`signoff sim signoff/yerlin.toml model` at each corner, 2026-12-20).
 
