@@ -430,7 +430,7 @@ Model
 The real-number model (``model/yerlin_model.sv``) describes the unit by its equations and runs in Icarus
 Verilog with the trim logic itself in the loop. Each RFIN edge reaches the gates after its path's
 delay, and the delay line moves the GN edges by its code-to-delay table for both edges. The gates ramp
-over their measured edge times, and each output stack then passes s i_full tanh(v / (ron i_full)),
+over their measured edge times, and each output stack then passes ``s * i_full * tanh(v / (ron * i_full))``,
 where s is its gate's overdrive from 0 to 1, into OUT's capacitance and the series load, solved on a
 0.5 ps step. The detectors decide on the gate edge times with their measured offsets. The enable path
 retimes EN on the low carrier, delays it by the level shifters and passes it through a latch in each
