@@ -202,8 +202,8 @@ and each must make its row fail. All four were caught in the clean-clone CI run 
 | Patch | Slip | Caught by |
 |---|---|---|
 | `odd_final_low.patch` | final_low loses a stage in the schematic and the layout, so GN is inverted | function_typical (system testbench) |
-| `half_bit4.patch` | the MIM units of delay-line bit 4 copied from bit 3 | path_monotonic (path testbench); the model's skew at code 10000 moves from 2.6 to 8.5 ps at tt |
-| `pass_b_sign.patch` | pass B of the search keeps pass A's decision sign | logic_bench (logic testbench, 922 failed checks) |
+| `half_bit4.patch` | the MIM units of delay-line bit 4 copied from bit 3 | path_monotonic (path testbench); the model's skew at code 10000 moves from 2.6 to 8.5 ps at tt (model testbench on a patched copy, 2026-12-20) |
+| `pass_b_sign.patch` | pass B of the search keeps pass A's decision sign | logic_bench (922 failed checks in a run of the logic testbench on a patched copy, 2026-12-20) |
 | `missing_gp_via.patch` | a missing Via1 row on the drawn GP strap | LVS of the drawn core (`signoff/yerlin_core.toml`) |
 
 ## Model
