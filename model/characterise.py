@@ -17,7 +17,7 @@ from measure.signal import crossings, dbm, edge_times, mean_power
 from . import decks
 
 ROOT = Path(__file__).resolve().parent.parent
-MODEL_SOURCES = ("rtl/trim_search.sv", "model/yerlin_model.sv", "model/measure.sv", "model/model_bench.sv")
+MODEL_SOURCES = ("rtl/trim_search.sv", "model/yerlin_model.sv", "model/measure.sv")
 STACK_VOLTS = 0.05
 # Whole cycles at the end of the path run over which delays, edges and power are averaged
 PATH_CYCLES = 2
@@ -349,7 +349,7 @@ def write_parameters(path, values):
 def run_model(folder, parameters):
     """Compile and run the model at code 10000; return what it prints."""
     folder = Path(folder)
-    sources = [ROOT / source for source in MODEL_SOURCES]
+    sources = [ROOT / source for source in MODEL_SOURCES + ("model/model_bench.sv",)]
     absent = [str(source) for source in sources if not source.is_file()]
     if absent:
         raise SimulationError(f"the model is missing: {', '.join(absent)}")

@@ -6,8 +6,10 @@ import subprocess
 import sys
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parents[1]
-MODEL = ["rtl/trim_search.sv", "model/yerlin_model.sv", "model/measure.sv"]
+from measure import MeasurementError
+
+from .characterise import MODEL_SOURCES, ROOT, figures
+
 SUPPLY_CORNERS = ["vddh_2v28", "vddh_2v34", "vddh_2v40", "vddh_2v46", "vddh_2v52"]
 TEMPERATURE_CORNERS = ["cold_2v40", "vddh_2v40", "hot_2v40"]
 REFERENCE_CORNER = "vddh_2v40"
@@ -15,19 +17,6 @@ REFERENCE_CORNER = "vddh_2v40"
 
 class RecordError(Exception):
     pass
-
-
-def figures(text):
-    """Lines "name = number" of a run's output."""
-    values = {}
-    for line in text.splitlines():
-        name, sep, value = line.partition(" = ")
-        if sep:
-            try:
-                values[name.strip()] = float(value)
-            except ValueError as error:
-                raise RecordError(f"unreadable figure line '{line}'") from error
-    return values
 
 
 def corner_values(values_csv):
@@ -41,15 +30,15 @@ def corner_values(values_csv):
 
 def compile_bench(bench, output):
     print(f"records: compiling {bench}")
-    sources = [str(ROOT / s) for s in MODEL + [f"model/{bench}.sv"]]
+    sources = [str(ROOT / s) for s in MODEL_SOURCES + (f"model/{bench}.sv",)]
     subprocess.run(["iverilog", "-g2012", "-o", str(output)] + sources, check=True)
 
 
-def run_bench(program, *plusargs):
+def run_bench(program, names, *plusargs):
     result = subprocess.run(["vvp", "-N", str(program)] + list(plusargs), capture_output=True, text=True)
     if result.returncode != 0:
         raise RecordError(f"{program.name} {' '.join(plusargs)} failed:\n{result.stdout[-2000:]}")
-    return figures(result.stdout)
+    return figures(result.stdout, names)
 
 
 def supply_records(values_csv):
@@ -67,7 +56,8 @@ def supply_records(values_csv):
 def code_records(program, params):
     rows = []
     for code in range(32):
-        values = run_bench(program, f"+params={params}", f"+code={code}", "+cycles=4", "+settle_ns=2")
+        values = run_bench(program, ["code", "skew_rise_ps", "skew_fall_ps", "pout_dbm"], f"+params={params}",
+                           f"+code={code}", "+cycles=4", "+settle_ns=2")
         if int(values["code"]) != code:
             raise RecordError(f"the model ran at code {values['code']:.0f} for {code}")
         rows.append((code, values["skew_rise_ps"], values["skew_fall_ps"], values["pout_dbm"]))
@@ -184,14 +174,15 @@ def main(argv=None):
         model_bench = out / "model_bench.vvp"
         compile_bench("model_bench", model_bench)
         codes = code_records(model_bench, params)
-        trim = run_bench(model_bench, f"+params={params}", "+trim", "+cycles=8")
+        trim = run_bench(model_bench, ["code", "trim_range", "skew_ps"], f"+params={params}", "+trim", "+cycles=8")
 
         # Run the long EN and MODE sequence
         sequence_bench = out / "sequence_bench.vvp"
         compile_bench("sequence_bench", sequence_bench)
         print(f"records: {args.events} enables")
-        sequence = run_bench(sequence_bench, f"+params={params}", f"+events={args.events}")
-    except (RecordError, subprocess.CalledProcessError, OSError) as error:
+        sequence = run_bench(sequence_bench, ["events", "wrong_states", "late_settles", "settle_cycles_max",
+                                              "both_on_ps_max"], f"+params={params}", f"+events={args.events}")
+    except (RecordError, MeasurementError, subprocess.CalledProcessError, OSError) as error:
         print(f"records: {error}", file=sys.stderr)
         return 1
 

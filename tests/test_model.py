@@ -162,12 +162,9 @@ def test_sequence_both_on_without_overlap(sequence, tmp_path):
     assert figures(result.stdout)["both_on_ps_max"] < 20
 
 
-def test_records_read_figures_and_corners(tmp_path):
+def test_records_read_corners(tmp_path):
     from model import records
 
-    assert records.figures("model: loaded\npout_dbm = 11.5\ncode = 16\n") == {"pout_dbm": 11.5, "code": 16.0}
-    with pytest.raises(records.RecordError):
-        records.figures("pout_dbm = eleven\n")
     table = tmp_path / "values.csv"
     table.write_text("row,where,value,unit,netlist\nrecord_pout_model,vddh_2v28,11.1,dBm,schematic\n"
                      "record_pout_model,vddh_2v52,12.0,dBm,schematic\n")
