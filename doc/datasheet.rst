@@ -43,7 +43,7 @@ Ports
      - supply
      -
      - VDDH/2, ramped with VDDH. It sources the low domain and takes back the high domain's current, so
-       its regulator must both source and sink current (about 0.5 mW is returned net at tt).
+       its regulator must both source and sink current (about 0.5 mW is returned net at tt, system testbench).
    * - VSS
      - ground
      -
@@ -265,7 +265,7 @@ Enable and mode timing
 
 EN is asynchronous to the carrier. The enable path retimes it on the low-side carrier, passes it to a
 latch in each gate domain and opens both gates in the same carrier cycle, so the output starts and
-stops on whole carrier cycles. When EN falls, a release-delayed copy of it (en_late, about 2 ns) keeps
+stops on whole carrier cycles. When EN falls, a release-delayed copy of it (en_late, 2.4 ns at tt in the model testbench's enable run) keeps
 MN1 on in MODE 0 until the load tank is empty, then turns every output device off. In MODE 1 MN1 stays
 on and holds OUT at VSS. With the carrier stopped, high or low, en_late clears the enable path, so the
 output turns off about 2 ns after EN falls.
@@ -301,8 +301,9 @@ latches have passed EN: MN1 conducts while GN is high and MP4 while GP is low.
    GN    ______‾‾‾‾‾‾‾‾‾‾__‾‾__‾‾__‾‾__‾‾   ...   __‾‾__‾‾‾‾‾‾‾‾‾‾‾‾‾‾__________
                 ^ en_late  ^ latches pass EN               ^ latches clear  ^ en_late falls
 
-The first GP edge follows EN by about 1.1 ns at tt (retiming, level shifters and latches), and the
-output is within 0.5 dB of its final amplitude at most six carrier cycles after EN rises. In MODE 0 the
+The first GP edge follows EN by about 1.1 ns at tt (retiming, level shifters and latches, mode
+testbench), and the output is within 0.5 dB of its final amplitude at most six carrier cycles after EN
+rises. In MODE 0 the
 rising EN turns MN1 on at once, because the release-delayed EN lifts the mode term before the retimed
 EN reaches the latches, so OUT is held at VSS for about two carrier cycles before the output starts.
 After EN falls, MN1 stays on until en_late falls and the tank is empty. In MODE 1 GN stays high
@@ -314,7 +315,7 @@ Power-up sequence
 
 1. Ramp VDDH and VMID together, in 100 ns or more, with EN low and RST_N low.
 2. Start the carrier once the rails are at 90%. The receivers, taps and level shifters reach their bias
-   within 18 ns at every corner.
+   within 18 ns at every corner (startup testbench).
 3. Start CLK and release RST_N. CODE is 10000.
 4. Restore the stored code: drive CODE_IN and pulse CODE_LOAD for one CLK cycle.
 5. Raise EN. The output starts within six carrier cycles.
@@ -332,7 +333,7 @@ half the GN and GP duty difference as skew. Run the trim once for each part at i
 3. Wait at least 6 ns after EN rises, so the taps and receivers reach their bias.
 4. Raise TRIM_START. Keep CODE_LOAD low for the next two CLK cycles, because a load inside the start's
    synchroniser is overridden by the search. The logic runs two passes of five steps, three CLK cycles a
-   step, and sets TRIM_DONE about 55 ns after TRIM_START at 600 MHz.
+   step, and sets TRIM_DONE about 54 ns after TRIM_START at 600 MHz (system testbench).
 5. Wait for TRIM_DONE, then read CODE and TRIM_RANGE. If TRIM_RANGE is set, a pass ended at either end
    of the code range, so the part's skew lay outside the trim range and the part fails the trim.
 6. Store CODE in the system's non-volatile memory. At every later power-up, restore it with CODE_IN and

@@ -232,8 +232,8 @@ datasheet describes the model and its records.
   stack's driving input, and the other input resets it to VMID before the other side lifts the node, so
   the pulled node reaches VMID. They draw no standing current.
 - The low latch clears through a second low level shifter and `clear_delay`, whose inverters each
-  drive a 2 um MIM, so it clears about 410 ps after the high latch at tt, once gate_nand has turned GP
-  off through its enable input.
+  drive a 2 um MIM, so it clears about 410 ps after the high latch at tt (shifter testbench, schematic,
+  clean-clone CI run), once gate_nand has turned GP off through its enable input.
 - The two detector synchronisers share their second stage, which takes the active pass's detector with
   its sign, so the decision leaves a register and the search closes 600 MHz with margin.
 - The system testbench raises EN at 0.5 ns instead of starting with EN high in the operating point, and
