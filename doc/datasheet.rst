@@ -230,7 +230,7 @@ the line names mismatch samples (eight, fixed seeds).
    * - Start-up, rails at 90% to settled bias, ns (system)
      - 15.0
      - 16.7
-     - 17.1
+     - 16.7
      - 13.8
      - at most 50
    * - Largest gate-source or gate-drain voltage, V (system)

@@ -32,7 +32,7 @@ loop. The datasheet for integrators is `doc/datasheet.rst`.
 ## Results
 
 The figures below come from the clean-clone CI run of 2026-12-20 (`.ci/run` on a fresh clone of commit
-985f954, HOME empty), in which `signoff run signoff/yerlin.toml` ended SIGNOFF OPEN with every failure
+f5ee8ee, HOME empty), in which `signoff run signoff/yerlin.toml` ended SIGNOFF OPEN with every failure
 in `signoff/pending`. Every block is simulated from its schematic (kit devices with junction areas)
 except the drawn core, which is simulated from its extracted layout, and the trim logic runs in the
 loop. Each corner has one nominal run, and the sampled rows add eight mismatch samples with fixed
@@ -58,10 +58,10 @@ and the logic and flow rows run once.
 | both_on_mode (at most 100 ps) | 0 | 239 | 228 | 5 | open at the slow corners |
 | gate_stress_system (at most 1.32 V) | 1.427 | 1.306 | 1.293 | 1.397 | open |
 | gate_stress_mode (at most 1.32 V) | 1.367 | 1.331 | 1.291 | 1.432 | open |
-| gate_stress_startup (at most 1.32 V) | 1.342 | 1.300 | 1.284 | 1.396 | open |
+| gate_stress_startup (at most 1.32 V) | 1.342 | 1.302 | 1.284 | 1.396 | open |
 | drain_stress_system (at most 1.32 V) | 2.12 | 1.92 | 1.89 | 2.05 | out of reach, three attempts recorded |
 | drain_stress_mode (at most 1.32 V) | 1.98 | 1.94 | 1.89 | 2.10 | out of reach, three attempts recorded |
-| startup (at most 50 ns) | 15.0 | 16.7 | 17.1 | 13.8 | met |
+| startup (at most 50 ns) | 15.0 | 16.7 | 16.7 | 13.8 | met |
 | path_duty_difference (at most 1 ps) | 1.17 | 0.56 | 1.36 | 0.42 | open at tt and slow_hot |
 | path_skew_code16 (at most 8 ps) | 2.78 | 6.56 | 6.80 | 3.72 | met |
 | path_drift (at most 0.5 ps) | 0.09 | 0.22 | 0.39 | 0.05 | met |
@@ -124,24 +124,27 @@ largest drain-source voltage otherwise, each with the device and the instant in 
 
 | Testbench | Deck | What it runs | Runs in a full run | CPU-minutes a run |
 |---|---|---|---|---|
-| system | `benches/system.sp` | EN at 0.5 ns, trim from reset at 6.5 ns, 12 settled cycles after TRIM_DONE, 68 ns | 36 | 1.9 to 2.7 |
-| mode | `benches/mode.sp` | EN rises from each MODE, falls at the end of a high and a low half, in MODE 1, at six phases of a carrier cycle, and with the carrier stopped low and high in both MODE values, 91 ns | 4 | 2.8 to 3.2 |
-| startup | `benches/startup.sp` | rails ramp together in 100 ns, carrier from 90%, EN 10 ns later, run to 35 ns after the rails reach 90% | 4 | 0.8 to 1.2 |
-| path | `benches/path.sp` | both carrier paths into the drawn core, a code sweep, then code 10000 | 12 | 0.11 to 0.13 |
-| detector | `benches/detector.sp` | two taps and both detector flip-flops, bisection of each decision offset | 12 | 0.05 to 0.06 |
-| shifter | `benches/shifter.sp` | retiming flip-flop, level shifters, latches and clears through a power-up ramp and five EN edges | 4 | 0.20 to 0.23 |
-| core | `benches/core.sp` | drawn core alone (extracted), 5 ns, gate inputs from kit inverters | 4 | 0.03 |
-| model | `python3 -m model.characterise` | seven short block runs (stacks, OUT capacitance, pad, paths at code 10000, delay line at all codes, detectors, enable path), the core testbench as the transistor reference, then the model in Icarus | 4 | 0.65 to 0.68 (the model bench itself counts 39 to 41 CPU-seconds) |
+| system | `benches/system.sp` | EN at 0.5 ns, trim from reset at 6.5 ns, 12 settled cycles after TRIM_DONE, 68 ns | 36 | 1.7 to 2.2 |
+| mode | `benches/mode.sp` | EN rises from each MODE, falls at the end of a high and a low half, in MODE 1, at six phases of a carrier cycle, and with the carrier stopped low and high in both MODE values, 91 ns | 4 | 2.2 to 2.4 |
+| startup | `benches/startup.sp` | rails ramp together in 100 ns, carrier from 90%, EN 10 ns later, run to 35 ns after the rails reach 90% | 4 | 0.6 to 1.0 |
+| path | `benches/path.sp` | both carrier paths into the drawn core, a code sweep, then code 10000 | 12 | 0.09 to 0.11 |
+| detector | `benches/detector.sp` | two taps and both detector flip-flops, bisection of each decision offset | 12 | 0.04 to 0.05 |
+| shifter | `benches/shifter.sp` | retiming flip-flop, level shifters, latches and clears through a power-up ramp and five EN edges | 4 | 0.16 to 0.17 |
+| core | `benches/core.sp` | drawn core alone (extracted), 5 ns, gate inputs from kit inverters | 4 | 0.03 to 0.05 |
+| model | `python3 -m model.characterise` | seven short block runs (stacks, OUT capacitance, pad, paths at code 10000, delay line at all codes, detectors, enable path), the core testbench as the transistor reference, then the model in Icarus | 4 | 0.53 to 0.56 (the model testbench itself counts 32 to 33 CPU-seconds) |
 | logic | `python3 -m measure.logic` | reset test of trim_search, and the self-checking testbench around the model (Icarus) | 1 | 0.02 |
-| flow | `python3 -m measure.flow` | stock OpenROAD flow on trim_search with two cores, then timing at the slow and fast corners and the routing checks | 1 | 1.6 of wall time, 3.0 CPU-minutes on two cores |
+| flow | `python3 -m measure.flow` | stock OpenROAD flow on trim_search with two cores, then timing at the slow and fast corners and the routing checks | 1 | 1.3 of wall time, 2.5 CPU-minutes on two cores |
 
 Each ngspice run is one thread, and its CPU-minutes are the wall time of its run folder in the
-clean-clone CI run of 2026-12-20 (commit 985f954), with up to eight runs sharing the 8 cores. The path
+clean-clone CI run of 2026-12-20 (commit f5ee8ee), with up to eight runs sharing the 8 cores. The path
 and detector testbenches run at the four corners and eight mismatch samples at tt. The testbench runs
-add up to 100 CPU-minutes (the flow's two cores counted once), and the core testbench's four runs to
-0.1. That CI run (HOME empty, `CI=true .ci/run`) took 965 s of wall time on 8 cores and exited 0:
+add up to 86 CPU-minutes (the flow's two cores counted once), and the core testbench's four runs to
+0.2. That CI run (HOME empty, `CI=true .ci/run`) took 830 s of wall time on 8 cores and exited 0:
 `signoff/yerlin.toml` ended SIGNOFF OPEN with every failure in `signoff/pending`, its three planted
-faults were caught, and `signoff/yerlin_core.toml` ended SIGNOFF PASS with its own. Earlier the same day,
+faults were caught, and `signoff/yerlin_core.toml` ended SIGNOFF PASS with its own. Its figures equal
+those of the clean-clone run at 985f954 but for the startup testbench at slow_cold and slow_hot, whose
+settling time moved by one carrier cycle (17.1 to 16.7 ns at slow_hot) and whose stress figures by up to
+2 mV between the two runs. Earlier the same day,
 before the model, logic and flow testbenches, a full `signoff run signoff/yerlin.toml` alone on the
 machine took 12.6 minutes and 85.5 CPU-minutes of user time for every process, the layout checks and
 the planted fault included. The system, mode and startup
