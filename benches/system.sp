@@ -2,7 +2,8 @@ Yerlin system testbench: trim from reset, then power and efficiency
 .include benches/harness.inc
 .include circuits/yerlin.sp
 .include $ROOT/build/stress/yerlin.save
-.model trim_search_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/trim_search_cosim"] delay=1e-12
+* Give CODE the clock-to-output of a slow-library flip-flop (sg13g2_dfrbp_1 into a code input and 20 fF)
+.model trim_search_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/trim_search_cosim"] delay=0.39n
 
 * Supplies through 0.2 nH and 0.1 ohm
 vvddh vddh_src 0 {vdd}
@@ -20,8 +21,9 @@ vcarrier carrier 0 pwl(0 {vmid/2} 0.1n {vmid/2} 0.13n {vmid} 0.30833n {vmid} 0.3
 + 0.51667n 0 0.54667n {vmid} 0.725n {vmid} 0.755n 0 0.93333n 0) r=0.51667n
 xdrive_rf carrier rfin drive 0 bench_drive
 
-* Trim clock, 600 MHz, unrelated in phase to the carrier
-vclock clock 0 pulse(0 {vmid} 0.37n 30p 30p 803.33p 1.66667n)
+* Trim clock, 600 MHz
+* CLK rises 0.56 of a carrier period after RFIN, where a new code reaches the detectors latest.
+vclock clock 0 pulse(0 {vmid} 0.33333n 30p 30p 803.33p 1.66667n)
 xdrive_clk clock clk drive 0 bench_drive
 
 * Enable at 0.5 ns, reset released at 5.5 ns, search started at 6.5 ns, six tap time constants after EN
@@ -50,6 +52,7 @@ xload out load 0 bench_load
 
 .save v(load) v(out) v(vddh_ip) v(vmid_ip) i(vvddh) i(vvmid) v(rfin) v(en) v(trim_start)
 .save v(trim_done) v(trim_range) v(code0) v(code1) v(code2) v(code3) v(code4)
+.save v(clk) v(xdut.pd_a) v(xdut.pd_b)
 .option method=trap
 * Give every node 1 Tohm to ground. The level shifters' cascode gates are held only by diodes and a
 * reset PMOS, all off in one state, and one slow_cold mismatch sample found no operating point without it.
@@ -59,7 +62,7 @@ xload out load 0 bench_load
 * Hold the level shifters in their EN-low state for the operating point, as the mode testbench does
 .ic v(xdut.xshift_high.pb)={vmid} v(xdut.xshift_clear.pb)={vmid}
 .ic v(xdut.xshift_low.pb)=0 v(xdut.xshift_clear_low.pb)=0
-.tran 5p 68n
+.tran 5p 85n
 
 .control
 set filetype=binary

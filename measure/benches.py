@@ -11,7 +11,7 @@ from . import MeasurementError
 from .netlist import device_list
 from .rawfile import read_raw, vector
 from .saves import save_lines
-from .signal import (crossings, cycle_amplitudes, dbm, edge_times, fundamental_power, mean_power,
+from .signal import (check_time, crossings, cycle_amplitudes, dbm, edge_times, fundamental_power, mean_power,
                      settle_cycles, skew)
 from .stress import device_stress, rail_excursions, saved_current, worst_excursion
 
@@ -147,6 +147,72 @@ def pass_codes(path):
     return codes["pass_a_code"], codes["pass_b_code"]
 
 
+# The search decides five bits on pd_a, then five on pd_b, each from a sample two CLK edges before the
+# edge that acts on it
+PASS_DECISIONS = 5
+SYNCHRONISER_EDGES = 2
+# CODE bits that change within this time are one change
+CODE_SKEW = 0.2e-9
+
+
+def code_changes(time, codes, level, start, stop):
+    """Times in (start, stop) at which CODE changes, bits that move together counted once."""
+    edges = np.sort(np.concatenate([np.concatenate([crossings(time, code, level, 1), crossings(time, code, level, -1)])
+                                    for code in codes]))
+    edges = edges[(edges > start) & (edges < stop)]
+    changes = []
+    for edge in edges:
+        if not changes or edge - changes[-1] > CODE_SKEW:
+            changes.append(float(edge))
+    return changes
+
+
+def decision_timing(time, clock, detectors, changes, done, level):
+    """Decisions of the search read before their detector had settled, and the least margin of any.
+
+    changes are the times at which CODE changed before TRIM_DONE rose at done. Decision k acts at the
+    last CLK edge before the k-th change (TRIM_DONE for the last), on the detector's level at the CLK
+    edge SYNCHRONISER_EDGES before it, and judges the code set at the change before. The detector's
+    level as the code changes again is the settled decision. A decision that read it has the time from
+    the detector's last edge under the judged code to the sample as its margin, and one that read
+    another level is late by the time from the sample to the next edge. A detector that keeps its level
+    under the judged code until the sample gives no margin, so a bang-bang detector that toggles late at
+    a code on its threshold counts only where the toggle changes what was read.
+    """
+    time = check_time(time, clock, *detectors)
+    events = list(changes) + [done]
+    if len(events) != 2 * PASS_DECISIONS:
+        raise MeasurementError(f"{len(changes)} CODE changes before TRIM_DONE, expected {2 * PASS_DECISIONS - 1}")
+    if np.any(np.diff(events) <= 0):
+        raise MeasurementError("CODE changes and TRIM_DONE are out of order")
+    clock_edges = crossings(time, clock, level, 1)
+    late = 0
+    margins = []
+    for index, event in enumerate(events):
+        detector = np.asarray(detectors[index // PASS_DECISIONS], dtype=float)
+        acting = np.nonzero(clock_edges < event)[0]
+        if acting.size == 0 or acting[-1] < SYNCHRONISER_EDGES:
+            raise MeasurementError(f"no CLK edges before decision {index + 1} at {event * 1e9:.3f} ns")
+        sample = clock_edges[acting[-1] - SYNCHRONISER_EDGES]
+        judged_from = events[index - 1] if index else time[0]
+        if sample <= judged_from:
+            raise MeasurementError(f"decision {index + 1} samples at {sample * 1e9:.3f} ns, before its code "
+                                   f"was set at {judged_from * 1e9:.3f} ns")
+        window = (time > judged_from) & (time < event)
+        detector_edges = np.sort(np.concatenate([crossings(time[window], detector[window], level, 1),
+                                                 crossings(time[window], detector[window], level, -1)]))
+        sampled = np.interp(sample, time, detector) > level
+        settled = np.interp(event, time, detector) > level
+        if sampled != settled:
+            late += 1
+            margins.append(sample - detector_edges[detector_edges > sample][0])
+        elif index and np.any(detector_edges < sample):
+            margins.append(sample - detector_edges[detector_edges < sample][-1])
+    if not margins:
+        raise MeasurementError("no detector changed its decision during the search")
+    return late, min(margins)
+
+
 def system(run_dir, root):
     vdd, vmid = corner_rails()
     waves = read_raw(Path(run_dir) / "system.raw")
@@ -175,6 +241,15 @@ def system(run_dir, root):
         pass_a, pass_b = pass_codes(Path(run_dir) / "trim_passes.txt")
         report.figure("pass_a_code", pass_a)
         report.figure("pass_b_code", pass_b)
+    if "search" not in report.missing:
+        with report.group("decisions"):
+            changes = code_changes(time, [vector(waves, f"code{bit}") for bit in range(5)], vmid / 2, start,
+                                   done - CODE_SKEW)
+            late, margin = decision_timing(time, vector(waves, "clk"),
+                                           [vector(waves, "xdut.pd_a"), vector(waves, "xdut.pd_b")], changes,
+                                           done, vmid / 2)
+            report.figure("late_decisions", late)
+            report.figure("decision_margin_ns", margin * 1e9, 4)
 
     # Measure power and efficiency over the settled cycles
     if "search" not in report.missing:

@@ -164,3 +164,92 @@ def test_pass_codes_need_both_readable_codes(tmp_path, text):
 def test_pass_codes_need_the_file(tmp_path):
     with pytest.raises(MeasurementError):
         pass_codes(tmp_path / "trim_passes.txt")
+
+
+# A search on a 1 ns CLK rising at 0.25 ns past each whole nanosecond, the code changing 0.35 ns after
+# the edges at 5.25, 9.25, ... and TRIM_DONE after the edge at 41.25 ns
+SEARCH_TIME = np.arange(0, 44001) * 1e-12
+SEARCH_CHANGES = [4e-9 * index + 5.6e-9 for index in range(9)]
+SEARCH_DONE = 41.6e-9
+
+
+def level_steps(edges, first=0.0):
+    """A 0/1 waveform that starts at first and toggles at each edge, with 10 ps ramps."""
+    value = np.full(SEARCH_TIME.shape, first)
+    for edge in sorted(edges):
+        ramp = np.clip((SEARCH_TIME - edge) / 10e-12 + 0.5, 0.0, 1.0)
+        value = value + (1.0 - 2.0 * value[np.searchsorted(SEARCH_TIME, edge - 20e-12)]) * ramp
+    return value
+
+
+def search_clock():
+    return np.where((SEARCH_TIME - 0.25e-9) % 1e-9 < 0.5e-9, 1.0, 0.0)
+
+
+def test_decision_margin_runs_from_the_last_detector_edge_to_the_sample():
+    from measure.benches import decision_timing
+    # pd_a settles 0.4 ns and 1.0 ns before the samples at 7.25 and 11.25 ns, and changes 0.3 ns after
+    # the one at 19.25 ns; pd_b settles 0.8 and 1.2 ns before those at 23.25 and 31.25 ns
+    pd_a = level_steps([6.85e-9, 10.25e-9, 19.55e-9])
+    pd_b = level_steps([22.45e-9, 30.05e-9])
+    late, margin = decision_timing(SEARCH_TIME, search_clock(), [pd_a, pd_b], SEARCH_CHANGES, SEARCH_DONE, 0.5)
+    print(f"late decisions {late}, margin {margin * 1e9:.3f} ns")
+    assert late == 1
+    assert margin == pytest.approx(-0.3e-9, abs=2e-12)
+
+
+@pytest.mark.parametrize("edges, expected", [([6.85e-9, 10.75e-9], 0.4e-9), ([6.35e-9, 11.05e-9], 0.2e-9)])
+def test_decision_margin_is_the_least_in_either_order(edges, expected):
+    from measure.benches import decision_timing
+    pd_b = level_steps([])
+    late, margin = decision_timing(SEARCH_TIME, search_clock(), [level_steps(edges), pd_b], SEARCH_CHANGES,
+                                   SEARCH_DONE, 0.5)
+    assert late == 0
+    assert margin == pytest.approx(expected, abs=2e-12)
+
+
+def test_a_detector_on_the_other_pass_counts_for_nothing():
+    from measure.benches import decision_timing
+    # pd_b changes after pass A's sample at 19.25 ns, and pd_a after pass B's at 31.25 ns
+    pd_a = level_steps([6.85e-9, 31.55e-9])
+    pd_b = level_steps([19.55e-9, 22.45e-9])
+    late, margin = decision_timing(SEARCH_TIME, search_clock(), [pd_a, pd_b], SEARCH_CHANGES, SEARCH_DONE, 0.5)
+    assert late == 0
+    assert margin == pytest.approx(0.4e-9, abs=2e-12)
+
+
+def test_code_changes_merge_bits_that_move_together():
+    from measure.benches import code_changes
+    bit0 = level_steps([5.6e-9, 9.6e-9])
+    bit1 = level_steps([5.65e-9, 13.6e-9])
+    changes = code_changes(SEARCH_TIME, [bit0, bit1], 0.5, 1e-9, 12e-9)
+    assert changes == pytest.approx([5.6e-9, 9.6e-9], abs=2e-12)
+
+
+def test_decision_timing_needs_every_decision_and_a_readable_detector():
+    from measure.benches import decision_timing
+    pd_a = level_steps([6.85e-9])
+    pd_b = level_steps([22.45e-9])
+    with pytest.raises(MeasurementError):
+        decision_timing(SEARCH_TIME, search_clock(), [pd_a, pd_b], SEARCH_CHANGES[:-1], SEARCH_DONE, 0.5)
+    with pytest.raises(MeasurementError):
+        decision_timing(SEARCH_TIME, search_clock(), [pd_a, pd_b], SEARCH_CHANGES[::-1], SEARCH_DONE, 0.5)
+    with pytest.raises(MeasurementError):
+        decision_timing(SEARCH_TIME, search_clock(), [level_steps([]), level_steps([])], SEARCH_CHANGES,
+                        SEARCH_DONE, 0.5)
+    garbled = pd_a.copy()
+    garbled[100] = np.nan
+    with pytest.raises(MeasurementError):
+        decision_timing(SEARCH_TIME, search_clock(), [garbled, pd_b], SEARCH_CHANGES, SEARCH_DONE, 0.5)
+    with pytest.raises(MeasurementError):
+        decision_timing(SEARCH_TIME, np.zeros_like(SEARCH_TIME), [pd_a, pd_b], SEARCH_CHANGES, SEARCH_DONE, 0.5)
+
+
+def test_a_toggle_after_the_sample_that_returns_counts_for_nothing():
+    from measure.benches import decision_timing
+    # pd_a settles 0.6 ns before the sample at 7.25 ns, then toggles twice before the code changes at 9.6 ns
+    pd_a = level_steps([6.65e-9, 8.05e-9, 8.45e-9])
+    late, margin = decision_timing(SEARCH_TIME, search_clock(), [pd_a, level_steps([])], SEARCH_CHANGES,
+                                   SEARCH_DONE, 0.5)
+    assert late == 0
+    assert margin == pytest.approx(0.6e-9, abs=2e-12)
