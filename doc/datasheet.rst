@@ -332,8 +332,8 @@ half the GN and GP duty difference as skew. Run the trim once for each part at i
 2. Hold RST_N low for at least one CLK cycle, then release it. CODE is 10000.
 3. Wait at least 6 ns after EN rises, so the taps and receivers reach their bias.
 4. Raise TRIM_START. Keep CODE_LOAD low for the next two CLK cycles, because a load inside the start's
-   synchroniser is overridden by the search. The logic runs two passes of five steps, three CLK cycles a
-   step, and sets TRIM_DONE about 54 ns after TRIM_START at 600 MHz (system testbench).
+   synchroniser is overridden by the search. The logic runs two passes of five steps, four CLK cycles a
+   step, and sets TRIM_DONE about 71 ns after TRIM_START at 600 MHz (system testbench).
 5. Wait for TRIM_DONE, then read CODE and TRIM_RANGE. If TRIM_RANGE is set, a pass ended at either end
    of the code range, so the part's skew lay outside the trim range and the part fails the trim.
 6. Store CODE in the system's non-volatile memory. At every later power-up, restore it with CODE_IN and
@@ -377,16 +377,25 @@ period on either side.
      - at least 0
 
 At 800 MHz the same flow misses the slow corner by 0.25 ns, so run CLK at 600 MHz (the carrier divided
-by 4). Each step of the search takes three CLK cycles, so the detector decision has passed both
-synchroniser stages after each code change.
+by 4). Each step of the search takes four CLK cycles, and the first synchroniser stage samples the
+detectors two CLK cycles after the edge that changed CODE. A new code takes up to 2.2 ns to settle at
+the detectors at the slow corners: the flip-flop's clock-to-output, up to a carrier period of wait for
+the next edge into the delay line, and the path through the line, the gates, the taps and the
+detector. The system testbench gives CODE the clock-to-output of a slow-library flip-flop (0.39 ns) and
+raises CLK 0.56 of a carrier period after RFIN. Every decision there reads its settled detector level,
+and the least margin between a detector's last edge and its sample is 0.72 ns at slow_hot and 0.75 ns
+at slow_cold (`signoff sim` of the system testbench at each corner, 2026-12-21). That is more than a
+carrier period and a flip-flop's setup time, so the search holds at any phase of CLK. Where a trial
+code puts the skew on a detector's threshold, the detector toggles from one carrier cycle to the next,
+and either decision leaves the search within one code of the edge.
 
 The logic is checked in Icarus by a reset test, which drives unknown inputs before reset and unknown
 detector samples between decisions and counts unknown outputs, and by a self-checking testbench around
 the model (``benches/logic/``). That testbench runs searches from skews beyond both ends of the trim
 range at 600 and 800 MHz, with duty differences and detector offsets of both signs, a code load at every
 CLK edge of a search, a reset at every step and a held TRIM_START, and checks every trial code, both
-pass codes, the final code, TRIM_DONE and TRIM_RANGE. In the CI run it reports no failure among its
-2,883 checks, and the reset test finds no unknown output.
+pass codes, the final code, TRIM_DONE and TRIM_RANGE. In a run of the logic testbench on 2026-12-21 it
+reports no failure among its 3,178 checks, and the reset test finds no unknown output.
 
 Drawn core
 ----------

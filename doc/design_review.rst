@@ -2,8 +2,8 @@ Design review
 =============
 
 The plan was reviewed before design work by readers who had no part in it. Each finding below was
-worked as a concrete failing case. The first nine came from the first review of the plan and the last
-three from a second one. The last column names the testbench run or row of ``signoff/yerlin.toml`` that
+worked as a concrete failing case. The first nine came from the first review of the plan, the next
+three from a second one, and the rest from the reviews of later work. The last column names the testbench run or row of ``signoff/yerlin.toml`` that
 covers the case. Where a case still fails, ``signoff/pending`` lists it with its best figure.
 
 .. list-table::
@@ -176,3 +176,9 @@ covers the case. Where a case still fails, ``signoff/pending`` lists it with its
        and ngspice's default truncation tolerance. CLK stays at the carrier divided by 4, because the
        stock flow misses the carrier divided by 3 by 0.25 ns (flow testbench script at 1.25 ns, 2026-12-20).
      - CPU-minutes of each testbench, recorded in the README
+   * - 23
+     - At the slow corners a new code settles at the detectors up to 2.2 ns after its CLK edge, past the
+       one cycle before the first synchroniser sample, so the search loaded 14 for 12.
+     - Blocks skew_after_trim
+     - Each search step takes four CLK cycles, so the sample falls two cycles after the code change.
+     - system testbench with a slow-library CODE delay; trim_late_decisions, trim_decision_margin

@@ -531,6 +531,22 @@ Setup slack of -0.065 ns after the load fix
    leaves a register. The steps keep their timing and the logic testbench reports no failure. The slow
    corner now closes with 0.174 ns of setup slack (`signoff sim signoff/yerlin.toml flow`, 2026-12-20).
 
+Stale detector decisions at the slow corners
+   With three CLK cycles a step, the first synchroniser stage sampled the detectors one CLK cycle after
+   the edge that changed CODE. At the slow corners that cycle does not hold the flip-flop's
+   clock-to-output, the wait for the next carrier edge into the delay line and the path through the
+   line, the gates, the taps and the detector, which together take up to 2.2 ns. The system testbench
+   had hidden this by giving CODE 1 ps of delay and CLK a favourable phase. It now gives CODE a
+   slow-library flip-flop's 0.39 ns and raises CLK 0.56 of a carrier period after RFIN, and prints the
+   late decisions and the least margin between a detector's last edge and its sample. At slow_cold two
+   decisions were late by up to 0.34 ns, pass A ended at 12 and pass B at 16, and the search loaded 14
+   where its settled decisions give 12 (`signoff sim` of the system testbench, 2026-12-21, extracted
+   core). Each step now takes four CLK cycles, so the sample falls two cycles after the code change.
+   The same run loads 12 (passes 11 and 12) with no late decision and 0.75 ns of margin, and 0.72 ns at
+   slow_hot. TRIM_DONE now comes about 71 ns after TRIM_START instead of 54 ns, and the flow testbench
+   gives 0.051 ns of setup slack at the slow corner (`python3 -m measure.flow`, 2026-12-21), on the start
+   path rather than the decision.
+
 Drain-source stress of the cascodes
 -----------------------------------
 

@@ -153,6 +153,8 @@ PASS_DECISIONS = 5
 SYNCHRONISER_EDGES = 2
 # CODE bits that change within this time are one change
 CODE_SKEW = 0.2e-9
+# A detector with an edge this close to the next code change is taken as toggling on its threshold
+THRESHOLD_WINDOW = 2 * PERIOD
 
 
 def code_changes(time, codes, level, start, stop):
@@ -168,16 +170,18 @@ def code_changes(time, codes, level, start, stop):
 
 
 def decision_timing(time, clock, detectors, changes, done, level):
-    """Decisions of the search read before their detector had settled, and the least margin of any.
+    """Decisions of the search read before their detector had settled, the least margin of any, and the
+    decisions at a code on the detector's threshold.
 
     changes are the times at which CODE changed before TRIM_DONE rose at done. Decision k acts at the
     last CLK edge before the k-th change (TRIM_DONE for the last), on the detector's level at the CLK
-    edge SYNCHRONISER_EDGES before it, and judges the code set at the change before. The detector's
-    level as the code changes again is the settled decision. A decision that read it has the time from
-    the detector's last edge under the judged code to the sample as its margin, and one that read
-    another level is late by the time from the sample to the next edge. A detector that keeps its level
-    under the judged code until the sample gives no margin, so a bang-bang detector that toggles late at
-    a code on its threshold counts only where the toggle changes what was read.
+    edge SYNCHRONISER_EDGES before it, and judges the code set at the change before. A detector that
+    still toggles within THRESHOLD_WINDOW of the next change sits on its threshold, where either level
+    is a right decision, so such a decision counts only as toggling. Otherwise the detector's level as
+    the code changes again is the settled decision. A decision that read it has the time from the
+    detector's last edge under the judged code to the sample as its margin, and one that read another
+    level is late by the time from the sample to the next edge. A detector that keeps its level under
+    the judged code until the sample gives no margin.
     """
     time = check_time(time, clock, *detectors)
     events = list(changes) + [done]
@@ -186,7 +190,7 @@ def decision_timing(time, clock, detectors, changes, done, level):
     if np.any(np.diff(events) <= 0):
         raise MeasurementError("CODE changes and TRIM_DONE are out of order")
     clock_edges = crossings(time, clock, level, 1)
-    late = 0
+    late = toggling = 0
     margins = []
     for index, event in enumerate(events):
         detector = np.asarray(detectors[index // PASS_DECISIONS], dtype=float)
@@ -201,6 +205,9 @@ def decision_timing(time, clock, detectors, changes, done, level):
         window = (time > judged_from) & (time < event)
         detector_edges = np.sort(np.concatenate([crossings(time[window], detector[window], level, 1),
                                                  crossings(time[window], detector[window], level, -1)]))
+        if detector_edges.size and detector_edges[-1] > event - THRESHOLD_WINDOW:
+            toggling += 1
+            continue
         sampled = np.interp(sample, time, detector) > level
         settled = np.interp(event, time, detector) > level
         if sampled != settled:
@@ -210,7 +217,7 @@ def decision_timing(time, clock, detectors, changes, done, level):
             margins.append(sample - detector_edges[detector_edges < sample][-1])
     if not margins:
         raise MeasurementError("no detector changed its decision during the search")
-    return late, min(margins)
+    return late, min(margins), toggling
 
 
 def system(run_dir, root):
@@ -245,11 +252,12 @@ def system(run_dir, root):
         with report.group("decisions"):
             changes = code_changes(time, [vector(waves, f"code{bit}") for bit in range(5)], vmid / 2, start,
                                    done - CODE_SKEW)
-            late, margin = decision_timing(time, vector(waves, "clk"),
+            late, margin, toggling = decision_timing(time, vector(waves, "clk"),
                                            [vector(waves, "xdut.pd_a"), vector(waves, "xdut.pd_b")], changes,
                                            done, vmid / 2)
             report.figure("late_decisions", late)
             report.figure("decision_margin_ns", margin * 1e9, 4)
+            report.figure("toggling_decisions", toggling)
 
     # Measure power and efficiency over the settled cycles
     if "search" not in report.missing:

@@ -18,7 +18,7 @@ module trim_search (
 
   // Synchronise detector outputs and start
   // The second stage of the detector synchronisers takes the active pass's detector with its sign, so
-  // the decision leaves a register and no select sits between it and CODE. pass_b changes three cycles
+  // the decision leaves a register and no select sits between it and CODE. pass_b changes four cycles
   // before the first decision that reads it.
   logic pd_a_first, pd_b_first, keep_bit;
   logic [1:0] start_sync;
@@ -46,12 +46,14 @@ module trim_search (
   wire start_rise = start_sync[1] && !start_seen;
 
   // Successive approximation over two passes
-  // Each step takes three cycles, so the detector decision has crossed both synchroniser stages after
-  // the new code. The decision is the last signal to arrive: the state is one-hot, each decision cycle
+  // Each step takes four cycles. The first synchroniser stage samples the detector two cycles after the
+  // edge that changed the code, because one cycle does not hold the code's clock-to-output, the wait for
+  // the next carrier edge and the path through the line, the gates, the taps and the detector at the
+  // slow corners. The decision is the last signal to arrive: the state is one-hot, each decision cycle
   // is decoded a cycle ahead and both candidate codes wait in registers, so only a few gates sit between
   // the synchroniser and CODE.
   logic idle, pass_a;
-  logic [2:0] phase;
+  logic [3:0] phase;
   logic [4:0] trial;
   logic [4:0] bit_mask;
   logic [4:0] next_kept;
@@ -80,8 +82,8 @@ module trim_search (
       step_due <= 1'b0;
       last_due <= 1'b0;
     end else begin
-      step_due <= (pass_a || pass_b) && phase[1] && !bit_mask[0];
-      last_due <= (pass_a || pass_b) && phase[1] && bit_mask[0];
+      step_due <= (pass_a || pass_b) && phase[2] && !bit_mask[0];
+      last_due <= (pass_a || pass_b) && phase[2] && bit_mask[0];
     end
   end
 
@@ -103,7 +105,7 @@ module trim_search (
       upper_ones   <= (trial[4:1] == 4'b1111);
 
       // Add the rounded mean of both passes in two halves, for either last decision of pass B
-      // The sums only count in the last step, whose trial has been steady for three cycles.
+      // The sums only count in the last step, whose trial has been steady for four cycles.
       low_kept     <= {1'b0, code_a[1:0]} + {1'b0, trial[1], 1'b1} + 3'd1;
       low_dropped  <= {1'b0, code_a[1:0]} + {1'b0, trial[1], 1'b0} + 3'd1;
       mean_kept    <= {{1'b0, code_a[4:2]} + {1'b0, trial[4:2]} + {3'b000, low_kept[2]}, low_kept[1]};
@@ -114,7 +116,7 @@ module trim_search (
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       {idle, pass_a, pass_b} <= 3'b100;
-      phase      <= 3'b001;
+      phase      <= 4'b0001;
       trial      <= CODE_MID;
       bit_mask   <= CODE_MID;
       code_a     <= CODE_MID;
@@ -123,7 +125,7 @@ module trim_search (
       trim_range <= 1'b0;
     end else if (code_load) begin
       {idle, pass_a, pass_b} <= 3'b100;
-      phase <= 3'b001;
+      phase <= 4'b0001;
       code  <= code_in;
 
       // A load on the edge that starts a search stops that search, so no earlier result stays shown
@@ -132,7 +134,7 @@ module trim_search (
         trim_range <= 1'b0;
       end
     end else begin
-      phase <= (pass_a || pass_b) ? {phase[1:0], phase[2]} : 3'b001;
+      phase <= (pass_a || pass_b) ? {phase[2:0], phase[3]} : 4'b0001;
 
       if (idle && start_rise) begin
         {idle, pass_a} <= 2'b01;

@@ -192,7 +192,7 @@ def test_decision_margin_runs_from_the_last_detector_edge_to_the_sample():
     # the one at 19.25 ns; pd_b settles 0.8 and 1.2 ns before those at 23.25 and 31.25 ns
     pd_a = level_steps([6.85e-9, 10.25e-9, 19.55e-9])
     pd_b = level_steps([22.45e-9, 30.05e-9])
-    late, margin = decision_timing(SEARCH_TIME, search_clock(), [pd_a, pd_b], SEARCH_CHANGES, SEARCH_DONE, 0.5)
+    late, margin, toggling = decision_timing(SEARCH_TIME, search_clock(), [pd_a, pd_b], SEARCH_CHANGES, SEARCH_DONE, 0.5)
     print(f"late decisions {late}, margin {margin * 1e9:.3f} ns")
     assert late == 1
     assert margin == pytest.approx(-0.3e-9, abs=2e-12)
@@ -202,7 +202,7 @@ def test_decision_margin_runs_from_the_last_detector_edge_to_the_sample():
 def test_decision_margin_is_the_least_in_either_order(edges, expected):
     from measure.benches import decision_timing
     pd_b = level_steps([])
-    late, margin = decision_timing(SEARCH_TIME, search_clock(), [level_steps(edges), pd_b], SEARCH_CHANGES,
+    late, margin, toggling = decision_timing(SEARCH_TIME, search_clock(), [level_steps(edges), pd_b], SEARCH_CHANGES,
                                    SEARCH_DONE, 0.5)
     assert late == 0
     assert margin == pytest.approx(expected, abs=2e-12)
@@ -213,7 +213,7 @@ def test_a_detector_on_the_other_pass_counts_for_nothing():
     # pd_b changes after pass A's sample at 19.25 ns, and pd_a after pass B's at 31.25 ns
     pd_a = level_steps([6.85e-9, 31.55e-9])
     pd_b = level_steps([19.55e-9, 22.45e-9])
-    late, margin = decision_timing(SEARCH_TIME, search_clock(), [pd_a, pd_b], SEARCH_CHANGES, SEARCH_DONE, 0.5)
+    late, margin, toggling = decision_timing(SEARCH_TIME, search_clock(), [pd_a, pd_b], SEARCH_CHANGES, SEARCH_DONE, 0.5)
     assert late == 0
     assert margin == pytest.approx(0.4e-9, abs=2e-12)
 
@@ -249,7 +249,22 @@ def test_a_toggle_after_the_sample_that_returns_counts_for_nothing():
     from measure.benches import decision_timing
     # pd_a settles 0.6 ns before the sample at 7.25 ns, then toggles twice before the code changes at 9.6 ns
     pd_a = level_steps([6.65e-9, 8.05e-9, 8.45e-9])
-    late, margin = decision_timing(SEARCH_TIME, search_clock(), [pd_a, level_steps([])], SEARCH_CHANGES,
+    late, margin, toggling = decision_timing(SEARCH_TIME, search_clock(), [pd_a, level_steps([])], SEARCH_CHANGES,
                                    SEARCH_DONE, 0.5)
     assert late == 0
     assert margin == pytest.approx(0.6e-9, abs=2e-12)
+
+
+def test_a_detector_toggling_into_the_next_change_sits_on_its_threshold():
+    from measure.benches import decision_timing
+    # pd_a toggles every 0.4 ns from 7.4 ns to 9.4 ns, past the sample at 7.25 ns and into the change at
+    # 9.6 ns; the same toggles ending 1 ns before the change make a late decision
+    toggles = [7.4e-9 + 0.4e-9 * index for index in range(6)]
+    late, margin, toggling = decision_timing(SEARCH_TIME, search_clock(), [level_steps([6.85e-9] + toggles),
+                                             level_steps([22.45e-9])], SEARCH_CHANGES, SEARCH_DONE, 0.5)
+    assert (late, toggling) == (0, 1)
+    assert margin == pytest.approx(0.8e-9, abs=2e-12)
+    late, margin, toggling = decision_timing(SEARCH_TIME, search_clock(), [level_steps([6.85e-9] + toggles[:3]),
+                                             level_steps([22.45e-9])], SEARCH_CHANGES, SEARCH_DONE, 0.5)
+    assert (late, toggling) == (1, 0)
+    assert margin == pytest.approx(-0.15e-9, abs=2e-12)

@@ -4,7 +4,7 @@
 module reset_test;
 
   localparam real HALF_PERIOD = 0.833;
-  localparam integer SEARCH_CYCLES = 40;
+  localparam integer SEARCH_CYCLES = 52;
   localparam integer PRINTED_FAULTS = 20;
 
   logic clk = 1'b0;
@@ -68,7 +68,7 @@ module reset_test;
     trim_start = 1'b1;
     for (edge_count = 0; edge_count < cycles; edge_count++) begin
       if (edge_count == 4) trim_start = 1'b0;
-      if (!unknown_samples || (edge_count >= 3 && edge_count <= 30 && edge_count % 3 == 0)) random_detectors();
+      if (!unknown_samples || (edge_count >= 4 && edge_count <= 40 && edge_count % 4 == 0)) random_detectors();
       else {pd_a, pd_b} = 2'bxx;
       @(negedge clk);
     end

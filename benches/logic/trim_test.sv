@@ -15,10 +15,11 @@ module trim_test;
   localparam real MARGIN_PS = 0.05;
 
   // CLK edges after the first one that samples TRIM_START high
-  // The search starts two edges later, behind the synchroniser, and takes ten steps of three edges.
+  // The search starts two edges later, behind the synchroniser, and takes ten steps of four edges.
+  localparam int STEP_EDGES = 4;
   localparam int START_EDGE = 2;
-  localparam int PASS_A_END_EDGE = START_EDGE + 15;
-  localparam int DONE_EDGE = START_EDGE + 30;
+  localparam int PASS_A_END_EDGE = START_EDGE + 5 * STEP_EDGES;
+  localparam int DONE_EDGE = START_EDGE + 10 * STEP_EDGES;
 
   logic rfin = 1'b0, en = 1'b0, mode = 1'b0, clk = 1'b0;
   logic rst_n = 1'b0, trim_start = 1'b0, code_load = 1'b0;
@@ -193,7 +194,7 @@ module trim_test;
         end
       end else if (edge_number >= START_EDGE && edge_number < DONE_EDGE) begin
         done_low &= trim_done === 1'b0;
-        step = (edge_number - START_EDGE) / 3;
+        step = (edge_number - START_EDGE) / STEP_EDGES;
         if (steps[step] && code !== trial(step < 5 ? a : b, step % 5)) begin
           steps[step] = 1'b0;
           shown[step] = code;
@@ -208,7 +209,7 @@ module trim_test;
     end
 
     // Judge the search
-    for (int k = 0; k < 10 && k * 3 + START_EDGE < (complete ? DONE_EDGE : stop_at); k++)
+    for (int k = 0; k < 10 && k * STEP_EDGES + START_EDGE < (complete ? DONE_EDGE : stop_at); k++)
       check(steps[k], $sformatf("step %0d: CODE %0d, expected the trial %0d of pass %s (passes %0d and %0d)", k,
                                 shown[k], trial(k < 5 ? a : b, k % 5), k < 5 ? "A" : "B", a, b));
     check(done_low, "TRIM_DONE high during the search");
@@ -330,7 +331,7 @@ module trim_test;
     // Reset a search at every step and after TRIM_DONE, then search again
     part = "reset runs";
     $display("RST_N during and after a search");
-    for (int stop_at = START_EDGE + 1; stop_at <= DONE_EDGE + 3; stop_at += 3) begin
+    for (int stop_at = START_EDGE + 1; stop_at <= DONE_EDGE + 3; stop_at += STEP_EDGES) begin
       set_case(shift_of((stop_at * 7) % SHIFTS), duties[stop_at % CASES], offsets_a[stop_at % CASES],
                offsets_b[stop_at % CASES]);
       run_search(RESET, stop_at, 0);
