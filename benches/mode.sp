@@ -36,16 +36,26 @@ xdrive_start 0 trim_start drive 0 bench_drive
 * EN first rises at 7.9 ns, after the low carrier path has started at the slow corners. It falls at the
 * end of a high half in MODE 0 (12.79 ns) and in MODE 1 (24.41 ns), at six phases across one carrier
 * cycle in MODE 0, the first at the end of a low half (33.00 to 60.02 ns), and with the carrier stopped
-* low and high in MODE 0 (64.47, 71.36 ns) and in MODE 1 (79.06, 85.94 ns).
+* low and high in MODE 0 (64.47, 71.36 ns) and in MODE 1 (79.06, 85.94 ns). From 94.3 ns it rises three
+* more times from MODE 1 and from MODE 0, 0.118, 0.243 and 0.368 (MODE 1) and 0.052, 0.177 and 0.302
+* (MODE 0) of a carrier period after an RFIN rise, after 5 ns low each time. With the first two rises
+* (0.552 and 0.868) that gives four phases of EN against the carrier from each MODE.
 ven en_level 0 pwl(0 0 7.8300n 0 7.8600n {vmid} 12.7783n {vmid} 12.8083n 0 19.6283n 0 19.6583n {vmid} 24.3967n {vmid}
 + 24.4267n 0 31.2467n 0 31.2767n {vmid} 32.9867n {vmid} 33.0167n 0 39.4367n 0 39.4667n {vmid}
 + 41.3895n {vmid} 41.4195n 0 43.9895n 0 44.0195n {vmid} 46.0423n {vmid} 46.0723n 0 48.6423n 0
 + 48.6723n {vmid} 50.6950n {vmid} 50.7250n 0 53.2950n 0 53.3250n {vmid} 55.3478n {vmid} 55.3778n 0
 + 57.9478n 0 57.9778n {vmid} 60.0006n {vmid} 60.0306n 0 62.6006n 0 62.6306n {vmid} 64.4584n {vmid}
 + 64.4884n 0 69.7584n 0 69.7884n {vmid} 71.3434n {vmid} 71.3734n 0 76.9434n 0 76.9734n {vmid}
-+ 79.0417n {vmid} 79.0717n 0 84.3417n 0 84.3717n {vmid} 85.9267n {vmid} 85.9567n 0)
++ 79.0417n {vmid} 79.0717n 0 84.3417n 0 84.3717n {vmid} 85.9267n {vmid} 85.9567n 0
++ 94.3159n 0 94.3459n {vmid} 99.4113n {vmid} 99.4413n 0
++ 104.7847n 0 104.8147n {vmid} 109.8280n {vmid} 109.8580n 0
++ 114.8368n 0 114.8668n {vmid} 119.8280n {vmid} 119.8580n 0
++ 125.1218n 0 125.1518n {vmid} 130.2784n {vmid} 130.3084n 0
++ 135.5905n 0 135.6205n {vmid} 140.6951n {vmid} 140.7251n 0
++ 146.0593n 0 146.0893n {vmid} 151.1118n {vmid} 151.1418n 0)
 xdrive_en en_level en drive 0 bench_drive
-vmode mode_level 0 pwl(0 0 19.2283n 0 19.2583n {vmid} 30.8467n {vmid} 30.8767n 0 76.6434n 0 76.6734n {vmid})
+vmode mode_level 0 pwl(0 0 19.2283n 0 19.2583n {vmid} 30.8467n {vmid} 30.8767n 0 76.6434n 0 76.6734n {vmid}
++ 124.7218n {vmid} 124.7518n 0)
 xdrive_mode mode_level mode drive 0 bench_drive
 
 * IP
@@ -71,7 +81,7 @@ xload out load 0 bench_load
 * for it failed at tt.
 .ic v(xdut.xshift_high.pb)={vmid} v(xdut.xshift_clear.pb)={vmid}
 .ic v(xdut.xshift_low.pb)=0 v(xdut.xshift_clear_low.pb)=0
-.tran 5p 91.24n
+.tran 5p 155.12n
 
 .control
 set filetype=binary
