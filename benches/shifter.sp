@@ -4,8 +4,8 @@ Yerlin level shifter testbench: retimed enable delay into both latches, DC state
 * Enable path as placed at the top level, with the gate inputs as loads
 .subckt enable_bench en car_low car_high en_r en_h_n en_l_n late_h_n clear_low en_hq en_lq
 + vddh vmid vss
-xrelease en en_late vmid vss release_delay
-xretime en car_low en_late en_r vmid vss en_retime
+xrelease en en_late en_f vmid vss release_delay
+xretime en car_low en_late en_f en_r vmid vss en_retime
 xshift_high en_r en_h_n vddh vmid vss level_shift_high
 xshift_low en_r en_l_n vmid vss level_shift_low
 xshift_clear en_late late_h_n vddh vmid vss level_shift_high

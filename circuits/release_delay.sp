@@ -1,10 +1,11 @@
 * Release delay
-.subckt release_delay in out vdd vss
+.subckt release_delay in out in_f vdd vss
 
 * input filter
 * The pin's driver overshoots its rails by up to 80 mV for about 20 ps at each edge, which an input gate
 * over a drain at the other rail would take as gate stress. rppd 0.5u x 5u (about 2.6k) with 5 fF and the
-* gates behind it slows the edge enough to swallow most of the spike.
+* gates behind it slows the edge enough to swallow most of the spike. in_f also releases the retiming
+* flip-flop's clear, two gates ahead of out.
 XR0 in in_f vss rppd w=0.5e-6 l=5e-6
 XC0 in_f vss cap_cmim w=1.8e-6 l=1.8e-6
 

@@ -17,8 +17,8 @@ xchain_high rx_high_out car_high vddh vmid vss chain_high
 * Enable retiming and level shifting
 * The shifters give the inverse of their input. The low latch takes its clear through a copy of the
 * clear shifter and a delay on the rising edge only, so it clears after the high latch.
-xrelease en en_late vmid vss release_delay
-xretime en car_low en_late en_r vmid vss en_retime
+xrelease en en_late en_f vmid vss release_delay
+xretime en car_low en_late en_f en_r vmid vss en_retime
 xshift_high en_r en_h_n vddh vmid vss level_shift_high
 xshift_low en_r en_l_n vmid vss level_shift_low
 xshift_clear en_late late_h_n vddh vmid vss level_shift_high

@@ -221,11 +221,11 @@ the line names mismatch samples (eight, fixed seeds).
      - 101.0
      - 106.1
      - at least 40
-   * - Carrier cycles from EN to within 0.5 dB of final, MODE 0 / MODE 1 (system)
+   * - Carrier cycles from EN to within 0.5 dB of final, MODE 0 / MODE 1, worst of four EN phases (mode)
      - 5 / 5
      - 6 / 6
      - 6 / 6
-     - 5 / 4
+     - 5 / 5
      - at most 6
    * - Start-up, rails at 90% to settled bias, ns (system)
      - 15.0
@@ -303,7 +303,9 @@ latches have passed EN: MN1 conducts while GN is high and MP4 while GP is low.
 
 The first GP edge follows EN by about 1.1 ns at tt (retiming, level shifters and latches, mode
 testbench), and the output is within 0.5 dB of its final amplitude at most six carrier cycles after EN
-rises. In MODE 0 the
+rises, at any phase of EN against the carrier. The retiming flip-flop takes EN from the low carrier's
+next rising edge that follows it by at least its setup time, which is about 0.2 ns at slow_cold, so at
+the slow corners the first GP edge comes 1.3 to 1.7 ns after EN. In MODE 0 the
 rising EN turns MN1 on at once, because the release-delayed EN lifts the mode term before the retimed
 EN reaches the latches, so OUT is held at VSS for about two carrier cycles before the output starts.
 After EN falls, MN1 stays on until en_late falls and the tank is empty. In MODE 1 GN stays high

@@ -182,3 +182,9 @@ covers the case. Where a case still fails, ``signoff/pending`` lists it with its
      - Blocks skew_after_trim
      - Each search step takes four CLK cycles, so the sample falls two cycles after the code change.
      - system testbench with a slow-library CODE delay; trim_late_decisions, trim_decision_margin
+   * - 24
+     - At the slow corners the retiming flip-flop stayed cleared until en_late rose, so EN needed 0.37 ns
+       of setup, and an EN just too late for a retiming edge settled in the seventh carrier cycle.
+     - Blocks enable_mode0 and enable_mode1
+     - The flip-flop's clear is the NOR of en_late and the filtered EN, so a rising EN lifts it at once.
+     - mode testbench, four EN phases from each MODE; enable_mode0, enable_mode1

@@ -484,6 +484,44 @@ First EN rise before the carrier paths start
    after it at slow_hot (not at all at slow_cold), so an EN rise at 1.65 ns was retimed only then and
    its settling was not measured. EN now first rises at 7.9 ns.
 
+Seven carrier cycles after EN at the slow corners
+   The mode testbench raised EN once from each MODE, both times at a phase that suited the retiming. With
+   three more rises from each MODE at other phases, the output at slow_cold and slow_hot reached 0.5 dB
+   of final only in the seventh carrier cycle after five of the six new rises (`signoff sim` of the mode
+   testbench, 2026-12-21, extracted core). The retiming flip-flop was held in its clear until en_late
+   rose, about 0.26 ns after EN at slow_cold, so EN needed about 0.37 ns of setup before a retiming edge,
+   and an EN that missed an edge waited a carrier period more. The first GP edge came 1.73 to 1.89 ns
+   after EN. Three changes were tried, each run at slow_cold over five EN phases in a scratch copy of the
+   mode testbench with one EN rise:
+
+   1. Retiming clock from the input buffer's first stage, which rises about 0.12 ns before car_low at
+      slow_cold, so the retimed EN reaches both latches before their windows open. The high latch then
+      takes 250 to 330 ps from its opening edge to its output, more than the 208 ps low half, so its
+      first pulse was lost and the high side started a cycle after the low side (7 cycles). Moving the
+      flip-flop's clock load off car_low also moved the duty difference at slow_cold from 0.56 to 1.09 ps,
+      so car_low needed a replica load.
+   2. The same clock with faster latches (input PMOS 4u, pass PMOS 6u, output stages 4u/4u and 16u/10u).
+      This gave 5 to 6 cycles at slow_cold, but the wider input gates loaded the high shifter past its
+      250 ps budget (251 to 268 ps), and the wider pass PMOS kicked the hold node so that the shifter
+      testbench's gate stress rose from 1.387 to 1.433 V at fast_cold. With the pass PMOS back at 3u the
+      high side again started a cycle late.
+   3. The flip-flop's clear is now the NOR of en_late and the filtered EN from release_delay, so a rising
+      EN lifts it at once and only a falling EN waits for en_late. EN needs between 0.18 and 0.20 ns of
+      setup at slow_cold, the first GP edge comes at most 1.71 ns after EN there, and every EN rise of the mode
+      testbench settles within six cycles at every corner (5 / 5 at tt and fast_cold, 6 / 6 at slow_cold
+      and slow_hot). both_on_ps is unchanged (238 and 228 ps at the slow corners). The EN rise from MODE 1
+      at 77 ns is now retimed a carrier cycle earlier, and the mode testbench's gate stress at slow_hot
+      moved from 1.292 to 1.302 V, on gate_nor's hold NMOS in the first cycles after it. The first rise of
+      the shifter testbench now reaches the shifters 25 ps earlier at tt, where the high latch's hold
+      node, kicked 100 mV below VMID by its own inverted carrier, meets the bench driver's 80 mV
+      overshoot on car_high, and that testbench's gate stress at tt rose from 1.349 to 1.368 V.
+
+Latches passing EN at the end of their window at the slow corners
+   At slow_cold the retimed EN reaches the latches 10 to 40 ps after their windows open, and the hold
+   nodes then stop near mid-rail when the windows close and settle only in the next window (scratch
+   copy of the mode testbench, 2026-12-21). The timing holds in simulation, but noise can resolve such a
+   node either way. Changes 1 and 2 above, which remove it, are recorded there. This is still open.
+
 Model
 -----
 

@@ -289,8 +289,8 @@ xdrive_low latch_src car_low drive 0 bench_drive
 xdrive_high car_high_src car_high vddh vmid bench_drive
 
 * Enable path as placed at the top level
-xrelease en en_late vmid 0 release_delay
-xretime en retime_clock en_late en_r vmid 0 en_retime
+xrelease en en_late en_f vmid 0 release_delay
+xretime en retime_clock en_late en_f en_r vmid 0 en_retime
 xshift_high en_r en_h_n vddh vmid 0 level_shift_high
 xshift_low en_r en_l_n vmid 0 level_shift_low
 xshift_clear en_late late_h_n vddh vmid 0 level_shift_high
