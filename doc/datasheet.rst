@@ -23,7 +23,7 @@ Figures in this datasheet name their source. "System" figures come from the whol
 with every block simulated from its schematic and the drawn core (gates, final drivers and output
 stage) from its extracted layout, with the trim logic running in the loop. "Core" figures come from the
 extracted core alone, and "model" figures from the real-number model (section Model). Unless a line
-says otherwise, the run is the clean-clone CI run of 2026-12-20 named in the README.
+says otherwise, the run is the clean-clone CI run of 2026-12-21 named in the README.
 
 Ports
 -----
@@ -158,7 +158,7 @@ the line names mismatch samples (eight, fixed seeds).
    * - Output power into 50 ohm, dBm (system)
      - 11.62
      - 10.70
-     - 10.41
+     - 10.40
      - 12.38
      - at least 10
    * - Output power of the core alone, dBm (core)
@@ -176,43 +176,43 @@ the line names mismatch samples (eight, fixed seeds).
    * - Efficiency, % (system)
      - 24.3
      - 24.4
-     - 22.9
+     - 22.8
      - 24.4
      - at least 22
    * - Power from VDDH and VMID, mW (system)
      - 59.7
      - 48.3
-     - 48.1
+     - 48.0
      - 70.9
      - at most 90 at tt
    * - Code loaded by the trim (system)
      - 16
      - 12
-     - 11
+     - 12
      - 18
      -
    * - Gate-edge skew at code 10000, ps (system)
-     - 2.6
-     - 10.1
-     - 10.3
+     - 2.5
+     - 10.2
+     - 9.8
      - 6.1
      - reported
    * - Gate-edge skew after trim, ps (system)
-     - 1.91
-     - 1.67
-     - 3.80
-     - 3.07
+     - 1.86
+     - 1.64
+     - 1.45
+     - 3.08
      - at most 5
    * - Gate-edge skew after trim, worst of 8 mismatch samples, ps (system)
-     - 5.96
-     - 6.97
-     - 6.14
-     - 5.11
+     - 4.09
+     - 9.22
+     - 6.35
+     - 5.54
      - at most 5, not met
    * - Off-state attenuation, MODE 0, dB (system)
-     - 83.4
-     - 72.0
-     - 72.1
+     - 83.3
+     - 71.5
+     - 71.9
      - 82.4
      - at least 40
    * - Off-state attenuation, MODE 1, dB (system)
@@ -229,18 +229,18 @@ the line names mismatch samples (eight, fixed seeds).
      - at most 6
    * - Start-up, rails at 90% to settled bias, ns (system)
      - 15.0
-     - 16.7
+     - 16.3
      - 16.7
      - 13.8
      - at most 50
    * - Largest gate-source or gate-drain voltage, V (system)
-     - 1.427
+     - 1.396
      - 1.306
-     - 1.293
+     - 1.311
      - 1.397
      - at most 1.32, not met at tt and fast_cold
    * - Largest drain-source voltage above 1 mA, V (system)
-     - 2.12
+     - 2.08
      - 1.92
      - 1.89
      - 2.05
@@ -255,7 +255,7 @@ the same whole carrier cycles. A rail that returns power on average counts as ze
 .. image:: img/spectrum_tt.png
    :alt: harmonics of the load power after trim at tt
 
-The two plots are from a `signoff sim` run of the system testbench at tt on 2026-12-20 (`make plots`),
+The two plots are from a `signoff sim` run of the system testbench at tt on 2026-12-21 (`make plots`),
 with the blocks from their schematics and the core extracted. At the load the second harmonic sits
 26 dB and the third 24 dB below the carrier (-14.3 and -12.8 dBm against 11.6 dBm), so your radio needs a
 harmonic filter ahead of the antenna to meet its spectral mask.
@@ -310,7 +310,7 @@ rising EN turns MN1 on at once, because the release-delayed EN lifts the mode te
 EN reaches the latches, so OUT is held at VSS for about two carrier cycles before the output starts.
 After EN falls, MN1 stays on until en_late falls and the tank is empty. In MODE 1 GN stays high
 throughout EN's low time. Note that at the slow corners both output devices can conduct together for up
-to 239 ps when EN falls with the carrier running (section Open items).
+to 238 ps when EN falls with the carrier running (section Open items).
 
 Power-up sequence
 -----------------
@@ -372,10 +372,10 @@ period on either side.
      - 0
      - 0
    * - Setup slack at 600 MHz, slow / fast corner
-     - 0.174 / 0.903 ns
+     - 0.051 / 0.905 ns
      - at least 0
    * - Hold slack, slow / fast corner
-     - 0.167 / 0.067 ns
+     - 0.185 / 0.062 ns
      - at least 0
 
 At 800 MHz the same flow misses the slow corner by 0.25 ns, so run CLK at 600 MHz (the carrier divided
@@ -384,12 +384,14 @@ detectors two CLK cycles after the edge that changed CODE. A new code takes up t
 the detectors at the slow corners: the flip-flop's clock-to-output, up to a carrier period of wait for
 the next edge into the delay line, and the path through the line, the gates, the taps and the
 detector. The system testbench gives CODE the clock-to-output of a slow-library flip-flop (0.39 ns) and
-raises CLK 0.56 of a carrier period after RFIN. Every decision there reads its settled detector level,
-and the least margin between a detector's last edge and its sample is 0.72 ns at slow_hot and 0.75 ns
-at slow_cold (`signoff sim` of the system testbench at each corner, 2026-12-21). That is more than a
-carrier period and a flip-flop's setup time, so the search holds at any phase of CLK. Where a trial
-code puts the skew on a detector's threshold, the detector toggles from one carrier cycle to the next,
-and either decision leaves the search within one code of the edge.
+raises CLK 0.56 of a carrier period after RFIN. In its nominal runs every decision reads its settled
+detector level, and the least margin between a detector's last edge and its sample is 0.72 ns at
+slow_hot and 0.75 ns at slow_cold, more than a carrier period and a flip-flop's setup time, so the
+nominal part holds at any phase of CLK. Where a trial code puts the skew on a detector's threshold, the
+detector toggles from one carrier cycle to the next, and either decision leaves the search within one
+code of the edge. Near such a threshold a detector can also keep changing for up to 2.8 ns after the
+code changes while the paths settle: in the mismatch samples no decision is read before its detector
+settles, but the least margin falls to 0.08 ns (slow_hot, sample 8).
 
 The logic is checked in Icarus by a reset test, which drives unknown inputs before reset and unknown
 detector samples between decisions and counts unknown outputs, and by a self-checking testbench around
@@ -522,7 +524,7 @@ Open items
 ----------
 
 The rows below are not met. Each stands in ``signoff/pending`` with its reason, and doc/failures.rst
-records three attempts on each.
+records the attempts on each.
 
 .. list-table::
    :header-rows: 1
@@ -531,19 +533,19 @@ records three attempts on each.
      - Best figure
      - Limit
    * - Skew after trim with mismatch (system, 8 samples)
-     - 5.1 to 7.0 ps worst sample, 5 of 32 samples over 5 ps
+     - 4.1 to 9.2 ps worst sample, 3 of 32 samples over 5 ps
      - at most 5 ps
    * - Both output devices on when EN falls (mode testbench)
-     - 239 ps at slow_cold, 228 ps at slow_hot (0 and 5 ps at tt and fast_cold)
+     - 238 ps at slow_cold, 228 ps at slow_hot (0 and 5 ps at tt and fast_cold)
      - at most 100 ps
    * - Gate-source or gate-drain voltage (system, mode, startup)
      - 1.28 to 1.43 V
      - at most 1.32 V
    * - Gate-source or gate-drain voltage in the enable path (shifter testbench)
-     - 1.27 to 1.39 V
+     - 1.26 to 1.39 V
      - at most 1.32 V
    * - Drain-source voltage above 1 mA on MN2 and MP3 (system, mode, startup)
-     - 1.87 to 2.12 V, out of reach with the skew row kept
+     - 1.86 to 2.08 V, out of reach with the skew row kept
      - at most 1.32 V
    * - GN and GP duty difference at code 10000 (path testbench)
      - 1.17 ps at tt, 1.36 ps at slow_hot
@@ -566,7 +568,13 @@ records three attempts on each.
    * - GN rise time at tt (path run)
      - 31.0 ps
      - 20 to 30 ps in the plan
+   * - Enable latches passing EN at the end of their window at slow_cold (scratch mode testbench runs)
+     - hold nodes near mid-rail for a carrier period
+     - a firm pass within the window
+   * - Time of the CI run on this project's 2.0 GHz host
+     - 2,325 s on 8 cores, about 250 CPU-minutes
+     - 30 minutes on 8 cores, 120 minutes on 2, 200 CPU-minutes
 
-Two of these matter most to you as an integrator. With mismatch the trim leaves up to 7 ps of skew on
+Two of these matter most to you as an integrator. With mismatch the trim leaves up to 9.2 ps of skew on
 some parts, against 5 ps. The gate and drain stress rows are not met, so the lifetime of the devices
 over the stated supply range has not been shown.

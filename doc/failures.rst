@@ -516,6 +516,12 @@ Seven carrier cycles after EN at the slow corners
       node, kicked 100 mV below VMID by its own inverted carrier, meets the bench driver's 80 mV
       overshoot on car_high, and that testbench's gate stress at tt rose from 1.349 to 1.368 V.
 
+   The four devices that the clear gained shift the mismatch draws of every later device, so the
+   samples of the CI run after it are new ones. Their worst skew after trim is 9.22 ps (slow_cold,
+   sample 4, both passes at code 11 with 9.2 ps left on falling edges), against 6.97 ps in the samples
+   before. With those earlier draws and the four-cycle search alone, the worst samples at slow_cold and
+   slow_hot are 5.98 and 6.00 ps (`signoff sim` of the system testbench with 8 samples, 2026-12-21).
+
 Latches passing EN at the end of their window at the slow corners
    At slow_cold the retimed EN reaches the latches 10 to 40 ps after their windows open, and the hold
    nodes then stop near mid-rail when the windows close and settle only in the next window (scratch
@@ -774,6 +780,16 @@ Start-up run over its CPU budget
    where the 5 ps print step also capped the time step and the trim clock kept switching. With the clock
    held still (the logic is in reset), a largest step of 50 ps and trap integration it took 6.9
    CPU-minutes with the same figures. The run now ends 35 ns after the rails reach 90%.
+
+CI over its time budget
+   The clean-clone CI run of 2026-12-21 took 2,325 s on 8 cores of a 2.0 GHz host, with 243 CPU-minutes
+   in the testbench runs, 191 of them in the 36 system runs. The four-cycle search steps lengthened each
+   system run from 68 to 85 ns, and the EN phases lengthened each mode run from 91 to 155 ns. That host
+   also runs these testbenches about 2.5 times slower than the host of the run of 2026-12-20: a system
+   run of the circuit as it was then took 4.7 to 5.6 minutes on it, against 1.7 to 2.2 in that run. On
+   2 cores of it the simulations alone would take about 125 minutes, past the 120 that CI allows. The
+   search's length is set by ten steps of four CLK cycles at 600 MHz, and the mismatch samples by the
+   specification, so no change has been made yet. This is still open.
 
 Crossed corners
 ---------------

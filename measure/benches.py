@@ -153,14 +153,16 @@ PASS_DECISIONS = 5
 SYNCHRONISER_EDGES = 2
 # CODE bits that change within this time are one change
 CODE_SKEW = 0.2e-9
-# A detector with an edge this close to the next code change is taken as toggling on its threshold
+# A detector with an edge this close to the next code change, or with two edges closer than half a
+# carrier period (a flip-flop resolving from metastability), is taken as sitting on its threshold
 THRESHOLD_WINDOW = 2 * PERIOD
+GLITCH = PERIOD / 2
 
 
 def code_changes(time, codes, level, start, stop):
     """Times in (start, stop) at which CODE changes, bits that move together counted once."""
-    edges = np.sort(np.concatenate([np.concatenate([crossings(time, code, level, 1), crossings(time, code, level, -1)])
-                                    for code in codes]))
+    edges = np.sort(np.concatenate([crossings(time, code, level, direction) for code in codes
+                                    for direction in (1, -1)]))
     edges = edges[(edges > start) & (edges < stop)]
     changes = []
     for edge in edges:
@@ -176,8 +178,9 @@ def decision_timing(time, clock, detectors, changes, done, level):
     changes are the times at which CODE changed before TRIM_DONE rose at done. Decision k acts at the
     last CLK edge before the k-th change (TRIM_DONE for the last), on the detector's level at the CLK
     edge SYNCHRONISER_EDGES before it, and judges the code set at the change before. A detector that
-    still toggles within THRESHOLD_WINDOW of the next change sits on its threshold, where either level
-    is a right decision, so such a decision counts only as toggling. Otherwise the detector's level as
+    still toggles within THRESHOLD_WINDOW of the next change, or that changes twice within GLITCH, sits
+    on its threshold, where either level is a right decision, so such a decision counts only as
+    toggling. Otherwise the detector's level as
     the code changes again is the settled decision. A decision that read it has the time from the
     detector's last edge under the judged code to the sample as its margin, and one that read another
     level is late by the time from the sample to the next edge. A detector that keeps its level under
@@ -205,7 +208,8 @@ def decision_timing(time, clock, detectors, changes, done, level):
         window = (time > judged_from) & (time < event)
         detector_edges = np.sort(np.concatenate([crossings(time[window], detector[window], level, 1),
                                                  crossings(time[window], detector[window], level, -1)]))
-        if detector_edges.size and detector_edges[-1] > event - THRESHOLD_WINDOW:
+        if detector_edges.size and (detector_edges[-1] > event - THRESHOLD_WINDOW
+                                    or np.any(np.diff(detector_edges) < GLITCH)):
             toggling += 1
             continue
         sampled = np.interp(sample, time, detector) > level
@@ -252,9 +256,8 @@ def system(run_dir, root):
         with report.group("decisions"):
             changes = code_changes(time, [vector(waves, f"code{bit}") for bit in range(5)], vmid / 2, start,
                                    done - CODE_SKEW)
-            late, margin, toggling = decision_timing(time, vector(waves, "clk"),
-                                           [vector(waves, "xdut.pd_a"), vector(waves, "xdut.pd_b")], changes,
-                                           done, vmid / 2)
+            detectors = [vector(waves, "xdut.pd_a"), vector(waves, "xdut.pd_b")]
+            late, margin, toggling = decision_timing(time, vector(waves, "clk"), detectors, changes, done, vmid / 2)
             report.figure("late_decisions", late)
             report.figure("decision_margin_ns", margin * 1e9, 4)
             report.figure("toggling_decisions", toggling)

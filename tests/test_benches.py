@@ -192,7 +192,8 @@ def test_decision_margin_runs_from_the_last_detector_edge_to_the_sample():
     # the one at 19.25 ns; pd_b settles 0.8 and 1.2 ns before those at 23.25 and 31.25 ns
     pd_a = level_steps([6.85e-9, 10.25e-9, 19.55e-9])
     pd_b = level_steps([22.45e-9, 30.05e-9])
-    late, margin, toggling = decision_timing(SEARCH_TIME, search_clock(), [pd_a, pd_b], SEARCH_CHANGES, SEARCH_DONE, 0.5)
+    late, margin, toggling = decision_timing(SEARCH_TIME, search_clock(), [pd_a, pd_b], SEARCH_CHANGES,
+                                             SEARCH_DONE, 0.5)
     print(f"late decisions {late}, margin {margin * 1e9:.3f} ns")
     assert late == 1
     assert margin == pytest.approx(-0.3e-9, abs=2e-12)
@@ -213,7 +214,8 @@ def test_a_detector_on_the_other_pass_counts_for_nothing():
     # pd_b changes after pass A's sample at 19.25 ns, and pd_a after pass B's at 31.25 ns
     pd_a = level_steps([6.85e-9, 31.55e-9])
     pd_b = level_steps([19.55e-9, 22.45e-9])
-    late, margin, toggling = decision_timing(SEARCH_TIME, search_clock(), [pd_a, pd_b], SEARCH_CHANGES, SEARCH_DONE, 0.5)
+    late, margin, toggling = decision_timing(SEARCH_TIME, search_clock(), [pd_a, pd_b], SEARCH_CHANGES,
+                                             SEARCH_DONE, 0.5)
     assert late == 0
     assert margin == pytest.approx(0.4e-9, abs=2e-12)
 
@@ -268,3 +270,18 @@ def test_a_detector_toggling_into_the_next_change_sits_on_its_threshold():
                                              level_steps([22.45e-9])], SEARCH_CHANGES, SEARCH_DONE, 0.5)
     assert (late, toggling) == (1, 0)
     assert margin == pytest.approx(-0.15e-9, abs=2e-12)
+
+
+def test_a_detector_glitching_through_its_sample_sits_on_its_threshold():
+    from measure.benches import decision_timing
+    # pd_a settles at 6.85 ns, then leaves its level from 7.15 to 7.33 ns, across the sample at 7.25 ns;
+    # the same two edges 0.3 ns apart, from 7.15 to 7.45 ns, make a late decision
+    pd_b = level_steps([22.45e-9])
+    late, margin, toggling = decision_timing(SEARCH_TIME, search_clock(), [level_steps([6.85e-9, 7.15e-9, 7.33e-9]),
+                                             pd_b], SEARCH_CHANGES, SEARCH_DONE, 0.5)
+    assert (late, toggling) == (0, 1)
+    assert margin == pytest.approx(0.8e-9, abs=2e-12)
+    late, margin, toggling = decision_timing(SEARCH_TIME, search_clock(), [level_steps([6.85e-9, 7.15e-9, 7.45e-9]),
+                                             pd_b], SEARCH_CHANGES, SEARCH_DONE, 0.5)
+    assert (late, toggling) == (1, 0)
+    assert margin == pytest.approx(-0.2e-9, abs=2e-12)

@@ -17,7 +17,7 @@ RFIN -> input_buffer -> delay_line[CODE] -> rx_low -> chain_low -> car_low -> co
                    |                                                                                            |  OUT
                    +--> delay_fixed ------> rx_high (AC coupled) -> chain_high -> car_high -> core: gate_nand -> final_high -> GP -- MP4, MP3
 EN -> release_delay -> en_late (fall delayed 2 ns) -> mode term of gate_nor, clears
-EN -> en_retime (clocked by car_low) -> level_shift_low / level_shift_high -> enable_latch (one per domain) -> gates
+EN -> en_retime (clocked by car_low, cleared while en_late and the filtered EN are low) -> level_shift_low / level_shift_high -> enable_latch (one per domain) -> gates
 en_late -> level_shift_high -> high latch clear;  en_late -> level_shift_low -> clear_delay -> low latch clear
 GN, GP -> tap (AC coupled, two identical) -> edge_inverter chains -> detector_ff pd_a (rising), pd_b (falling) -> trim_search -> CODE
 ```
@@ -31,8 +31,8 @@ loop. The datasheet for integrators is `doc/datasheet.rst`.
 
 ## Results
 
-The figures below come from the clean-clone CI run of 2026-12-20 (`.ci/run` on a fresh clone of commit
-f5ee8ee, HOME empty), in which `signoff run signoff/yerlin.toml` ended SIGNOFF OPEN with every failure
+The figures below come from the clean-clone CI run of 2026-12-21 (`.ci/run` on a fresh clone of commit
+ada7c64, HOME empty), in which `signoff run signoff/yerlin.toml` ended SIGNOFF OPEN with every failure
 in `signoff/pending`. Every block is simulated from its schematic (kit devices with junction areas)
 except the drawn core, which is simulated from its extracted layout, and the trim logic runs in the
 loop. Each corner has one nominal run, and the sampled rows add eight mismatch samples with fixed
@@ -41,56 +41,61 @@ and the logic and flow rows run once.
 
 | Row (limit) | tt | slow_cold | slow_hot | fast_cold | Status |
 |---|---|---|---|---|---|
-| function_typical, pout (at least 10 dBm) | 11.62 | 10.70 | 10.41 | 12.38 | met |
-| efficiency (at least 22%) | 24.32 | 24.35 | 22.89 | 24.36 | met |
+| function_typical, pout (at least 10 dBm) | 11.62 | 10.70 | 10.40 | 12.38 | met |
+| efficiency (at least 22%) | 24.32 | 24.35 | 22.81 | 24.36 | met |
 | efficiency_stretch (at least 30% at tt) | 24.32 | | | | stretch, missed |
 | power (at most 90 mW at tt) | 59.7 | | | | met |
-| code loaded by the search (pass A, pass B) | 16 (15, 16) | 12 (11, 12) | 11 (10, 11) | 18 (17, 18) | reported |
-| skew_before_trim (ps), at code 10000 | 2.6 | 10.1 | 10.3 | 6.1 | reported |
-| skew_after_trim (at most 5 ps), nominal | 1.91 | 1.67 | 3.80 | 3.07 | met |
-| skew_after_trim, worst of 8 mismatch samples | 5.96 | 6.97 | 6.14 | 5.11 | open (5 of 32 samples over 5 ps) |
+| code loaded by the search (pass A, pass B) | 16 (15, 16) | 12 (11, 12) | 12 (11, 12) | 18 (18, 18) | reported |
+| skew_before_trim (ps), at code 10000 | 2.5 | 10.2 | 9.8 | 6.1 | reported |
+| skew_after_trim (at most 5 ps), nominal | 1.86 | 1.64 | 1.45 | 3.08 | met |
+| skew_after_trim, worst of 8 mismatch samples | 4.09 | 9.22 | 6.35 | 5.54 | open (3 of 32 samples over 5 ps) |
 | trim_in_range (TRIM_RANGE 0) | 0 | 0 | 0 | 0 | met |
-| off_mode0 (at least 40 dB) | 83.4 | 72.0 | 72.1 | 82.4 | met |
+| trim_late_decisions (none) | 0 | 0 | 0 | 0 | met |
+| trim_decision_margin (at least 0.62 ns) | 1.91 | 0.75 | 0.72 | 2.06 | met |
+| off_mode0 (at least 40 dB) | 83.3 | 71.5 | 71.9 | 82.4 | met |
 | off_mode1 (at least 40 dB) | 104.2 | 105.8 | 101.0 | 106.1 | met |
-| enable_mode0 (at most 6 cycles) | 5 | 6 | 6 | 5 | met |
-| enable_mode1 (at most 6 cycles) | 5 | 6 | 6 | 4 | met |
+| enable_mode0 (at most 6 cycles), worst of four EN phases | 5 | 6 | 6 | 5 | met |
+| enable_mode1 (at most 6 cycles), worst of four EN phases | 5 | 6 | 6 | 5 | met |
 | off_states_right (wrong off states) | 0 | 0 | 0 | 0 | met |
-| both_on_mode (at most 100 ps) | 0 | 239 | 228 | 5 | open at the slow corners |
-| gate_stress_system (at most 1.32 V) | 1.427 | 1.306 | 1.293 | 1.397 | open |
-| gate_stress_mode (at most 1.32 V) | 1.367 | 1.331 | 1.291 | 1.432 | open |
-| gate_stress_startup (at most 1.32 V) | 1.342 | 1.302 | 1.284 | 1.396 | open |
-| drain_stress_system (at most 1.32 V) | 2.12 | 1.92 | 1.89 | 2.05 | out of reach, three attempts recorded |
-| drain_stress_mode (at most 1.32 V) | 1.98 | 1.94 | 1.89 | 2.10 | out of reach, three attempts recorded |
-| startup (at most 50 ns) | 15.0 | 16.7 | 16.7 | 13.8 | met |
+| both_on_mode (at most 100 ps) | 0 | 238 | 228 | 5 | open at the slow corners |
+| gate_stress_system (at most 1.32 V) | 1.396 | 1.306 | 1.311 | 1.397 | open |
+| gate_stress_mode (at most 1.32 V) | 1.367 | 1.331 | 1.302 | 1.431 | open |
+| gate_stress_startup (at most 1.32 V) | 1.343 | 1.302 | 1.284 | 1.397 | open |
+| drain_stress_system (at most 1.32 V) | 2.08 | 1.92 | 1.89 | 2.05 | out of reach, three attempts recorded |
+| drain_stress_mode (at most 1.32 V) | 1.99 | 1.94 | 1.89 | 2.07 | out of reach, three attempts recorded |
+| startup (at most 50 ns) | 15.0 | 16.3 | 16.7 | 13.8 | met |
 | path_duty_difference (at most 1 ps) | 1.17 | 0.56 | 1.36 | 0.42 | open at tt and slow_hot |
 | path_skew_code16 (at most 8 ps) | 2.78 | 6.56 | 6.80 | 3.72 | met |
 | path_drift (at most 0.5 ps) | 0.09 | 0.22 | 0.39 | 0.05 | met |
 | path_duty_spread (at most 0.5 ps sigma, tt) | 3.21 | | | | open |
 | detector_mismatch (at most 1 ps) | 0.08 | 0 | 0.08 | 0 | met |
 | detector_mismatch_spread (at most 1 ps at 3 sigma, tt) | 12.6 | | | | open |
-| shift_delay_max (at most 250 ps) | 196 | 249 | 243 | 128 | met |
-| shift_mismatch (at most 50 ps) | 13.2 | 26.6 | 22.0 | 6.9 | met |
-| shift_clear_order (at least 0 ps) | 410 | 589 | 630 | 276 | met |
-| gate_stress_shifter (at most 1.32 V) | 1.349 | 1.311 | 1.267 | 1.387 | open |
+| shift_delay_max (at most 250 ps) | 172 | 249 | 244 | 128 | met |
+| shift_mismatch (at most 50 ps) | 13.2 | 26.6 | 21.9 | 6.7 | met |
+| shift_clear_order (at least 0 ps) | 405 | 585 | 629 | 275 | met |
+| gate_stress_shifter (at most 1.32 V) | 1.368 | 1.301 | 1.260 | 1.386 | open |
 | model_agreement (at most 1 dB, model against the drawn core) | 0.05 | 0.09 | 0.20 | 0.01 | met |
 | logic_bench (failed checks) | 0 | | | | met |
 | logic_reset (unknown outputs) | 0 | | | | met |
 | flow_routing (violations after routing) | 0 | | | | met |
-| flow_setup_slow, flow_hold_slow (ns, at least 0) | 0.174 / 0.167 | | | | met |
-| flow_setup_fast, flow_hold_fast (ns, at least 0) | 0.903 / 0.067 | | | | met |
+| flow_setup_slow, flow_hold_slow (ns, at least 0) | 0.051 / 0.185 | | | | met |
+| flow_setup_fast, flow_hold_fast (ns, at least 0) | 0.905 / 0.062 | | | | met |
 
-The search lands within 4 ps of aligned edges at every corner, and both passes end inside the code
-range. With mismatch the skew after trim reaches 7 ps, because the GN and GP duty difference spreads by
-3 ps sigma and the ten edge inverters in front of the detectors add their own spread. The four MIMs
-that the clear delay gained shift the mismatch draws of every later device, so this run's samples are
-not those of the runs before it, which reached 10.8 ps. The enable path
-starts both sides within six carrier cycles at every corner, but at the slow corners both output
-devices still conduct together for up to 239 ps when EN falls with the carrier running. The gate-stress
-rows are held back by nodes across the enable path, the taps, the detectors and the first driver
-stages, which the edges driving them kick 60 to 140 mV past their rails, and by the pins' drivers, which
-overshoot by up to 80 mV. The model agrees with the transistors within 0.2 dB on output power at every
-corner. Every row that is not met is listed, with its reason, in `signoff/pending`, and
-doc/failures.rst records the attempts on each.
+The search lands within 3.1 ps of aligned edges at every corner, and both passes end inside the code
+range. Each step of the search takes four CLK cycles, so every decision reads a detector that has
+settled, with at least 0.72 ns to spare in the nominal runs. With mismatch the skew after trim reaches
+9.2 ps in one sample at slow_cold, where the passes meet at code 11 with 9 ps left on falling edges,
+because the GN and GP duty difference spreads by 3 ps sigma and the detectors and the ten edge inverters
+in front of them add their own spread. The four devices that the retiming flip-flop's clear gained
+shift the mismatch draws of every later device, so this run's samples are not those of the runs before
+it, which reached 7.0 ps (and 6.0 ps at the slow corners with the four-cycle search alone). The output
+reaches 0.5 dB of final within six carrier cycles at every corner and at each of four EN phases from
+each MODE, but at the slow corners both output devices still conduct together for up to 238 ps when EN
+falls with the carrier running. The gate-stress rows are held back by nodes across the enable path, the
+taps, the detectors and the first driver stages, which the edges driving them kick 60 to 140 mV past
+their rails, and by the pins' drivers, which overshoot by up to 80 mV. The model agrees with the
+transistors within 0.2 dB on output power at every corner. Every row that is not met is listed, with
+its reason, in `signoff/pending`, and doc/failures.rst records the attempts on each.
 
 ## Getting started
 
@@ -124,30 +129,32 @@ largest drain-source voltage otherwise, each with the device and the instant in 
 
 | Testbench | Deck | What it runs | Runs in a full run | CPU-minutes a run |
 |---|---|---|---|---|
-| system | `benches/system.sp` | EN at 0.5 ns, trim from reset at 6.5 ns, 12 settled cycles after TRIM_DONE, 68 ns | 36 | 1.7 to 2.2 |
-| mode | `benches/mode.sp` | EN rises from each MODE, falls at the end of a high and a low half, in MODE 1, at six phases of a carrier cycle, and with the carrier stopped low and high in both MODE values, 91 ns | 4 | 2.2 to 2.4 |
-| startup | `benches/startup.sp` | rails ramp together in 100 ns, carrier from 90%, EN 10 ns later, run to 35 ns after the rails reach 90% | 4 | 0.6 to 1.0 |
-| path | `benches/path.sp` | both carrier paths into the drawn core, a code sweep, then code 10000 | 12 | 0.09 to 0.11 |
-| detector | `benches/detector.sp` | two taps and both detector flip-flops, bisection of each decision offset | 12 | 0.04 to 0.05 |
-| shifter | `benches/shifter.sp` | retiming flip-flop, level shifters, latches and clears through a power-up ramp and five EN edges | 4 | 0.16 to 0.17 |
-| core | `benches/core.sp` | drawn core alone (extracted), 5 ns, gate inputs from kit inverters | 4 | 0.03 to 0.05 |
-| model | `python3 -m model.characterise` | seven short block runs (stacks, OUT capacitance, pad, paths at code 10000, delay line at all codes, detectors, enable path), the core testbench as the transistor reference, then the model in Icarus | 4 | 0.53 to 0.56 (the model testbench itself counts 32 to 33 CPU-seconds) |
-| logic | `python3 -m measure.logic` | reset test of trim_search, and the self-checking testbench around the model (Icarus) | 1 | 0.02 |
-| flow | `python3 -m measure.flow` | stock OpenROAD flow on trim_search with two cores, then timing at the slow and fast corners and the routing checks | 1 | 1.3 of wall time, 2.5 CPU-minutes on two cores |
+| system | `benches/system.sp` | EN at 0.5 ns, trim from reset at 6.5 ns with CODE from a slow-library flip-flop's 0.39 ns clock-to-output and CLK 0.56 of a carrier period after RFIN, 12 settled cycles after TRIM_DONE, 85 ns | 36 | 4.6 to 6.6 |
+| mode | `benches/mode.sp` | EN rises from each MODE at four phases of a carrier cycle, falls at the end of a high and a low half, in MODE 1, at six phases of a carrier cycle, and with the carrier stopped low and high in both MODE values, 155 ns | 4 | 7.6 to 8.4 |
+| startup | `benches/startup.sp` | rails ramp together in 100 ns, carrier from 90%, EN 10 ns later, run to 35 ns after the rails reach 90% | 4 | 1.5 to 2.1 |
+| path | `benches/path.sp` | both carrier paths into the drawn core, a code sweep, then code 10000 | 12 | 0.17 to 0.27 |
+| detector | `benches/detector.sp` | two taps and both detector flip-flops, bisection of each decision offset | 12 | 0.06 to 0.10 |
+| shifter | `benches/shifter.sp` | retiming flip-flop, level shifters, latches and clears through a power-up ramp and five EN edges | 4 | 0.33 to 0.37 |
+| core | `benches/core.sp` | drawn core alone (extracted), 5 ns, gate inputs from kit inverters | 4 | 0.16 to 0.19 |
+| model | `python3 -m model.characterise` | seven short block runs (stacks, OUT capacitance, pad, paths at code 10000, delay line at all codes, detectors, enable path), the core testbench as the transistor reference, then the model in Icarus | 4 | 1.0 to 1.1 |
+| logic | `python3 -m measure.logic` | reset test of trim_search, and the self-checking testbench around the model (Icarus) | 1 | 0.03 |
+| flow | `python3 -m measure.flow` | stock OpenROAD flow on trim_search with two cores, then timing at the slow and fast corners and the routing checks | 1 | 2.8 of wall time on two cores |
 
 Each ngspice run is one thread, and its CPU-minutes are the wall time of its run folder in the
-clean-clone CI run of 2026-12-20 (commit f5ee8ee), with up to eight runs sharing the 8 cores. The path
-and detector testbenches run at the four corners and eight mismatch samples at tt. The testbench runs
-add up to 86 CPU-minutes (the flow's two cores counted once), and the core testbench's four runs to
-0.2. That CI run (HOME empty, `CI=true .ci/run`) took 830 s of wall time on 8 cores and exited 0:
-`signoff/yerlin.toml` ended SIGNOFF OPEN with every failure in `signoff/pending`, its three planted
-faults were caught, and `signoff/yerlin_core.toml` ended SIGNOFF PASS with its own. Its figures equal
-those of the clean-clone run at 985f954 but for the startup testbench at slow_cold and slow_hot, whose
-settling time moved by one carrier cycle (17.1 to 16.7 ns at slow_hot) and whose stress figures by up to
-2 mV between the two runs. Earlier the same day,
-before the model, logic and flow testbenches, a full `signoff run signoff/yerlin.toml` alone on the
-machine took 12.6 minutes and 85.5 CPU-minutes of user time for every process, the layout checks and
-the planted fault included. The system, mode and startup
+clean-clone CI run of 2026-12-21 (commit ada7c64), with up to eight runs sharing the 8 cores of a 2.0 GHz
+host. The path and detector testbenches run at the four corners and eight mismatch samples at tt. The
+testbench runs add up to 243 CPU-minutes (the flow's two cores counted once), the planted faults to
+about 7 and the core testbench's four runs to 0.7. That CI run (HOME empty, `CI=true .ci/run`) took
+2,325 s of wall time on 8 cores and exited 0: `signoff/yerlin.toml` ended SIGNOFF OPEN with every
+failure in `signoff/pending`, its three planted faults were caught, and `signoff/yerlin_core.toml`
+ended SIGNOFF PASS with its own. This is over the 200 CPU-minutes and the 30 minutes on 8 cores that CI
+aims at, and on a 2-core host of the same speed its simulations alone would take about 125 minutes,
+past the 120 that CI allows, as `signoff/pending` lists. The same host takes 4.7 to 5.6 minutes for a
+system run of the circuit as it was on 2026-12-20
+(68 ns, `signoff sim` at slow_cold on 2026-12-21), where the CI run of that day counted 1.7 to 2.2, so
+it runs these testbenches about 2.5 times slower than that day's host. The four-cycle search steps
+lengthened the system run from 68 to 85 ns, and the EN phases the mode run from 91 to 155 ns.
+The system, mode and startup
 testbenches keep ngspice's default truncation tolerance (`set xtrtol=7`), which the d_cosim instance
 would otherwise lower to 1; at tt that cut a system run from 5.3 to 3.7 CPU-minutes (`signoff sim` runs of
 2026-12-20, schematic core) and moved its
@@ -187,7 +194,7 @@ testbench of the whole circuit runs the drawn core from its extraction.
 
 | Output power of the drawn core alone (dBm) | tt | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|
-| extracted, fingers merged (signed off, clean-clone CI run of 2026-12-20) | 11.65 | 10.96 | 10.72 | 12.35 |
+| extracted, fingers merged (signed off, clean-clone CI run of 2026-12-21) | 11.65 | 10.96 | 10.72 | 12.35 |
 
 The row (at least 10 dBm at every corner) is met. DRC and LVS are clean, the core measures 7,368 um2,
 and the planted fault `tests/faults/missing_gp_via.patch` (a missing Via1 row on the GP strap) fails LVS.
@@ -200,13 +207,13 @@ which doc/failures.rst keeps.
 ## Planted faults
 
 Each planted fault is a patch in `tests/faults/` that `signoff run` applies to a copy of the project,
-and each must make its row fail. All four were caught in the clean-clone CI run of 2026-12-20.
+and each must make its row fail. All four were caught in the clean-clone CI run of 2026-12-21.
 
 | Patch | Slip | Caught by |
 |---|---|---|
 | `odd_final_low.patch` | final_low loses a stage in the schematic and the layout, so GN is inverted | function_typical (system testbench) |
 | `half_bit4.patch` | the MIM units of delay-line bit 4 copied from bit 3 | path_monotonic (path testbench); the model's skew at code 10000 moves from 2.6 to 8.5 ps at tt (model testbench on a patched copy, 2026-12-20) |
-| `pass_b_sign.patch` | pass B of the search keeps pass A's decision sign | logic_bench (922 failed checks in a run of the logic testbench on a patched copy, 2026-12-20) |
+| `pass_b_sign.patch` | pass B of the search keeps pass A's decision sign | logic_bench (1,004 failed checks in a run of the logic testbench on a patched copy, 2026-12-21) |
 | `missing_gp_via.patch` | a missing Via1 row on the drawn GP strap | LVS of the drawn core (`signoff/yerlin_core.toml`) |
 
 ## Model
@@ -225,7 +232,7 @@ datasheet describes the model and its records.
 - The fixed delay of the high path is the delay line's three stages with the load of its units at code
   00011 and no code buffers, not a copy at code 10000. The high side's gates and final drivers lag the low
   side's, so code 10000 then meets edges within 6.8 ps at every corner (path testbench, clean-clone CI run of
-  2026-12-20, schematic blocks and extracted core).
+  2026-12-21, schematic blocks and extracted core).
 - pd_a also takes its inputs through edge inverters (two a side, three for pd_b), so both flip-flops see
   alike edges and each tap carries the same load.
 - The detector flip-flops are a sense stage without a tail device: d and the clock each drive one input
@@ -234,8 +241,11 @@ datasheet describes the model and its records.
   outputs. While its stack pulls, each PMOS cascode gate is held below VMID through a narrow diode to the
   stack's driving input, and the other input resets it to VMID before the other side lifts the node, so
   the pulled node reaches VMID. They draw no standing current.
+- The retiming flip-flop is cleared while both en_late and the filtered EN from release_delay are low,
+  not by en_late alone, so a rising EN lifts the clear at once and needs about 0.2 ns of setup at
+  slow_cold instead of 0.37 ns.
 - The low latch clears through a second low level shifter and `clear_delay`, whose inverters each
-  drive a 2 um MIM, so it clears about 410 ps after the high latch at tt (shifter testbench, schematic,
+  drive a 2 um MIM, so it clears about 405 ps after the high latch at tt (shifter testbench, schematic,
   clean-clone CI run), once gate_nand has turned GP off through its enable input.
 - The two detector synchronisers share their second stage, which takes the active pass's detector with
   its sign, so the decision leaves a register and the search closes 600 MHz with margin.
@@ -245,7 +255,7 @@ datasheet describes the model and its records.
 - MODE acts only in the low domain, because with EN low the high side is off for both values. Only EN
   and its release-delayed copy cross into the high domain.
 - CLK runs at 600 MHz (the carrier divided by 4). The stock flow closes the trim search there with
-  0.174 ns of setup slack at the slow corner (flow testbench of the CI run). At 800 MHz the same flow
+  0.051 ns of setup slack at the slow corner (flow testbench of the CI run). At 800 MHz the same flow
   misses the slow corner by 0.25 ns (a run of the flow testbench's script with a 1.25 ns period, 2026-12-20).
 
 ## Repository
