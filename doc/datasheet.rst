@@ -305,7 +305,8 @@ The first GP edge follows EN by about 1.1 ns at tt (retiming, level shifters and
 testbench), and the output is within 0.5 dB of its final amplitude at most six carrier cycles after EN
 rises, at any phase of EN against the carrier. The retiming flip-flop takes EN from the low carrier's
 next rising edge that follows it by at least its setup time, which is about 0.2 ns at slow_cold, so at
-the slow corners the first GP edge comes 1.3 to 1.7 ns after EN. In MODE 0 the
+the slow corners the first GP edge comes 1.3 to 1.7 ns after EN (scratch copies of the mode testbench
+with one EN rise at nine phases, 2026-12-21). In MODE 0 the
 rising EN turns MN1 on at once, because the release-delayed EN lifts the mode term before the retimed
 EN reaches the latches, so OUT is held at VSS for about two carrier cycles before the output starts.
 After EN falls, MN1 stays on until en_late falls and the tank is empty. In MODE 1 GN stays high

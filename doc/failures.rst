@@ -492,7 +492,7 @@ Seven carrier cycles after EN at the slow corners
    rose, about 0.26 ns after EN at slow_cold, so EN needed about 0.37 ns of setup before a retiming edge,
    and an EN that missed an edge waited a carrier period more. The first GP edge came 1.73 to 1.89 ns
    after EN. Three changes were tried, each run at slow_cold over five EN phases in a scratch copy of the
-   mode testbench with one EN rise:
+   mode testbench with one EN rise (schematic blocks, extracted core, 2026-12-21):
 
    1. Retiming clock from the input buffer's first stage, which rises about 0.12 ns before car_low at
       slow_cold, so the retimed EN reaches both latches before their windows open. The high latch then
