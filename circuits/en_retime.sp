@@ -11,7 +11,7 @@ xncs clk_s clk vss vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6
 * clear, NOR of clr_n and the filtered EN
 * en_f lifts the clear about 0.2 ns before en_late rises at slow_cold, so a rising EN needs that much
 * less setup. A falling EN still waits for en_late, because the clear is only needed with the clock
-* stopped. The 2u series PMOS keep the release on en_late's fall as quick as the 1u inverter was.
+* stopped. The 2u series PMOS assert the clear on en_late's fall as quickly as the 1u inverter did.
 xpcl clr_stack clr_n vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xpcf clr en_f clr_stack vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xncl clr clr_n vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u

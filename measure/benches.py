@@ -11,8 +11,8 @@ from . import MeasurementError
 from .netlist import device_list
 from .rawfile import read_raw, vector
 from .saves import save_lines
-from .signal import (check_time, crossings, cycle_amplitudes, dbm, edge_times, fundamental_power, mean_power,
-                     settle_cycles, skew)
+from .signal import (all_crossings, check_time, crossings, cycle_amplitudes, dbm, edge_times, fundamental_power,
+                     mean_power, settle_cycles, skew)
 from .stress import device_stress, rail_excursions, saved_current, worst_excursion
 
 FREQUENCY = 2.4e9
@@ -161,8 +161,7 @@ GLITCH = PERIOD / 2
 
 def code_changes(time, codes, level, start, stop):
     """Times in (start, stop) at which CODE changes, bits that move together counted once."""
-    edges = np.sort(np.concatenate([crossings(time, code, level, direction) for code in codes
-                                    for direction in (1, -1)]))
+    edges = np.sort(np.concatenate([all_crossings(time, code, level) for code in codes]))
     edges = edges[(edges > start) & (edges < stop)]
     changes = []
     for edge in edges:
@@ -180,11 +179,10 @@ def decision_timing(time, clock, detectors, changes, done, level):
     edge SYNCHRONISER_EDGES before it, and judges the code set at the change before. A detector that
     still toggles within THRESHOLD_WINDOW of the next change, or that changes twice within GLITCH, sits
     on its threshold, where either level is a right decision, so such a decision counts only as
-    toggling. Otherwise the detector's level as
-    the code changes again is the settled decision. A decision that read it has the time from the
-    detector's last edge under the judged code to the sample as its margin, and one that read another
-    level is late by the time from the sample to the next edge. A detector that keeps its level under
-    the judged code until the sample gives no margin.
+    toggling. Otherwise the detector's level as the code changes again is the settled decision. A
+    decision that read it has the time from the detector's last edge under the judged code to the
+    sample as its margin, and one that read another level is late by the time from the sample to the
+    next edge. A detector that keeps its level under the judged code until the sample gives no margin.
     """
     time = check_time(time, clock, *detectors)
     events = list(changes) + [done]
@@ -206,8 +204,7 @@ def decision_timing(time, clock, detectors, changes, done, level):
             raise MeasurementError(f"decision {index + 1} samples at {sample * 1e9:.3f} ns, before its code "
                                    f"was set at {judged_from * 1e9:.3f} ns")
         window = (time > judged_from) & (time < event)
-        detector_edges = np.sort(np.concatenate([crossings(time[window], detector[window], level, 1),
-                                                 crossings(time[window], detector[window], level, -1)]))
+        detector_edges = all_crossings(time[window], detector[window], level)
         if detector_edges.size and (detector_edges[-1] > event - THRESHOLD_WINDOW
                                     or np.any(np.diff(detector_edges) < GLITCH)):
             toggling += 1
@@ -337,8 +334,7 @@ def mode(run_dir, root):
         return np.count_nonzero((carrier_edges > start) & (carrier_edges < stop)) >= cycles
 
     # Settle after each EN rise that has at least 10 cycles of carrier
-    mode_changes = np.sort(np.concatenate([crossings(time, mode_level, vmid / 2, 1),
-                                           crossings(time, mode_level, vmid / 2, -1)]))
+    mode_changes = all_crossings(time, mode_level, vmid / 2)
 
     def next_event(moment):
         later = np.concatenate([rises[rises > moment], falls[falls > moment],

@@ -86,6 +86,11 @@ def crossings(time, value, level, direction):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
+def all_crossings(time, value, level):
+    """Times at which value crosses level in either direction, in order."""
+    return np.sort(np.concatenate([crossings(time, value, level, 1), crossings(time, value, level, -1)]))
+
+
 def edge_delays(reference, other, period):
     """For each reference edge, the delay to the nearest edge of other within half a period."""
     reference = np.asarray(reference, dtype=float)

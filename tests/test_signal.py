@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from measure import MeasurementError
-from measure.signal import (crossings, dbm, fundamental_power, mean_power, settle_cycles, skew,
+from measure.signal import (all_crossings, crossings, dbm, fundamental_power, mean_power, settle_cycles, skew,
                             cycle_amplitudes)
 
 FREQUENCY = 2.4e9
@@ -132,3 +132,11 @@ def test_cycle_amplitudes_follow_a_step():
     amplitudes = cycle_amplitudes(time, volts, FREQUENCY, 0, 8)
     assert amplitudes[:4] == pytest.approx([1.0] * 4, rel=1e-3)
     assert amplitudes[4:] == pytest.approx([2.0] * 4, rel=1e-3)
+
+
+def test_all_crossings_come_in_time_order_from_both_directions():
+    time = np.linspace(0.0, 4.0, 401)
+    volts = np.interp(time, [0, 1, 2, 3, 4], [0, 1, 0, 1, 0])
+    assert all_crossings(time, volts, 0.25) == pytest.approx([0.25, 1.75, 2.25, 3.75])
+    with pytest.raises(MeasurementError):
+        all_crossings(time, volts[:-1], 0.25)
