@@ -573,7 +573,7 @@ records the attempts on each.
      - hold nodes near mid-rail for a carrier period
      - a firm pass within the window
    * - Time of the CI run on this project's 2.0 GHz host
-     - 2,325 s on 8 cores, about 250 CPU-minutes
+     - 2,187 s on 8 cores, about 238 CPU-minutes
      - 30 minutes on 8 cores, 120 minutes on 2, 200 CPU-minutes
 
 Two of these matter most to you as an integrator. With mismatch the trim leaves up to 9.2 ps of skew on

@@ -591,6 +591,14 @@ Stale detector decisions at the slow corners
    gives 0.051 ns of setup slack at the slow corner (`python3 -m measure.flow`, 2026-12-21), on the start
    path rather than the decision.
 
+Detector glitch counted as a late decision
+   A mismatch sample at slow_cold with the four-cycle search (system testbench, 8 samples, `signoff sim`
+   of 2026-12-21) showed one late decision with -0.12 ns of margin. Its pd_a had settled 1.7 ns after
+   the code changed, then left its level for 175 ps across the sample as its flip-flop resolved from
+   metastability at a code on its threshold. Two detector edges closer than half a carrier period now
+   count as a decision on the threshold, as toggling into the next code change already did, and that
+   sample gives no late decision and 0.72 ns of margin.
+
 Drain-source stress of the cascodes
 -----------------------------------
 
@@ -782,14 +790,19 @@ Start-up run over its CPU budget
    CPU-minutes with the same figures. The run now ends 35 ns after the rails reach 90%.
 
 CI over its time budget
-   The clean-clone CI run of 2026-12-21 took 2,325 s on 8 cores of a 2.0 GHz host, with 243 CPU-minutes
-   in the testbench runs, 191 of them in the 36 system runs. The four-cycle search steps lengthened each
+   The clean-clone CI run of 2026-12-21 at d8ebac4 took 2,187 s on 8 cores of a 2.0 GHz host, with about
+   238 CPU-minutes in all, 178 of them in the 36 system runs. The four-cycle search steps lengthened each
    system run from 68 to 85 ns, and the EN phases lengthened each mode run from 91 to 155 ns. That host
    also runs these testbenches about 2.5 times slower than the host of the run of 2026-12-20: a system
    run of the circuit as it was then took 4.7 to 5.6 minutes on it, against 1.7 to 2.2 in that run. On
-   2 cores of it the simulations alone would take about 125 minutes, past the 120 that CI allows. The
+   2 cores of it the simulations alone would take about 120 minutes, all that CI allows, with nothing
+   left for the build and the tests. The
    search's length is set by ten steps of four CLK cycles at 600 MHz, and the mismatch samples by the
-   specification, so no change has been made yet. This is still open.
+   specification. A largest time step of 20 ps in place of the 5 ps print step cut the first 14 ns of the
+   system deck at tt from 56 to 46 CPU-seconds (the deck that CI wrote, rerun by hand, 2026-12-21), but
+   over whole runs at tt and slow_cold a largest step of 10 or 20 ps moved the skew before and after trim
+   by 0.3 to 0.9 ps, too much for a 5 ps row, so the decks keep the 5 ps step.
+   This is still open.
 
 Crossed corners
 ---------------

@@ -32,7 +32,7 @@ loop. The datasheet for integrators is `doc/datasheet.rst`.
 ## Results
 
 The figures below come from the clean-clone CI run of 2026-12-21 (`.ci/run` on a fresh clone of commit
-ada7c64, HOME empty), in which `signoff run signoff/yerlin.toml` ended SIGNOFF OPEN with every failure
+d8ebac4, HOME empty), in which `signoff run signoff/yerlin.toml` ended SIGNOFF OPEN with every failure
 in `signoff/pending`. Every block is simulated from its schematic (kit devices with junction areas)
 except the drawn core, which is simulated from its extracted layout, and the trim logic runs in the
 loop. Each corner has one nominal run, and the sampled rows add eight mismatch samples with fixed
@@ -129,31 +129,33 @@ largest drain-source voltage otherwise, each with the device and the instant in 
 
 | Testbench | Deck | What it runs | Runs in a full run | CPU-minutes a run |
 |---|---|---|---|---|
-| system | `benches/system.sp` | EN at 0.5 ns, trim from reset at 6.5 ns with CODE from a slow-library flip-flop's 0.39 ns clock-to-output and CLK 0.56 of a carrier period after RFIN, 12 settled cycles after TRIM_DONE, 85 ns | 36 | 4.6 to 6.6 |
-| mode | `benches/mode.sp` | EN rises from each MODE at four phases of a carrier cycle, falls at the end of a high and a low half, in MODE 1, at six phases of a carrier cycle, and with the carrier stopped low and high in both MODE values, 155 ns | 4 | 7.6 to 8.4 |
-| startup | `benches/startup.sp` | rails ramp together in 100 ns, carrier from 90%, EN 10 ns later, run to 35 ns after the rails reach 90% | 4 | 1.5 to 2.1 |
-| path | `benches/path.sp` | both carrier paths into the drawn core, a code sweep, then code 10000 | 12 | 0.17 to 0.27 |
-| detector | `benches/detector.sp` | two taps and both detector flip-flops, bisection of each decision offset | 12 | 0.06 to 0.10 |
-| shifter | `benches/shifter.sp` | retiming flip-flop, level shifters, latches and clears through a power-up ramp and five EN edges | 4 | 0.33 to 0.37 |
-| core | `benches/core.sp` | drawn core alone (extracted), 5 ns, gate inputs from kit inverters | 4 | 0.16 to 0.19 |
-| model | `python3 -m model.characterise` | seven short block runs (stacks, OUT capacitance, pad, paths at code 10000, delay line at all codes, detectors, enable path), the core testbench as the transistor reference, then the model in Icarus | 4 | 1.0 to 1.1 |
-| logic | `python3 -m measure.logic` | reset test of trim_search, and the self-checking testbench around the model (Icarus) | 1 | 0.03 |
-| flow | `python3 -m measure.flow` | stock OpenROAD flow on trim_search with two cores, then timing at the slow and fast corners and the routing checks | 1 | 2.8 of wall time on two cores |
+| system | `benches/system.sp` | EN at 0.5 ns, trim from reset at 6.5 ns with CODE from a slow-library flip-flop's 0.39 ns clock-to-output and CLK 0.56 of a carrier period after RFIN, 12 settled cycles after TRIM_DONE, 85 ns | 36 | 4.0 to 6.2 |
+| mode | `benches/mode.sp` | EN rises from each MODE at four phases of a carrier cycle, falls at the end of a high and a low half, in MODE 1, at six phases of a carrier cycle, and with the carrier stopped low and high in both MODE values, 155 ns | 4 | 7.9 to 9.2 |
+| startup | `benches/startup.sp` | rails ramp together in 100 ns, carrier from 90%, EN 10 ns later, run to 35 ns after the rails reach 90% | 4 | 1.4 to 2.0 |
+| path | `benches/path.sp` | both carrier paths into the drawn core, a code sweep, then code 10000 | 12 | 0.18 to 0.24 |
+| detector | `benches/detector.sp` | two taps and both detector flip-flops, bisection of each decision offset | 12 | 0.07 to 0.10 |
+| shifter | `benches/shifter.sp` | retiming flip-flop, level shifters, latches and clears through a power-up ramp and five EN edges | 4 | 0.34 to 0.46 |
+| core | `benches/core.sp` | drawn core alone (extracted), 5 ns, gate inputs from kit inverters | 4 | 0.08 to 0.12 |
+| model | `python3 -m model.characterise` | seven short block runs (stacks, OUT capacitance, pad, paths at code 10000, delay line at all codes, detectors, enable path), the core testbench as the transistor reference, then the model in Icarus | 4 | 1.1 to 1.3 |
+| logic | `python3 -m measure.logic` | reset test of trim_search, and the self-checking testbench around the model (Icarus) | 1 | 0.05 |
+| flow | `python3 -m measure.flow` | stock OpenROAD flow on trim_search with two cores, then timing at the slow and fast corners and the routing checks | 1 | 3.2 of wall time on two cores |
 
 Each ngspice run is one thread, and its CPU-minutes are the wall time of its run folder in the
-clean-clone CI run of 2026-12-21 (commit ada7c64), with up to eight runs sharing the 8 cores of a 2.0 GHz
-host. The path and detector testbenches run at the four corners and eight mismatch samples at tt. The
-testbench runs add up to 243 CPU-minutes (the flow's two cores counted once), the planted faults to
-about 7 and the core testbench's four runs to 0.7. That CI run (HOME empty, `CI=true .ci/run`) took
-2,325 s of wall time on 8 cores and exited 0: `signoff/yerlin.toml` ended SIGNOFF OPEN with every
-failure in `signoff/pending`, its three planted faults were caught, and `signoff/yerlin_core.toml`
-ended SIGNOFF PASS with its own. This is over the 200 CPU-minutes and the 30 minutes on 8 cores that CI
-aims at, and on a 2-core host of the same speed its simulations alone would take about 125 minutes,
-past the 120 that CI allows, as `signoff/pending` lists. The same host takes 4.7 to 5.6 minutes for a
-system run of the circuit as it was on 2026-12-20
-(68 ns, `signoff sim` at slow_cold on 2026-12-21), where the CI run of that day counted 1.7 to 2.2, so
-it runs these testbenches about 2.5 times slower than that day's host. The four-cycle search steps
-lengthened the system run from 68 to 85 ns, and the EN phases the mode run from 91 to 155 ns.
+clean-clone CI run of 2026-12-21 (commit d8ebac4), with up to eight runs sharing the 8 cores of a 2.0 GHz
+host and nothing else running. The path and detector testbenches run at the four corners and eight
+mismatch samples at tt. The testbench runs add up to 232 CPU-minutes (the flow's two cores counted
+once, the core testbench's four runs included) and the planted faults to 5, so the whole run took
+about 238 CPU-minutes. That CI run (HOME empty, `CI=true .ci/run`) took 2,187 s of wall time on 8 cores
+and exited 0: `signoff/yerlin.toml` ended SIGNOFF OPEN with every failure in `signoff/pending`, its
+three planted faults were caught, and `signoff/yerlin_core.toml` ended SIGNOFF PASS with its own. Its
+figures equal those of the clean-clone run at ada7c64 of the same day but for one reported off-state
+voltage, 1 mV apart. This is over the 200 CPU-minutes and the 30 minutes on 8 cores that CI aims at,
+and on a 2-core host of the same speed its simulations alone would take about 120 minutes, all that
+CI allows, with nothing left for the build and the tests, as `signoff/pending` lists. The same host takes 4.7 to 5.6 minutes for a system run of
+the circuit as it was on 2026-12-20 (68 ns, `signoff sim` at slow_cold on 2026-12-21), where the CI run
+of that day counted 1.7 to 2.2, so it runs these testbenches about 2.5 times slower than that day's
+host. The four-cycle search steps lengthened the system run from 68 to 85 ns, and the EN phases the
+mode run from 91 to 155 ns.
 The system, mode and startup
 testbenches keep ngspice's default truncation tolerance (`set xtrtol=7`), which the d_cosim instance
 would otherwise lower to 1; at tt that cut a system run from 5.3 to 3.7 CPU-minutes (`signoff sim` runs of
