@@ -93,7 +93,8 @@ Ports
      - 0 to VDDH
      - drain node, to the bond pad
 
-Logic inputs swing from VSS to VMID. Outputs are driven in the same domain.
+Logic inputs swing from VSS to VMID. Outputs are driven in the same domain. EN needs a strong driver
+(section Enable and mode timing).
 
 Operating conditions
 --------------------
@@ -115,6 +116,9 @@ Operating conditions
      - 2.4 GHz, 50% duty cycle, starting once the rails are at 90%
    * - Supply source impedance (as simulated)
      - 0.2 nH and 0.1 ohm on each of VDDH and VMID
+   * - EN driver
+     - two inverters of kit sg13_lv devices on VMID, 6 um NMOS and 12 um PMOS at the output, as in
+       the testbenches (section Enable and mode timing)
 
 Load network
 ------------
@@ -221,7 +225,8 @@ the line names mismatch samples (eight, fixed seeds).
      - 101.0
      - 106.1
      - at least 40
-   * - Carrier cycles from EN to within 0.5 dB of final, MODE 0 / MODE 1, worst of four EN phases (mode)
+   * - Carrier cycles from EN to within 0.5 dB of final, MODE 0 / MODE 1, worst of four EN phases, EN
+       driver of section Operating conditions (mode)
      - 5 / 5
      - 6 / 6
      - 6 / 6
@@ -302,16 +307,19 @@ latches have passed EN: MN1 conducts while GN is high and MP4 while GP is low.
                 ^ en_late  ^ latches pass EN               ^ latches clear  ^ en_late falls
 
 The first GP edge follows EN by about 1.1 ns at tt (retiming, level shifters and latches, mode
-testbench), and the output is within 0.5 dB of its final amplitude at most six carrier cycles after EN
-rises, at any phase of EN against the carrier. The retiming flip-flop takes EN from the low carrier's
-next rising edge that follows it by at least its setup time, which is about 0.2 ns at slow_cold, so at
-the slow corners the first GP edge comes 1.3 to 1.7 ns after EN (scratch copies of the mode testbench
-with one EN rise at nine phases, 2026-12-21). In MODE 0 the
-rising EN turns MN1 on at once, because the release-delayed EN lifts the mode term before the retimed
-EN reaches the latches, so OUT is held at VSS for about two carrier cycles before the output starts.
-After EN falls, MN1 stays on until en_late falls and the tank is empty. In MODE 1 GN stays high
-throughout EN's low time. Note that at the slow corners both output devices can conduct together for up
-to 238 ps when EN falls with the carrier running (section Open items).
+testbench). With EN from the driver of section Operating conditions, the output is within 0.5 dB of its
+final amplitude at most six carrier cycles after EN rises, at any phase of EN against the carrier. EN
+drives the retiming flip-flop's master transmission gate directly and must pull the master node past its
+keeper, so a weaker driver is slower: with EN from a kit sg13g2_buf_1 at slow_cold the output takes well
+over six carrier cycles to reach 0.5 dB of final (Design review, row 25). The retiming flip-flop takes
+EN from the low carrier's next rising edge that follows it by at least its setup time, which is about
+0.2 ns at slow_cold, so at the slow corners the first GP edge comes 1.3 to 1.7 ns after EN (scratch
+copies of the mode testbench with one EN rise at nine phases, 2026-12-21). In MODE 0 the rising EN turns
+MN1 on at once, because the release-delayed EN lifts the mode term before the retimed EN reaches the
+latches, so OUT is held at VSS for about two carrier cycles before the output starts. After EN falls,
+MN1 stays on until en_late falls and the tank is empty. In MODE 1 GN stays high throughout EN's low
+time. Note that at the slow corners both output devices can conduct together for up to 238 ps when EN
+falls with the carrier running (section Open items).
 
 Power-up sequence
 -----------------
@@ -321,7 +329,8 @@ Power-up sequence
    within 18 ns at every corner (startup testbench).
 3. Start CLK and release RST_N. CODE is 10000.
 4. Restore the stored code: drive CODE_IN and pulse CODE_LOAD for one CLK cycle.
-5. Raise EN. The output starts within six carrier cycles.
+5. Raise EN from the driver of section Operating conditions. The output starts within six carrier
+   cycles.
 
 Trim procedure
 --------------

@@ -188,3 +188,9 @@ covers the case. Where a case still fails, ``signoff/pending`` lists it with its
      - Blocks enable_mode0 and enable_mode1
      - The flip-flop's clear is the NOR of en_late and the filtered EN, so a rising EN lifts it at once.
      - mode testbench, four EN phases from each MODE; enable_mode0, enable_mode1
+   * - 25
+     - EN from a kit sg13g2_buf_1 at slow_cold sags while the retiming master is open; the output
+       settles well past six cycles.
+     - Datasheet figure
+     - The datasheet names the testbenches' EN driver for the six-cycle figure.
+     - None; testbenches use that driver

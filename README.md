@@ -90,8 +90,9 @@ in front of them add their own spread. The four devices that the retiming flip-f
 shift the mismatch draws of every later device, so this run's samples are not those of the runs before
 it, which reached 7.0 ps (and 6.0 ps at the slow corners with the four-cycle search alone). The output
 reaches 0.5 dB of final within six carrier cycles at every corner and at each of four EN phases from
-each MODE, but at the slow corners both output devices still conduct together for up to 238 ps when EN
-falls with the carrier running. The gate-stress rows are held back by nodes across the enable path, the
+each MODE with the testbenches' EN driver (a weaker driver is slower, see the datasheet), but at the
+slow corners both output devices still conduct together for up to 238 ps when EN falls with the carrier
+running. The gate-stress rows are held back by nodes across the enable path, the
 taps, the detectors and the first driver stages, which the edges driving them kick 60 to 140 mV past
 their rails, and by the pins' drivers, which overshoot by up to 80 mV. The model agrees with the
 transistors within 0.2 dB on output power at every corner. Every row that is not met is listed, with
